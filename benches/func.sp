@@ -1,0 +1,50 @@
+arrsteer func: whole circuit steering a 2.45 GHz carrier over nine codes
+*--------------------------------------------------------------------
+* func.sp   carrier phase over code plateaus, one transient
+*--------------------------------------------------------------------
+* Codes 0, 8, 16 .. 56, 63, each held 1.5 us. The carrier is gated on
+* only for the last 14 ns of each plateau, so the RF time step is paid
+* for 9 x 14 ns and not for the whole run. The post script reads the
+* phase of RFOUT against the open-circuit source over 8 ns of each
+* window and unwraps it plateau by plateau.
+
+.include cells/arrsteer_hybrid.spice
+.include cells/arrsteer.spice
+
+* supplies and references
+Vdd    vdd 0 {vdd}
+Vrefh  refh 0 {vrefh}
+Rrefh  refh VREFH 100
+Vrefl  refl 0 {vrefl}
+Rrefl  refl VREFL 100
+
+* code inputs, 1 ns edges through 1 kohm
+Vd5 d5s 0 pwl(0.0000u 0 6.0000u 0 6.0010u {vdd})
+Vd4 d4s 0 pwl(0.0000u 0 3.0000u 0 3.0010u {vdd} 6.0000u {vdd} 6.0010u 0 9.0000u 0 9.0010u {vdd})
+Vd3 d3s 0 pwl(0.0000u 0 1.5000u 0 1.5010u {vdd} 3.0000u {vdd} 3.0010u 0 4.5000u 0 4.5010u {vdd} 6.0000u {vdd} 6.0010u 0 7.5000u 0 7.5010u {vdd} 9.0000u {vdd} 9.0010u 0 10.5000u 0 10.5010u {vdd})
+Vd2 d2s 0 pwl(0.0000u 0 12.0000u 0 12.0010u {vdd})
+Vd1 d1s 0 pwl(0.0000u 0 12.0000u 0 12.0010u {vdd})
+Vd0 d0s 0 pwl(0.0000u 0 12.0000u 0 12.0010u {vdd})
+Rd5 d5s D5 1k
+Rd4 d4s D4 1k
+Rd3 d3s D3 1k
+Rd2 d2s D2 1k
+Rd1 d1s D1 1k
+Rd0 d0s D0 1k
+
+* gated carrier, 0.2 V open circuit behind 50 ohm
+Vgate gate 0 pwl(0 0 1.4860u 0 1.4870u 1 1.4990u 1 1.5000u 0 2.9860u 0 2.9870u 1 2.9990u 1 3.0000u 0 4.4860u 0 4.4870u 1 4.4990u 1 4.5000u 0 5.9860u 0 5.9870u 1 5.9990u 1 6.0000u 0 7.4860u 0 7.4870u 1 7.4990u 1 7.5000u 0 8.9860u 0 8.9870u 1 8.9990u 1 9.0000u 0 10.4860u 0 10.4870u 1 10.4990u 1 10.5000u 0 11.9860u 0 11.9870u 1 11.9990u 1 12.0000u 0 13.4860u 0 13.4870u 1 13.4990u 1 13.5000u 0)
+Bcar   ref 0 V = 0.2*v(gate)*sin(2*3.14159265358979*2.45e9*time)
+Rsrc   ref RFIN 50
+Rload  RFOUT 0 50
+
+Xdut RFIN RFOUT D5 D4 D3 D2 D1 D0 VREFH VREFL vdd 0 arrsteer
+
+.control
+set num_threads=1
+save v(ref) v(rfout)
+tran 5p 13.5u
+set wr_singlescale
+wrdata func.dat v(ref) v(rfout)
+.endc
+.end

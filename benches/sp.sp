@@ -1,0 +1,64 @@
+arrsteer sp: S-parameters of the whole path at every code
+*--------------------------------------------------------------------
+* sp.sp   two-port S-parameters at all 64 codes
+*--------------------------------------------------------------------
+* Every block is transistors: the code reaches the loads through the
+* DAC, buffer and bias as in use. One Touchstone file per code, read
+* by the post script.
+
+.include cells/arrsteer_hybrid.spice
+.include cells/arrsteer.spice
+
+* supplies and references through their source impedance
+Vdd    vdd 0 {vdd}
+Vrefh  refh 0 {vrefh}
+Rrefh  refh VREFH 100
+Vrefl  refl 0 {vrefl}
+Rrefl  refl VREFL 100
+
+* code inputs through 1 kohm
+Vd5 d5s 0 0
+Vd4 d4s 0 0
+Vd3 d3s 0 0
+Vd2 d2s 0 0
+Vd1 d1s 0 0
+Vd0 d0s 0 0
+Rd5 d5s D5 1k
+Rd4 d4s D4 1k
+Rd3 d3s D3 1k
+Rd2 d2s D2 1k
+Rd1 d1s D1 1k
+Rd0 d0s D0 1k
+
+Xdut RFIN RFOUT D5 D4 D3 D2 D1 D0 VREFH VREFL vdd 0 arrsteer
+
+* 50 ohm ports at 0 V DC
+Vp1 RFIN 0 dc 0 ac 1 portnum 1 z0 50
+Vp2 RFOUT 0 dc 0 ac 1 portnum 2 z0 50
+
+.control
+set num_threads=1
+op
+let vsupply = v(vdd)
+set vsup = $&vsupply
+let code = 0
+while code < 64
+  let b5 = $vsup*(floor(code/32) % 2)
+  let b4 = $vsup*(floor(code/16) % 2)
+  let b3 = $vsup*(floor(code/8) % 2)
+  let b2 = $vsup*(floor(code/4) % 2)
+  let b1 = $vsup*(floor(code/2) % 2)
+  let b0 = $vsup*(code % 2)
+  alter vd5 dc = $&b5
+  alter vd4 dc = $&b4
+  alter vd3 dc = $&b3
+  alter vd2 dc = $&b2
+  alter vd1 dc = $&b1
+  alter vd0 dc = $&b0
+  sp lin 11 2.40e9 2.50e9
+  let Rbase = 50
+  wrs2p sp_$&code.s2p
+  let code = code + 1
+end
+.endc
+.end

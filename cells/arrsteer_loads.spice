@@ -1,0 +1,55 @@
+*--------------------------------------------------------------------
+* arrsteer_loads.spice   matched pair of three-varactor reflection loads
+*--------------------------------------------------------------------
+* Drawn core. The section coils (A1-A2, B1-B2), the varactors'
+* channel-resistance estimates (A1-A1V and so on) and the wire loads
+* are ideal elements, so they stay in the top cell.
+* A1V A2V B1V B2V are the varactors' source-drain nets, split from the
+* RF nodes so that the estimates can sit outside this cell.
+
+.subckt arrsteer_loads PA A1 A2 PB B1 B2 A1V A2V B1V B2V VCTL VRET VSS
+
+*==== load A =========================================================
+
+* DC block, 2.0 pF: with the hybrid's trimmed port capacitor it turns
+* the arc off Gamma = +1; bottom plate on the hybrid side
+XCBA   A1 PA  sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
+
+* varactors, L = 0.5 um for Q >= 20 with r about 5.7; 50 fingers of
+* 5 um give 1.45 pF inverted, 0.26 pF depleted each
+XVA1   A1V VRET A1V VSS sky130_fd_pr__nfet_01v8 L=0.5 W=250 nf=50
++      ad=36.25 as=37.7 pd=14.5 ps=25.08
+XVA2   A2V VRET A2V VSS sky130_fd_pr__nfet_01v8 L=0.5 W=250 nf=50
++      ad=36.25 as=37.7 pd=14.5 ps=25.08
+XVA3   A2V VRET A2V VSS sky130_fd_pr__nfet_01v8 L=0.5 W=250 nf=50
++      ad=36.25 as=37.7 pd=14.5 ps=25.08
+
+* bias resistors, 40 kohm: above 20 kohm for the RF node, and
+* 40 kohm x 3.5 pF = 140 ns for settling
+XRA1   VCTL A1 VSS sky130_fd_pr__res_high_po W=0.35 L=42
+XRA2   VCTL A2 VSS sky130_fd_pr__res_high_po W=0.35 L=42
+
+* VRET bypass, 15.1 pF: over 10 x the load's 1.45 pF varactor unit
+* times three
+XCRA1  VRET VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+XCRA2  VRET VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+XCRA3  VRET VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+
+*==== load B, mirror of load A ========================================
+
+XCBB   B1 PB  sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
+
+XVB1   B1V VRET B1V VSS sky130_fd_pr__nfet_01v8 L=0.5 W=250 nf=50
++      ad=36.25 as=37.7 pd=14.5 ps=25.08
+XVB2   B2V VRET B2V VSS sky130_fd_pr__nfet_01v8 L=0.5 W=250 nf=50
++      ad=36.25 as=37.7 pd=14.5 ps=25.08
+XVB3   B2V VRET B2V VSS sky130_fd_pr__nfet_01v8 L=0.5 W=250 nf=50
++      ad=36.25 as=37.7 pd=14.5 ps=25.08
+
+XRB1   VCTL B1 VSS sky130_fd_pr__res_high_po W=0.35 L=42
+XRB2   VCTL B2 VSS sky130_fd_pr__res_high_po W=0.35 L=42
+
+XCRB1  VRET VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+XCRB2  VRET VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+XCRB3  VRET VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+.ends arrsteer_loads
