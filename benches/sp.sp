@@ -41,14 +41,13 @@ set num_threads=1
 op
 let vsupply = v(vdd)
 set vsup = $&vsupply
-let code = 0
-while code < 64
-  let b5 = $vsup*(floor(code/32) % 2)
-  let b4 = $vsup*(floor(code/16) % 2)
-  let b3 = $vsup*(floor(code/8) % 2)
-  let b2 = $vsup*(floor(code/4) % 2)
-  let b1 = $vsup*(floor(code/2) % 2)
-  let b0 = $vsup*(code % 2)
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
+  let b5 = $vsup*(floor($code/32) % 2)
+  let b4 = $vsup*(floor($code/16) % 2)
+  let b3 = $vsup*(floor($code/8) % 2)
+  let b2 = $vsup*(floor($code/4) % 2)
+  let b1 = $vsup*(floor($code/2) % 2)
+  let b0 = $vsup*($code % 2)
   alter vd5 dc = $&b5
   alter vd4 dc = $&b4
   alter vd3 dc = $&b3
@@ -57,8 +56,7 @@ while code < 64
   alter vd0 dc = $&b0
   sp lin 11 2.40e9 2.50e9
   let Rbase = 50
-  wrs2p sp_$&code.s2p
-  let code = code + 1
+  wrs2p sp_{$code}.s2p
 end
 .endc
 .end
