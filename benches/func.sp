@@ -43,7 +43,8 @@ Xdut RFIN RFOUT D5 D4 D3 D2 D1 D0 VREFH VREFL vdd 0 arrsteer
 .control
 set num_threads=1
 save v(ref) v(rfout)
-tran 5p 13.5u
+option trtol=1
+tran 1n 13.5u
 set wr_singlescale
 wrdata func.dat v(ref) v(rfout)
 .endc
