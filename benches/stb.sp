@@ -96,21 +96,18 @@ set num_threads=1
 ac dec 40 1 1g
 let worst = 1000
 let found = 0
-foreach loop buf vret fol
-  if $loop eq buf
-    let out = v(vctl_buf)
-  end
-  if $loop eq vret
-    let out = v(vret_vret)
-  end
-  if $loop eq fol
-    let out = v(vrepl_fol)
-  end
+foreach loop vctl_buf vret_vret vrepl_fol
+  let out = v($loop)
   let gdb = db(out)
   let lag = (cph(out) - cph(out)[0])*180/pi
-  meas ac fc_$loop when gdb=0 fall=1
-  meas ac lag_$loop find lag at=fc_$loop
-  let pm = 180 + lag_$loop
+  if gdb[0] < 0 | vecmin(gdb) > 0
+    echo "stb: $loop loop gain never crosses 0 dB"
+    quit 1
+  end
+
+  * last point above 0 dB, 40 points a decade
+  let above = gdb gt 0
+  let pm = 180 + vecmin(lag*above)
   echo "pm_{$loop}_deg = $&pm"
   if pm < worst
     let worst = pm
