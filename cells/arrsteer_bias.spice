@@ -1,0 +1,91 @@
+*--------------------------------------------------------------------
+* arrsteer_bias.spice   bias, threshold replica and VRET driver
+*--------------------------------------------------------------------
+* VRETS  VRET sensed back at the varactor gates (driver loop break)
+* VREPL  replica source, driven by the follower sink
+* VREPLS replica source sensed back at the follower input (follower loop break)
+.subckt arrsteer_bias VMID VCTL VRET IBUF VDD VSS VRETS VREPL VREPLS
+
+*--------------------------------------------------------------------
+* Beta multiplier, 2.5 uA per branch
+*--------------------------------------------------------------------
+XMP1   NB     PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=2    W=8     nf=4  ad=1.16 as=1.74 pd=9.16 ps=13.74   $ 2 um fingers, 1 um fingers at L=2 hit a bad model bin
+XMP2   PB     PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=2    W=8     nf=4  ad=1.16 as=1.74 pd=9.16 ps=13.74
+XMN1   NB     NB     VSS    VSS  sky130_fd_pr__nfet_01v8     L=2    W=2     nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ unit nfet, moderate inversion
+XMN2   PB     NB     RS     VSS  sky130_fd_pr__nfet_01v8     L=2    W=8     nf=4  ad=1.16  as=1.74  pd=9.16  ps=13.74  $ K = 4
+XR1    RS     VSS    VSS  sky130_fd_pr__res_high_po  W=0.35 L=28                                              $ about 27 kohm sets 2.5 uA
+
+* start-up
+* weak pull-up of four L=8 devices in series, since L=20 lands on a bad ss model bin
+XMS1A  SU1    VSS    VDD    VDD  sky130_fd_pr__pfet_01v8   L=8    W=0.42  nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMS1B  SU2    VSS    SU1    VDD  sky130_fd_pr__pfet_01v8   L=8    W=0.42  nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMS1C  SU3    VSS    SU2    VDD  sky130_fd_pr__pfet_01v8   L=8    W=0.42  nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMS1D  SU     VSS    SU3    VDD  sky130_fd_pr__pfet_01v8   L=8    W=0.42  nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMS2   SU     NB     VSS    VSS  sky130_fd_pr__nfet_01v8     L=1    W=1     nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMS3   PB     SU     VSS    VSS  sky130_fd_pr__nfet_01v8     L=1    W=1     nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* buffer bias
+XMP3   IBUF   PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=2    W=16    nf=8  ad=2.32 as=2.9 pd=18.32 ps=22.9   $ 5 uA
+
+*--------------------------------------------------------------------
+* Threshold replica and VMID follower
+*--------------------------------------------------------------------
+XMP4   VREP   PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=2    W=2     nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58   $ about 0.6 uA replica current, one unit
+* Replica at about 0.013 uA/um. With the beta current's own drift this density follows
+* the varactor C-V centre's temperature slope (within 1 mV at tt and 1.8 V, -40 to 105 C).
+XMR    VREP   VREP   VREPL  VSS  sky130_fd_pr__nfet_01v8   L=0.5  W=60    nf=12 ad=8.7 as=10.1 pd=63.48 ps=74.06
+
+XMP5   FT     PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=2    W=2     nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58   $ tail of two units, each half matches the replica
+XMP5B  FT     PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=2    W=2     nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMF1   FD     VREPLS FT     FT   sky130_fd_pr__pfet_01v8_lvt L=1    W=4     nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMF2   FO     VMID   FT     FT   sky130_fd_pr__pfet_01v8_lvt L=1    W=4     nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58   $ VMID sensed at this gate only
+XMF3   FD     FD     VSS    VSS  sky130_fd_pr__nfet_01v8     L=2    W=2     nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMF4   FO     FO     VSS    VSS  sky130_fd_pr__nfet_01v8     L=2    W=2     nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
+* The replica's gate node already integrates the sink's error current, so the pair
+* works into diodes and the sink is a plain mirror. A high-gain load here made a
+* second integrator and left the loop with 5 deg of margin.
+XMK    VREPL  FO     VSS    VSS  sky130_fd_pr__nfet_01v8   L=2    W=2     nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58   $ equal to XMF4, sinks the replica current at balance
+XCC    VREP   VSS    sky130_fd_pr__cap_mim_m3_1  W=16 L=16                                                    $ 0.5 pF, follower crossover under 1 MHz
+
+*--------------------------------------------------------------------
+* Span scaling g(T)
+*--------------------------------------------------------------------
+* linear V-to-I, about 1 uA peak into the diodes
+XMG5   GA     PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=2    W=6     nf=3  ad=1.16 as=1.16 pd=9.16 ps=9.16   $ about 1.9 uA each side
+XMG6   GB     PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=2    W=6     nf=3  ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMG1   DA     VMID   GA     VDD  sky130_fd_pr__pfet_01v8_lvt L=1    W=8     nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16  $ lvt for headroom at VCTL = 0.80 V
+XMG2   DB     VCTL   GB     VDD  sky130_fd_pr__pfet_01v8_lvt L=1    W=8     nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16
+XRS    GA     GB     VSS  sky130_fd_pr__res_high_po  W=0.35 L=320                                             $ about 300 kohm degeneration
+
+* gain cell, output difference = I2 x input difference / 1.9 uA
+XMG3   DA     DA     VSS    VSS  sky130_fd_pr__nfet_01v8     L=1    W=20    nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74  $ weak inversion for the translinear loop
+XMG4   DB     DB     VSS    VSS  sky130_fd_pr__nfet_01v8     L=1    W=20    nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74
+XMG7   CA     DA     GT     VSS  sky130_fd_pr__nfet_01v8     L=1    W=20    nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74
+XMG8   CB     DB     GT     VSS  sky130_fd_pr__nfet_01v8     L=1    W=20    nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74
+* Cascodes hold both output drains near 0.2 V. Without them the drain difference
+* (X against GM) unbalanced the pair by 7 % at -40 C and moved VRET by 8 mV.
+XMG12  X      NB     CA     VSS  sky130_fd_pr__nfet_01v8     L=0.5  W=20    nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74
+XMG13  GM     NB     CB     VSS  sky130_fd_pr__nfet_01v8     L=0.5  W=20    nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74
+XMG9   GM     GM     VDD    VDD  sky130_fd_pr__pfet_01v8     L=4    W=20    nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74  $ L=4 for output resistance against supply
+XMG10  X      GM     VDD    VDD  sky130_fd_pr__pfet_01v8     L=4    W=20    nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74
+XMG11  GT     Q      VSS    VSS  sky130_fd_pr__nfet_01v8     L=2    W=8     nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16  $ tail I2
+
+* I2 = I(XMT3) - 2.5 x I(XMT2), falls to zero near 105 C
+XMT1   DP     PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=2    W=8     nf=4  ad=1.16 as=1.74 pd=9.16 ps=13.74
+XMT2   DP     DP     VSS    VSS  sky130_fd_pr__nfet_01v8     L=1    W=8     nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16
+XRP    DP     VSS    VSS  sky130_fd_pr__res_high_po  W=0.35 L=370                                             $ about 340 kohm, takes VGS/R and puts the zero of I2 near 105 C
+XMT3   Q      PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=2    W=10    nf=5  ad=1.74 as=1.74 pd=13.74 ps=13.74   $ five 2 um units, same bin as the PB diode
+XMT4   Q      DP     VSS    VSS  sky130_fd_pr__nfet_01v8     L=1    W=20    nf=5  ad=3.48  as=3.48  pd=25.74 ps=25.74
+XMT5   Q      Q      VSS    VSS  sky130_fd_pr__nfet_01v8     L=2    W=8     nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16
+
+*--------------------------------------------------------------------
+* VRET driver, VRET = VREP + RF x (I(XMG7) - I(XMG8))
+*--------------------------------------------------------------------
+XMD5   DT     NB     VSS    VSS  sky130_fd_pr__nfet_01v8     L=2    W=16    nf=8  ad=2.32  as=2.9   pd=18.32 ps=22.9   $ 20 uA tail, slews 40 pF at 0.5 V/us
+XMD1   DD     VREP   DT     VSS  sky130_fd_pr__nfet_01v8     L=1    W=20    nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74  $ L=1 halves the offset from the DD-VRET mismatch
+XMD2   VRET   X      DT     VSS  sky130_fd_pr__nfet_01v8     L=1    W=20    nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74
+XMD3   DD     DD     VDD    VDD  sky130_fd_pr__pfet_01v8     L=2    W=40    nf=8  ad=5.8   as=7.25  pd=42.32 ps=52.9   $ wide loads keep DD up at 1.62 V, -40 C
+XMD4   VRET   DD     VDD    VDD  sky130_fd_pr__pfet_01v8     L=2    W=40    nf=8  ad=5.8   as=7.25  pd=42.32 ps=52.9
+XRF    VRETS  X      VSS  sky130_fd_pr__res_high_po  W=0.35 L=340                                              $ about 320 kohm, sets g = 0.24 at 27 C
+
+.ends arrsteer_bias
