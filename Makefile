@@ -8,7 +8,7 @@ CORNER  ?= tt
 PIPPKGS := numpy scipy scikit-rf matplotlib pytest
 
 .PHONY: setup test sparams signoff trim func settle idd stb startup \
-        cv hybrid dac buf bias blocks crossings datasheet clean
+        cv hybrid dac buf bias blocks variant datasheet clean
 
 #==== set-up ============================================================
 
@@ -42,3 +42,23 @@ blocks: cv hybrid dac buf bias
 
 clean:
 	rm -rf build
+
+#==== design variants ===================================================
+# A variant is a patch applied to a copy of the project in
+# build/variant_NAME; the product files are never changed.
+
+VARIANT ?= g0
+BENCH   ?= trim
+
+variant: setup
+	rm -rf build/variant_$(VARIANT)
+	mkdir -p build/variant_$(VARIANT)
+	git ls-files -z | xargs -0 tar -cf - | tar -xf - -C build/variant_$(VARIANT)
+	cd build/variant_$(VARIANT) && patch -p1 < benches/variants/$(VARIANT).patch
+	cd build/variant_$(VARIANT) && signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+#==== datasheet curves ==================================================
+# Drawn from the sp runs of the last `make signoff`.
+
+datasheet: setup
+	$(PYTHON) doc/plot_sp.py

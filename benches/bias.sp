@@ -73,6 +73,8 @@ save v(vret) v(vmid) v(vmref) v(vctl) i(vcvs) i(vdd) i(vib) v(vret1) v(vrepl1) v
 let vdd0 = @vdd[dc]
 set vdd0 = "$&vdd0"
 let tzero = 273.15
+set spanerr = 0
+set trackerr = 0
 
 foreach tc 27 -40 105
   option temp=$tc
@@ -172,6 +174,18 @@ foreach tc 27 -40 105
     echo "vmid_no_replica_{$tn}{$sn}_v = $&vmr"
     echo "vmid_err_{$tn}{$sn}_mv = $&vme"
     echo "vret_headroom_{$tn}{$sn}_v = $&hroom"
+
+    * worst of every temperature and supply
+    let aerr = abs(omg_err)
+    let prev = $spanerr
+    if aerr > prev
+      set spanerr = "$&aerr"
+    end
+    let aerr = abs(drift)
+    let prev = $trackerr
+    if aerr > prev
+      set trackerr = "$&aerr"
+    end
   end
   alter vdd dc = $vdd0
 
@@ -226,5 +240,7 @@ foreach tc 27 -40 105
   echo "t_settle_down_{$tn}_us = $&t_dn"
   destroy all
 end
+echo "span_err_max_pct = $spanerr"
+echo "track_drift_max_mv = $trackerr"
 .endc
 .end

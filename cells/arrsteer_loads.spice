@@ -29,8 +29,7 @@ XVA3   A2V VRET A2V VSS sky130_fd_pr__nfet_01v8 L=0.5 W=250 nf=50
 XRA1   VCTL A1 VSS sky130_fd_pr__res_high_po W=0.35 L=42
 XRA2   VCTL A2 VSS sky130_fd_pr__res_high_po W=0.35 L=42
 
-* VRET bypass, 15.1 pF: over 10 x the load's 1.45 pF varactor unit
-* times three
+* VRET bypass, 15.1 pF: over 10 x the 1.45 pF varactor unit
 XCRA1  VRET VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 XCRA2  VRET VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 XCRA3  VRET VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50

@@ -29,7 +29,33 @@ return node (VRET).
 
 ## Results
 
-RESULTS_TABLE
+The worst figure of each row over the corners tt, ss_cold and ff_hot is given
+below. Every figure comes from one run of `signoff run signoff/arrsteer.toml`
+on the schematic (no block is drawn yet, so no row is on an extracted layout
+yet); return loss includes 20 mismatch samples at tt. Rows marked open stand
+in `signoff/pending`. The block-bench figures and the curves are in the design
+notes, section 2.
+
+| row | limit | worst | corner | status | from |
+|---|---|---|---|---|---|
+| phase_range | >= 240 deg | 264.4 deg | ss_cold | met | schematic |
+| insertion_loss | <= 7 dB | 8.74 dB | ff_hot, 2.40 GHz | open | schematic |
+| loss_variation | <= 3 dB | 3.49 dB | ff_hot, 2.40 GHz | open | schematic |
+| return_loss | >= 10 dB | 11.25 dB | ss_cold | met | schematic |
+| trim_rms | <= 6 deg | 4.92 deg | tt | met | schematic |
+| settling | <= 2 us | 1.28 us | ss_cold | met | schematic |
+| supply_current | <= 210 uA | 164.4 uA | tt | met | schematic |
+| function_tt | >= 240 deg | 267.7 deg | tt | met | schematic |
+| function | >= 240 deg | 265.2 deg | ss_cold | met | schematic |
+| stability | >= 45 deg | 78.6 deg | ff_hot | met | schematic |
+| startup | <= 5 us | 2.30 us | ss_cold | met | schematic |
+| model_agreement | <= 4 deg | not built | tt | open | model |
+| phase_range_360 (stretch) | >= 360 deg | 264.4 deg | ss_cold | missed, gates nothing | schematic |
+| trim_yield (stretch) | >= 0.95 | not built | tt | not built, gates nothing | model |
+| hybrid_return_loss (own) | >= 10 dB | 9.09 dB | ss_cold | open | schematic |
+| span_scaling (own) | <= 3 % | 5.24 % | ff_hot | open | schematic |
+
+![S21 phase against code at 2.45 GHz, schematic](doc/phase_vs_code.png)
 
 ## Use
 
