@@ -312,6 +312,11 @@ following table.
    * - ``rbias_20k``: bias resistors at their bound
      - ``sp``
      - insertion loss 6.82 dB against 6.77 dB, range 271.2 deg (equal)
+   * - ``load_offset``: load B's varactors 3.3 % narrower
+     - ``sp``
+     - return loss 16.6 dB against 18.0 dB. The offset gives at most 9.9 deg
+       of load-to-load reflection phase over the codes, measured on the
+       loads alone with ideal VCTL and VRET in a scratch deck.
 
 3 Design failures
 =================
@@ -346,8 +351,8 @@ are listed below.
 #. **Buffer UGBW 1.9 MHz at ff_hot with the bias current 30 % low.** The
    weak-inversion pair's gm falls with current and temperature. Cc is
    3 pF instead of 4 pF.
-#. **DAC ladder current 61 uA with a 9 kohm ladder.** The plan's tap
-   impedance and its 20 uA budget disagree. The unit resistor is 40 kohm.
+#. **DAC ladder current 61 uA with a 9 kohm ladder.** The tap impedance
+   in the architecture, section 3, and its DAC budget of 20 uA disagree. The unit resistor is 40 kohm.
 #. **Touchstone files missing.** ngspice's ``wrs2p`` writes nothing
    without ``let Rbase = 50`` first. The ``sp`` deck sets it.
 #. **Control loops lost their vectors.** A vector made with ``let`` lives
@@ -383,5 +388,5 @@ trim absorbs at the cost of about three codes of range, and its drift after
 trim reaches 4.6 mV against the 3 mV budget. The trim row is met at every
 corner nonetheless (worst 4.92 deg at tt).
 
-The drawn loads, the model, the planted faults and the run with one load
-offset by 10 deg are not built yet; ``signoff/pending`` lists them.
+The drawn loads, the model and the planted faults are not built yet;
+``signoff/pending`` lists them.

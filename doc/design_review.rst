@@ -5,11 +5,12 @@ arrsteer design review
 1 Method
 ========
 
-The plan was reviewed before design work by reviewers who had only the
-specification, the plan and the locked limits. They worked concrete
+The architecture ("arrsteer architecture and budgets") was reviewed before
+design work by reviewers who had only the specification, the architecture
+and the locked limits. They worked concrete
 cases through it by hand and with numpy nodal models of ideal elements,
-and reported only faults they could show. A second reading of the plan
-found three more cases (R1 to R3 below). Each case is listed here with
+and reported only faults they could show. A second reading of the
+architecture found three more cases (R1 to R3 below). Each case is listed here with
 the test or run that covers it. A run named here is a ``signoff sim``
 or ``signoff run`` bench of ``signoff/arrsteer.toml`` on the
 schematic, and its figures are in the design notes.
@@ -36,8 +37,7 @@ following table.
      - VRET follows VCTL with the span factor g(T) of the VRET driver,
        1 - g = (1 + h) T / 378 K - h (body effect included, R2).
      - ``cv`` prints the width at -40, 27 and 105 C; ``trim`` prints all
-       four ends at every corner. The trim run with g = 0 is not yet
-       recorded.
+       four ends at every corner; variant ``g0`` (20.3 deg RMS at tt).
    * - 2
      - 5 mV of VRET shift against VCTL after trim costs about 7.6 deg RMS.
      - serious, trim_rms
@@ -65,8 +65,8 @@ following table.
      - serious, insertion_loss
      - Estimate L / (12 W mu Cox Vov) in series with each varactor in the
        top cell, with mu's temperature dependence.
-     - ``cv`` prints model Q and hand Q side by side. The ``sp`` run
-       without the estimate is not yet recorded.
+     - ``cv`` prints model Q and hand Q side by side; variant
+       ``no_estimate`` of ``sp`` (0.45 dB less loss at tt).
    * - 6
      - MIM density moves by +-11.5 %, which detunes the hybrid by 5.5 %.
      - serious, return_loss, insertion_loss
@@ -79,8 +79,8 @@ following table.
      - serious, return_loss
      - Matched loads in one drawn cell; return loss budgeted with
        reflecting loads (R3).
-     - ``sp`` with 20 mismatch samples. The run with one load offset by
-       10 deg is not yet recorded.
+     - ``sp`` with 20 mismatch samples; variant ``load_offset`` (10 deg
+       between the loads, 16.6 dB at tt).
    * - 8
      - A 255 deg range read end to end prints -105 deg, as does a broken
        circuit.
@@ -104,7 +104,7 @@ following table.
        allows 1.1 kohm.
      - minor
      - Rbias = 40 kohm, 140 ns with the node capacitance.
-     - ``sp``. The run with Rbias at 20 kohm is not yet recorded.
+     - ``sp``; variant ``rbias_20k`` (0.05 dB more loss at tt).
    * - 12
      - A slew-rate budget for VCTL exceeds the buffer's current share.
      - minor

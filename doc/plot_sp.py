@@ -31,34 +31,30 @@ def curves(corner):
     index = int(np.argmin(np.abs(networks[0][1].f - F0)))
     s21 = np.array([network.s[index, 1, 0] for _, network in networks])
     phase = np.degrees(np.unwrap(np.angle(s21)))
-    return codes, phase - phase[0], -20 * np.log10(np.abs(s21))
+    return codes, np.abs(phase - phase[0]), -20 * np.log10(np.abs(s21))
+
+
+def draw(data, column, ylabel, title, name, limit=None):
+    figure, axis = plt.subplots(figsize=(5.0, 3.2), dpi=100)
+    for corner, values in data.items():
+        axis.plot(values[0], values[column], label=corner)
+    if limit is not None:
+        axis.axhline(limit, color="k", linestyle="--", linewidth=0.8)
+    axis.set_xlabel("code")
+    axis.set_ylabel(ylabel)
+    axis.set_title(title)
+    axis.grid(True, alpha=0.3)
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / name)
 
 
 def main():
     data = {corner: curves(corner) for corner in CORNERS}
-
-    figure, axis = plt.subplots(figsize=(5.0, 3.2), dpi=100)
-    for corner, (codes, phase, _) in data.items():
-        axis.plot(codes, np.abs(phase), label=corner)
-    axis.set_xlabel("code")
-    axis.set_ylabel("|phase - phase at code 0| (deg)")
-    axis.set_title("S21 phase at 2.45 GHz (schematic)")
-    axis.grid(True, alpha=0.3)
-    axis.legend()
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc/phase_vs_code.png")
-
-    figure, axis = plt.subplots(figsize=(5.0, 3.2), dpi=100)
-    for corner, (codes, _, loss) in data.items():
-        axis.plot(codes, loss, label=corner)
-    axis.axhline(7.0, color="k", linestyle="--", linewidth=0.8)
-    axis.set_xlabel("code")
-    axis.set_ylabel("insertion loss (dB)")
-    axis.set_title("Insertion loss at 2.45 GHz (schematic)")
-    axis.grid(True, alpha=0.3)
-    axis.legend()
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc/loss_vs_code.png")
+    draw(data, 1, "|phase - phase at code 0| (deg)", "S21 phase at 2.45 GHz (schematic)",
+         "phase_vs_code.png")
+    draw(data, 2, "insertion loss (dB)", "Insertion loss at 2.45 GHz (schematic)",
+         "loss_vs_code.png", limit=7.0)
 
 
 if __name__ == "__main__":
