@@ -43,7 +43,10 @@ Xdut RFIN RFOUT D5 D4 D3 D2 D1 D0 VREFH VREFL vdd 0 arrsteer
 .control
 set num_threads=1
 save v(ref) v(rfout)
-option trtol=1
+* A 1 ns step is also the largest step, so the carrier windows are
+* resolved by the truncation error; trtol and reltol are tightened so that
+* the periods of a window agree within 1 deg.
+option trtol=1 reltol=1e-4
 tran 1n 13.5u
 set wr_singlescale
 wrdata func.dat v(ref) v(rfout)

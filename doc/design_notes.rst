@@ -126,9 +126,9 @@ reaches the loads through the DAC, the buffer and the bias.
      - n/a
    * - function_tt, function (deg)
      - >= 240
-     - 267.7
-     - 265.2
-     - 284.2
+     - 267.9
+     - 263.6
+     - 285.4
    * - stability (deg)
      - >= 45
      - 79.8
@@ -360,9 +360,10 @@ are listed below.
    gone. The decks loop with ``foreach``.
 #. **Carrier transient took 9 minutes and then failed.** A transient
    step of 5 ps is also ngspice's largest step, so the whole 13.5 us ran at
-   RF resolution. The deck now gives 1 ns, and ``trtol=1`` lets the
-   truncation error set the step while the carrier is on (16 s, plateau
-   phases agree period to period within 2.0 deg).
+   RF resolution. The deck now gives 1 ns, and ``trtol=1`` with
+   ``reltol=1e-4`` lets the truncation error set the step while the carrier
+   is on (28 s; plateau phases agree period to period within 0.7 deg,
+   against 2.0 deg at the default reltol).
 #. **Trim codes at equal steps of phase missed the fit budget.** On a
    270 deg curve at 12 deg/code they left the bends under-sampled
    (1.5 to 2.0 deg RMS). Codes are now taken at equal steps along the

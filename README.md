@@ -45,8 +45,8 @@ notes, section 2.
 | trim_rms | <= 6 deg | 4.92 deg | tt | met | schematic |
 | settling | <= 2 us | 1.28 us | ss_cold | met | schematic |
 | supply_current | <= 210 uA | 164.4 uA | tt | met | schematic |
-| function_tt | >= 240 deg | 267.7 deg | tt | met | schematic |
-| function | >= 240 deg | 265.2 deg | ss_cold | met | schematic |
+| function_tt | >= 240 deg | 267.9 deg | tt | met | schematic |
+| function | >= 240 deg | 263.6 deg | ss_cold | met | schematic |
 | stability | >= 45 deg | 78.6 deg | ff_hot | met | schematic |
 | startup | <= 5 us | 2.30 us | ss_cold | met | schematic |
 | model_agreement | <= 4 deg | not built | tt | open | model |
