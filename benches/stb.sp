@@ -39,10 +39,10 @@ Xhyb_buf  rfin_buf p2_buf p3_buf rfout_buf 0 arrsteer_hybrid
 Xld_buf   p2_buf a1_buf a2_buf p3_buf b1_buf b2_buf a1v_buf a2v_buf b1v_buf b2v_buf vctl_buf vret_buf 0 arrsteer_loads
 Xseca_buf a1_buf a2_buf arrsteer_coil lval=5.01n
 Xsecb_buf b1_buf b2_buf arrsteer_coil lval=5.01n
-Rea1_buf  a1_buf a1v_buf 1.95
-Rea2_buf  a2_buf a2v_buf 0.975
-Reb1_buf  b1_buf b1v_buf 1.95
-Reb2_buf  b2_buf b2v_buf 0.975
+Rea1_buf  a1_buf a1v_buf 1.95 tc1=5.0e-3 tc2=8.3e-6
+Rea2_buf  a2_buf a2v_buf 0.975 tc1=5.0e-3 tc2=8.3e-6
+Reb1_buf  b1_buf b1v_buf 1.95 tc1=5.0e-3 tc2=8.3e-6
+Reb2_buf  b2_buf b2v_buf 0.975 tc1=5.0e-3 tc2=8.3e-6
 Rin_buf   rfin_buf 0 50
 Rout_buf  rfout_buf 0 50
 Cwv_buf   vctl_buf 0 300f
@@ -59,10 +59,10 @@ Xhyb_vret  rfin_vret p2_vret p3_vret rfout_vret 0 arrsteer_hybrid
 Xld_vret   p2_vret a1_vret a2_vret p3_vret b1_vret b2_vret a1v_vret a2v_vret b1v_vret b2v_vret vctl_vret vret_vret 0 arrsteer_loads
 Xseca_vret a1_vret a2_vret arrsteer_coil lval=5.01n
 Xsecb_vret b1_vret b2_vret arrsteer_coil lval=5.01n
-Rea1_vret  a1_vret a1v_vret 1.95
-Rea2_vret  a2_vret a2v_vret 0.975
-Reb1_vret  b1_vret b1v_vret 1.95
-Reb2_vret  b2_vret b2v_vret 0.975
+Rea1_vret  a1_vret a1v_vret 1.95 tc1=5.0e-3 tc2=8.3e-6
+Rea2_vret  a2_vret a2v_vret 0.975 tc1=5.0e-3 tc2=8.3e-6
+Reb1_vret  b1_vret b1v_vret 1.95 tc1=5.0e-3 tc2=8.3e-6
+Reb2_vret  b2_vret b2v_vret 0.975 tc1=5.0e-3 tc2=8.3e-6
 Rin_vret   rfin_vret 0 50
 Rout_vret  rfout_vret 0 50
 Cwv_vret   vctl_vret 0 300f
@@ -79,10 +79,10 @@ Xhyb_fol  rfin_fol p2_fol p3_fol rfout_fol 0 arrsteer_hybrid
 Xld_fol   p2_fol a1_fol a2_fol p3_fol b1_fol b2_fol a1v_fol a2v_fol b1v_fol b2v_fol vctl_fol vret_fol 0 arrsteer_loads
 Xseca_fol a1_fol a2_fol arrsteer_coil lval=5.01n
 Xsecb_fol b1_fol b2_fol arrsteer_coil lval=5.01n
-Rea1_fol  a1_fol a1v_fol 1.95
-Rea2_fol  a2_fol a2v_fol 0.975
-Reb1_fol  b1_fol b1v_fol 1.95
-Reb2_fol  b2_fol b2v_fol 0.975
+Rea1_fol  a1_fol a1v_fol 1.95 tc1=5.0e-3 tc2=8.3e-6
+Rea2_fol  a2_fol a2v_fol 0.975 tc1=5.0e-3 tc2=8.3e-6
+Reb1_fol  b1_fol b1v_fol 1.95 tc1=5.0e-3 tc2=8.3e-6
+Reb2_fol  b2_fol b2v_fol 0.975 tc1=5.0e-3 tc2=8.3e-6
 Rin_fol   rfin_fol 0 50
 Rout_fol  rfout_fol 0 50
 Cwv_fol   vctl_fol 0 300f

@@ -161,7 +161,7 @@ Each block bench was run at tt, ss_cold and ff_hot with
 ``signoff sim signoff/arrsteer.toml BENCH --corner CORNER`` (``make cv``
 and so on), on the schematic. The varactor's C-V, from ``cv``, is given in the
 following table (a two-finger slice at VSB = 0.45 V, corner tt; ss_cold and
-ff_hot move the centre by +15 and -20 mV and the widths by under 2 %).
+ff_hot move the centre by +13 and -19 mV and the widths by under 2 %).
 
 .. list-table::
    :header-rows: 1
@@ -358,6 +358,14 @@ are listed below.
 #. **Control loops lost their vectors.** A vector made with ``let`` lives
    in the current plot, so after each ``sp`` analysis the loop counter was
    gone. The decks loop with ``foreach``.
+#. **Bias bench transient stopped with "Timestep too small" at 105 C.** It
+   happened only while the loop-gain copies in the bench ran their
+   transient with the loop opened, and a standalone 105 C transient ran.
+   The bench shorts the breaks for the transient and restores them after;
+   the root cause was not found, and no whole-circuit run shows it.
+#. **stb could not measure its crossings.** ``meas`` found no vector made
+   with ``let``. The deck finds the last point above 0 dB from the vector
+   itself, at 40 points a decade.
 #. **Carrier transient took 9 minutes and then failed.** A transient
    step of 5 ps is also ngspice's largest step, so the whole 13.5 us ran at
    RF resolution. The deck now gives 1 ns, and ``trtol=1`` with
