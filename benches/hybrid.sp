@@ -15,7 +15,15 @@ arrsteer hybrid: passive hybrid with ideal reflective loads round the circle
 .param tdel={(180-theta)/(720*2.45e9)+1e-15}
 
 Vdd   nvdd 0 {vdd}
-Xhyb  RFIN P2 P3 RFOUT 0 arrsteer_hybrid
+
+* centring state 4 (CEN 100) through 1 kohm
+Vcen2 cen2s 0 {vdd}
+Vcen1 cen1s 0 0
+Vcen0 cen0s 0 0
+Rcen2 cen2s CEN2 1k
+Rcen1 cen1s CEN1 1k
+Rcen0 cen0s CEN0 1k
+Xhyb  RFIN P2 P3 RFOUT CEN2 CEN1 CEN0 nvdd 0 arrsteer_hybrid
 Tl2   P2 0 s2 0 Z0=50 TD={tdel}
 Rs2   s2 0 1u
 Tl3   P3 0 s3 0 Z0=50 TD={tdel}

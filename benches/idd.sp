@@ -29,10 +29,18 @@ Rd2 d2s D2 1k
 Rd1 d1s D1 1k
 Rd0 d0s D0 1k
 
+* centring state 4 (CEN 100) through 1 kohm
+Vcen2 cen2s 0 {vdd}
+Vcen1 cen1s 0 0
+Vcen0 cen0s 0 0
+Rcen2 cen2s CEN2 1k
+Rcen1 cen1s CEN1 1k
+Rcen0 cen0s CEN0 1k
+
 Rin   RFIN 0 50
 Rout  RFOUT 0 50
 
-Xdut RFIN RFOUT D5 D4 D3 D2 D1 D0 VREFH VREFL vdd 0 arrsteer
+Xdut RFIN RFOUT D5 D4 D3 D2 D1 D0 CEN2 CEN1 CEN0 VREFH VREFL vdd 0 arrsteer
 
 .control
 set num_threads=1

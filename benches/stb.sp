@@ -31,11 +31,19 @@ Rd2 d2s d2 1k
 Rd1 d1s d1 1k
 Rd0 d0s d0 1k
 
+* centring state 4 (CEN 100) through 1 kohm
+Vcen2 cen2s 0 {vdd}
+Vcen1 cen1s 0 0
+Vcen0 cen0s 0 0
+Rcen2 cen2s CEN2 1k
+Rcen1 cen1s CEN1 1k
+Rcen0 cen0s CEN0 1k
+
 *==== buffer loop, opened at INN ========================================
 Xdac_buf  d5 d4 d3 d2 d1 d0 VREFH VREFL vdac_buf vmid_buf vdd 0 arrsteer_dac
 Xbuf_buf  vdac_buf inn_buf vctl_buf ib_buf vdd 0 arrsteer_buf
 Xbias_buf vmid_buf vctl_buf vret_buf ib_buf vdd 0 vret_buf vrepl_buf vrepl_buf arrsteer_bias
-Xhyb_buf  rfin_buf p2_buf p3_buf rfout_buf 0 arrsteer_hybrid
+Xhyb_buf  rfin_buf p2_buf p3_buf rfout_buf cen2 cen1 cen0 vdd 0 arrsteer_hybrid
 Xld_buf   p2_buf a1_buf a2_buf p3_buf b1_buf b2_buf a1v_buf a2v_buf b1v_buf b2v_buf vctl_buf vret_buf 0 arrsteer_loads
 Xseca_buf a1_buf a2_buf arrsteer_coil lval=5.01n
 Xsecb_buf b1_buf b2_buf arrsteer_coil lval=5.01n
@@ -55,7 +63,7 @@ Vinj_buf  inj_buf 0 dc 0 ac 1
 Xdac_vret  d5 d4 d3 d2 d1 d0 VREFH VREFL vdac_vret vmid_vret vdd 0 arrsteer_dac
 Xbuf_vret  vdac_vret vctl_vret vctl_vret ib_vret vdd 0 arrsteer_buf
 Xbias_vret vmid_vret vctl_vret vret_vret ib_vret vdd 0 vrets_vret vrepl_vret vrepl_vret arrsteer_bias
-Xhyb_vret  rfin_vret p2_vret p3_vret rfout_vret 0 arrsteer_hybrid
+Xhyb_vret  rfin_vret p2_vret p3_vret rfout_vret cen2 cen1 cen0 vdd 0 arrsteer_hybrid
 Xld_vret   p2_vret a1_vret a2_vret p3_vret b1_vret b2_vret a1v_vret a2v_vret b1v_vret b2v_vret vctl_vret vret_vret 0 arrsteer_loads
 Xseca_vret a1_vret a2_vret arrsteer_coil lval=5.01n
 Xsecb_vret b1_vret b2_vret arrsteer_coil lval=5.01n
@@ -75,7 +83,7 @@ Vinj_vret inj_vret 0 dc 0 ac 1
 Xdac_fol  d5 d4 d3 d2 d1 d0 VREFH VREFL vdac_fol vmid_fol vdd 0 arrsteer_dac
 Xbuf_fol  vdac_fol vctl_fol vctl_fol ib_fol vdd 0 arrsteer_buf
 Xbias_fol vmid_fol vctl_fol vret_fol ib_fol vdd 0 vret_fol vrepl_fol vrepls_fol arrsteer_bias
-Xhyb_fol  rfin_fol p2_fol p3_fol rfout_fol 0 arrsteer_hybrid
+Xhyb_fol  rfin_fol p2_fol p3_fol rfout_fol cen2 cen1 cen0 vdd 0 arrsteer_hybrid
 Xld_fol   p2_fol a1_fol a2_fol p3_fol b1_fol b2_fol a1v_fol a2v_fol b1v_fol b2v_fol vctl_fol vret_fol 0 arrsteer_loads
 Xseca_fol a1_fol a2_fol arrsteer_coil lval=5.01n
 Xsecb_fol b1_fol b2_fol arrsteer_coil lval=5.01n

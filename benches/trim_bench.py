@@ -52,7 +52,7 @@ Rrefh  refh VREFH 100
 Vrefl  refl 0 {vrefl}
 Rrefl  refl VREFL 100
 {bits}
-Xdut RFIN RFOUT D5 D4 D3 D2 D1 D0 VREFH VREFL vdd 0 arrsteer
+Xdut RFIN RFOUT D5 D4 D3 D2 D1 D0 CEN2 CEN1 CEN0 VREFH VREFL vdd 0 arrsteer
 Vp1 RFIN 0 dc 0 ac 1 portnum 1 z0 50
 Vp2 RFOUT 0 dc 0 ac 1 portnum 2 z0 50
 
@@ -87,6 +87,9 @@ def bits():
     for bit in range(5, -1, -1):
         lines.append(f"Vd{bit} d{bit}s 0 0")
         lines.append(f"Rd{bit} d{bit}s D{bit} 1k")
+    for bit in range(2, -1, -1):
+        lines.append(f"Vcen{bit} cen{bit}s 0 0")
+        lines.append(f"Rcen{bit} cen{bit}s CEN{bit} 1k")
     return "\n".join(lines)
 
 

@@ -5,11 +5,11 @@
 * estimates and the estimated wire loads, which are ideal elements and
 * so stay out of the drawn loads cell.
 
-.subckt arrsteer RFIN RFOUT D5 D4 D3 D2 D1 D0 VREFH VREFL VDD VSS
+.subckt arrsteer RFIN RFOUT D5 D4 D3 D2 D1 D0 CEN2 CEN1 CEN0 VREFH VREFL VDD VSS
 
 *==== RF path ==========================================================
 
-Xhyb    RFIN P2 P3 RFOUT VSS arrsteer_hybrid
+Xhyb    RFIN P2 P3 RFOUT CEN2 CEN1 CEN0 VDD VSS arrsteer_hybrid
 Xloads  P2 A1 A2 P3 B1 B2 A1V A2V B1V B2V VCTL VRET VSS arrsteer_loads
 
 * 120 ohm, 40 deg section coils, Z sin(theta)/w

@@ -5,7 +5,7 @@
 * is a pi of one coil and two shunt MIMs; the two MIMs that meet at a
 * port are merged into one.
 
-.subckt arrsteer_hybrid P1 P2 P3 P4 VSS
+.subckt arrsteer_hybrid P1 P2 P3 P4 CEN2 CEN1 CEN0 VDD VSS
 
 * series arms, 35.4 ohm: L = Z/w
 Xser12 P1 P2 arrsteer_coil lval=2.297n

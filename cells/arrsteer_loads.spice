@@ -7,6 +7,33 @@
 * A1V A2V B1V B2V are the varactors' source-drain nets, split from the
 * RF nodes so that the estimates can sit outside this cell.
 
+*==== varactor =========================================================
+
+* One instance per gate finger, as the layout is extracted: the kit's
+* body resistance is a fixed value per instance, so a merged nf=50
+* device would show half the Q of what is drawn.
+.subckt arrsteer_loads_fingers RF G B
+XF0 RF G RF B sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=0.725 as=0.725 pd=0.29 ps=0.29
+XF1 RF G RF B sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=0.725 as=0.725 pd=0.29 ps=0.29
+XF2 RF G RF B sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=0.725 as=0.725 pd=0.29 ps=0.29
+XF3 RF G RF B sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=0.725 as=0.725 pd=0.29 ps=0.29
+XF4 RF G RF B sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=0.725 as=0.725 pd=0.29 ps=0.29
+XF5 RF G RF B sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=0.725 as=0.725 pd=0.29 ps=0.29
+XF6 RF G RF B sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=0.725 as=0.725 pd=0.29 ps=0.29
+XF7 RF G RF B sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=0.725 as=0.725 pd=0.29 ps=0.29
+XF8 RF G RF B sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=0.725 as=0.725 pd=0.29 ps=0.29
+XF9 RF G RF B sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=0.725 as=0.725 pd=0.29 ps=0.29
+.ends arrsteer_loads_fingers
+
+* 50 fingers of 5 um, 1.45 pF inverted, 0.26 pF depleted
+.subckt arrsteer_loads_varactor RF G B
+XG0 RF G B arrsteer_loads_fingers
+XG1 RF G B arrsteer_loads_fingers
+XG2 RF G B arrsteer_loads_fingers
+XG3 RF G B arrsteer_loads_fingers
+XG4 RF G B arrsteer_loads_fingers
+.ends arrsteer_loads_varactor
+
 .subckt arrsteer_loads PA A1 A2 PB B1 B2 A1V A2V B1V B2V VCTL VRET VSS
 
 *==== load A =========================================================
@@ -15,14 +42,10 @@
 * the arc off Gamma = +1; bottom plate on the hybrid side
 XCBA   A1 PA  sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
 
-* varactors, L = 0.5 um for Q >= 20 with r about 5.7; 50 fingers of
-* 5 um give 1.45 pF inverted, 0.26 pF depleted each
-XVA1   A1V VRET A1V VSS sky130_fd_pr__nfet_01v8 L=0.5 W=250 nf=50
-+      ad=36.25 as=37.7 pd=14.5 ps=25.08
-XVA2   A2V VRET A2V VSS sky130_fd_pr__nfet_01v8 L=0.5 W=250 nf=50
-+      ad=36.25 as=37.7 pd=14.5 ps=25.08
-XVA3   A2V VRET A2V VSS sky130_fd_pr__nfet_01v8 L=0.5 W=250 nf=50
-+      ad=36.25 as=37.7 pd=14.5 ps=25.08
+* varactors, L = 0.5 um for Q >= 20 with r about 5.7
+XVA1   A1V VRET VSS arrsteer_loads_varactor
+XVA2   A2V VRET VSS arrsteer_loads_varactor
+XVA3   A2V VRET VSS arrsteer_loads_varactor
 
 * bias resistors, 40 kohm: above 20 kohm for the RF node, and
 * 40 kohm x 3.5 pF = 140 ns for settling
@@ -38,12 +61,9 @@ XCRA3  VRET VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 
 XCBB   B1 PB  sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
 
-XVB1   B1V VRET B1V VSS sky130_fd_pr__nfet_01v8 L=0.5 W=250 nf=50
-+      ad=36.25 as=37.7 pd=14.5 ps=25.08
-XVB2   B2V VRET B2V VSS sky130_fd_pr__nfet_01v8 L=0.5 W=250 nf=50
-+      ad=36.25 as=37.7 pd=14.5 ps=25.08
-XVB3   B2V VRET B2V VSS sky130_fd_pr__nfet_01v8 L=0.5 W=250 nf=50
-+      ad=36.25 as=37.7 pd=14.5 ps=25.08
+XVB1   B1V VRET VSS arrsteer_loads_varactor
+XVB2   B2V VRET VSS arrsteer_loads_varactor
+XVB3   B2V VRET VSS arrsteer_loads_varactor
 
 XRB1   VCTL B1 VSS sky130_fd_pr__res_high_po W=0.35 L=42
 XRB2   VCTL B2 VSS sky130_fd_pr__res_high_po W=0.35 L=42
