@@ -6,6 +6,11 @@ arrsteer sp: S-parameters of the whole path at every code
 * DAC, buffer and bias as in use. One Touchstone file per code, read
 * by the post script.
 
+.include cells/arrsteer_coil.spice
+.include cells/arrsteer_loads.spice
+.include cells/arrsteer_dac.spice
+.include cells/arrsteer_buf.spice
+.include cells/arrsteer_bias.spice
 .include cells/arrsteer_hybrid.spice
 .include cells/arrsteer.spice
 
