@@ -28,6 +28,32 @@ XV2  ndd ngd nsd 0 sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=2 ad=1.45 as=1.51 pd=0.
 
 Vdd  nvdd 0 {vdd}
 
+* drawn loads and one schematic varactor, each RF node driven through
+* 1 F and biased from VCTL through 1 H, so that the bias adds no loss
+.include cells/arrsteer_loads.spice
+Vlctl nlctl 0 {vsb}
+Vlret nlret 0 {vsb+vgs}
+Rlpa  lpa 0 1meg
+Rlpb  lpb 0 1meg
+Xload lpa la1 la2 lpb lb1 lb2 la1v la2v lb1v lb2v nlctl nlret 0 arrsteer_loads
+Xsch  lsch nlret 0 arrsteer_loads_varactor
+
+Vqsch nqsch 0 dc 0 ac 1
+Cqsch nqsch lsch 1
+Lqsch lsch nlctl 1
+Vqa1v nqa1v 0 dc 0 ac 1
+Cqa1v nqa1v la1v 1
+Lqa1v la1v nlctl 1
+Vqa2v nqa2v 0 dc 0 ac 1
+Cqa2v nqa2v la2v 1
+Lqa2v la2v nlctl 1
+Vqb1v nqb1v 0 dc 0 ac 1
+Cqb1v nqb1v lb1v 1
+Lqb1v lb1v nlctl 1
+Vqb2v nqb2v 0 dc 0 ac 1
+Cqb2v nqb2v lb2v 1
+Lqb2v lb2v nlctl 1
+
 .control
 set num_threads=1
 let npts = 49
@@ -115,6 +141,44 @@ foreach tc -40 27 105
   echo "cv_q_model_$tl = $&qmodel"
   echo "cv_q_hand_$tl = $&qhand"
   echo "cv_rest_w250_ohm_$tl = $&rest250"
+
+  * loads against the schematic varactor, 0.35 V below, at and above the centre
+  set vcenter = "$&vcen"
+  foreach point 0 1 2
+    if $point = 0
+      set pname = dep
+    end
+    if $point = 1
+      set pname = cen
+    end
+    if $point = 2
+      set pname = inv
+    end
+    let vgl = 0.45 + $vcenter + 0.35*($point - 1)
+    alter vlret dc = $&vgl
+    ac lin 1 2.45e9 2.45e9
+    let ysch = -i(vqsch)
+    let ya1v = -i(vqa1v)
+    let ya2v = -i(vqa2v)
+    let yb1v = -i(vqb1v)
+    let yb2v = -i(vqb2v)
+    let qsch = imag(ysch)/real(ysch)
+    let qa1v = imag(ya1v)/real(ya1v)
+    let qa2v = imag(ya2v)/real(ya2v)
+    let qb1v = imag(yb1v)/real(yb1v)
+    let qb2v = imag(yb2v)/real(yb2v)
+    let csch = 1e15*imag(ysch)/omega
+    let ca1v = 1e15*imag(ya1v)/omega
+    let ca2v = 1e15*imag(ya2v)/omega
+    echo "cv_q_sch_{$pname}_$tl = $&qsch"
+    echo "cv_q_a1v_{$pname}_$tl = $&qa1v"
+    echo "cv_q_a2v_{$pname}_$tl = $&qa2v"
+    echo "cv_q_b1v_{$pname}_$tl = $&qb1v"
+    echo "cv_q_b2v_{$pname}_$tl = $&qb2v"
+    echo "cv_c_sch_ff_{$pname}_$tl = $&csch"
+    echo "cv_c_a1v_ff_{$pname}_$tl = $&ca1v"
+    echo "cv_c_a2v_ff_{$pname}_$tl = $&ca2v"
+  end
 end
 .endc
 .end
