@@ -40,12 +40,12 @@ LAYERS = {
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5),
           "met3": (70, 5), "met4": (71, 5)}
 
-# cut: size, space, enclosure by the metal on each side
+# cut: size, space, enclosure by the metals above and below
 CUTS = {
-    "mcon": ("li",   "met1", 0.17, 0.19, 0.06),
-    "via":  ("met1", "met2", 0.15, 0.17, 0.085),
-    "via2": ("met2", "met3", 0.20, 0.20, 0.085),
-    "via3": ("met3", "met4", 0.20, 0.20, 0.09),
+    "mcon": (0.17, 0.19, 0.06),
+    "via":  (0.15, 0.17, 0.085),
+    "via2": (0.20, 0.20, 0.085),
+    "via3": (0.20, 0.20, 0.09),
 }
 STACK = ["li", "met1", "met2", "met3", "met4"]
 VIA_OF = {"li": "mcon", "met1": "via", "met2": "via2", "met3": "via3"}
@@ -97,7 +97,7 @@ class Canvas:
             self.box(level, x1, y1, x2, y2)
         for level in STACK[first:last]:
             cut = VIA_OF[level]
-            _, _, size, space, margin = CUTS[cut]
+            size, space, margin = CUTS[cut]
             self.cuts(cut, x1, y1, x2, y2, size, space, margin)
 
 
@@ -300,10 +300,6 @@ def draw_load(canvas):
 
 #==== top cell ===========================================================
 
-PORT_ORDER = ["PA", "A1", "A2", "PB", "B1", "B2", "A1V", "A2V", "B1V", "B2V",
-              "VCTL", "VRET", "VSS"]
-
-
 def build(path):
     layout = db.Layout()
     layout.dbu = 0.001
@@ -316,11 +312,9 @@ def build(path):
 
     canvas = Canvas(layout, top)
     for name, (layer, x, y) in ports.items():
-        if name in ("VCTL", "VRET", "VSS"):
-            canvas.label(layer, name, x, y)
-            continue
         canvas.label(layer, name, x, y)
-        canvas.label(layer, name.replace("A", "B"), -x, y)
+        if name not in ("VCTL", "VRET", "VSS"):
+            canvas.label(layer, name.replace("A", "B"), -x, y)
 
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     layout.write(path)
