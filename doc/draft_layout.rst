@@ -107,6 +107,9 @@ following table.
      - ``arrsteer_loads.wiring_fF`` = 1940.4
    * - ``signoff run signoff/arrsteer_loads.toml --only drc,lvs,faults``
      - fault ``split_a2v`` caught by lvs (A2V and B2V each split in two nets)
+   * - ``signoff run signoff/arrsteer_loads.toml``
+     - phase_range 239.85 deg at tt, 238.73 at ss_cold, 247.39 at ff_hot
+       (extracted, limit 240), so the row is open (section 4)
 
 The planted fault, ``tests/faults/split_a2v.patch``, shortens the met2 bar
 that joins the two A2 varactors by one array pitch. A copy of the project
@@ -250,6 +253,10 @@ given in the following table.
 
 The top cell still carries the estimated wire loads on A1, A2, B1 and B2, so
 the extracted runs count that wiring twice.
+
+The phase_range row of the loads' configuration stands in the pending list
+with a ``tool:`` reason until the extraction gives each finger its own
+junction, or the project signs off its own extracted netlist.
 
 5 Design failures
 =================
