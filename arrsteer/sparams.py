@@ -12,9 +12,11 @@ import numpy as np
 import skrf
 
 from arrsteer import MeasurementError, report, run
+from arrsteer.trim import choose_state
 
 REFERENCE_OHM = 50.0
 CODE_PATTERN  = re.compile(r"(\d+)$")
+STATE_PATTERN = re.compile(r"^(sp|meas)_s(\d+)_(\d+)$")
 
 
 @dataclass
@@ -117,6 +119,35 @@ def load(paths):
     return networks
 
 
+def load_states(folder, kind="sp"):
+    """Networks of every centring state, {state: [(code, Network), ...]}.
+
+    `kind` is "sp" for the corner's sweep (sp_sS_CODE.s2p) or "meas" for
+    the tester's 27 C measurement (meas_sS_CODE.s2p).
+    """
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise MeasurementError(f"{folder}: folder not found")
+    grouped = {}
+    for path in sorted(folder.glob(f"{kind}_s*_*.s2p")):
+        match = STATE_PATTERN.match(path.stem)
+        if match is None or match.group(1) != kind:
+            raise MeasurementError(f"{path}: name is not {kind}_sSTATE_CODE.s2p")
+        grouped.setdefault(int(match.group(2)), []).append(path)
+    if not grouped:
+        raise MeasurementError(f"{folder}: no {kind}_sSTATE_CODE.s2p files")
+    return {state: load(paths) for state, paths in sorted(grouped.items())}
+
+
+def measurement(networks):
+    """The trim's view of one state: frequency and [code, frequency] S21, S11."""
+    grid = networks[0][1].f
+    return {"codes": np.array([code for code, _ in networks]),
+            "frequency_hz": grid,
+            "s21": np.array([network.s[:, 1, 0] for _, network in networks]),
+            "s11": np.array([network.s[:, 0, 0] for _, network in networks])}
+
+
 # ----------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------
@@ -174,22 +205,64 @@ def figures(networks, fmin=2.40e9, fmax=2.50e9):
 # Command line
 # ----------------------------------------------------------------------
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m arrsteer.sparams",
-                                     description="S-parameter figures of the sp bench")
-    parser.add_argument("paths", nargs="+", help="folder of sp_NN.s2p files, or the files")
-    parser.add_argument("--fmin", type=float, default=2.40e9)
-    parser.add_argument("--fmax", type=float, default=2.50e9)
-    arguments = parser.parse_args(argv)
+def write_state(path, state):
+    """One-point ngspice raw file holding the chosen state, for `load`."""
+    Path(path).write_text("Title: centring state\nDate: -\nPlotname: trim\nFlags: real\n"
+                          "No. Variables: 1\nNo. Points: 1\nVariables:\n\t0\tstate\tnotype\n"
+                          f"Values:\n 0\t{int(state)}\n")
 
-    networks = load(arguments.paths)
-    result = figures(networks, arguments.fmin, arguments.fmax)
 
+def _print_table(networks, result):
     print(f"# {len(networks)} codes, {networks[0][0]} to {networks[-1][0]}")
     print("# f_GHz     range_deg  il_max_db  il_pp_db  rl_min_db")
     for row in zip(result.frequency_hz, result.range_per_f, result.il_max_per_f,
                    result.il_pp_per_f, result.rl_min_per_f):
         print(f"# {row[0] / 1e9:8.4f}  {row[1]:9.2f}  {row[2]:9.3f}  {row[3]:8.3f}  {row[4]:9.3f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m arrsteer.sparams",
+                                     description="S-parameter figures of the sp bench")
+    parser.add_argument("paths", nargs="+",
+                        help="run folder of the sp bench, or sp_NN.s2p files of one state")
+    parser.add_argument("--fmin", type=float, default=2.40e9)
+    parser.add_argument("--fmax", type=float, default=2.50e9)
+    parser.add_argument("--choose", action="store_true",
+                        help="only choose the centring state and write state.raw for ngspice")
+    arguments = parser.parse_args(argv)
+
+    # a run folder of the bench holds the tester's measurement in every
+    # state and the corner's sweep in the state chosen from it
+    folder = Path(arguments.paths[0])
+    if arguments.choose or (len(arguments.paths) == 1 and folder.is_dir()
+                            and any(folder.glob("meas_s*_*.s2p"))):
+        if len(arguments.paths) != 1 or not folder.is_dir():
+            raise MeasurementError("the state choice takes one run folder")
+        measured = load_states(folder, "meas")
+        state, scores = choose_state({key: measurement(value) for key, value in measured.items()})
+        print("# state  edge_loss_27c_db  match_27c_db")
+        for score in scores:
+            mark = "  <- trim" if score.state == state else ""
+            print(f"# {score.state:5d}  {score.edge_loss_db:16.3f}  {score.match_db:12.2f}{mark}")
+
+        if arguments.choose:
+            write_state(folder / "state.raw", state)
+            print(f"state = {state}")
+            return
+
+        swept = load_states(folder, "sp")
+        if state not in swept:
+            raise MeasurementError(f"the trim chooses state {state}, but the sweep holds "
+                                   f"states {sorted(swept)}")
+        networks = swept[state]
+        result = figures(networks, arguments.fmin, arguments.fmax)
+        _print_table(networks, result)
+        report({"state": state, **result.summary()})
+        return
+
+    networks = load(arguments.paths)
+    result = figures(networks, arguments.fmin, arguments.fmax)
+    _print_table(networks, result)
     report(result.summary())
 
 

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
@@ -13,6 +14,10 @@ CODES      = 64
 MIN_POINTS = 12
 STATES     = 11
 STEP_DEG   = 22.5
+
+CENTRING_STATES = 8
+BAND_EDGES_HZ   = (2.40e9, 2.50e9)
+TIE_DB          = 1e-3
 
 
 @dataclass
@@ -65,6 +70,110 @@ def _direction(phases, name):
 
 def _wrap(degrees):
     return (np.asarray(degrees) + 180.0) % 360.0 - 180.0
+
+
+# ----------------------------------------------------------------------
+# Centring state
+# ----------------------------------------------------------------------
+
+@dataclass
+class StateScore:
+    """Worst measured loss at the band edges and worst match over the band."""
+    state:         int
+    edge_loss_db:  float
+    match_db:      float
+
+
+def _state_data(state, data):
+    try:
+        state = int(state)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"garbled centring state {state!r}") from error
+    if not 0 <= state < CENTRING_STATES:
+        raise MeasurementError(f"centring state {state} must lie in 0..{CENTRING_STATES - 1}")
+    try:
+        frequency = np.asarray(data["frequency_hz"], dtype=float)
+        s21 = np.asarray(data["s21"], dtype=complex)
+        s11 = np.asarray(data["s11"], dtype=complex)
+    except (KeyError, TypeError, ValueError) as error:
+        raise MeasurementError(f"state {state}: garbled measurement ({error})") from error
+    if frequency.ndim != 1 or s21.ndim != 2 or s21.shape != s11.shape or s21.shape[1] != frequency.size:
+        raise MeasurementError(f"state {state}: S21 and S11 must be [code, frequency] arrays "
+                               f"matching {frequency.size} frequencies")
+    if s21.shape[0] < 1:
+        raise MeasurementError(f"state {state}: no measured codes")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(s21)) and np.all(np.isfinite(s11))):
+        raise MeasurementError(f"state {state}: non-finite values")
+    if np.any(s21 == 0) or np.any(s11 == 0):
+        raise MeasurementError(f"state {state}: zero S21 or S11")
+    return state, frequency, s21, s11
+
+
+def score_state(state, data, edges=BAND_EDGES_HZ):
+    """Score of one state from its measured codes (see choose_state)."""
+    state, frequency, s21, s11 = _state_data(state, data)
+    columns = []
+    for edge in edges:
+        hits = np.flatnonzero(np.isclose(frequency, edge, rtol=1e-6, atol=0))
+        if hits.size == 0:
+            raise MeasurementError(f"state {state}: no measurement at {edge / 1e9:g} GHz")
+        columns.append(hits[0])
+    loss = -20 * np.log10(np.abs(s21[:, columns]))
+    match = -20 * np.log10(np.abs(s11))
+    return StateScore(state=state, edge_loss_db=float(loss.max()), match_db=float(match.min()))
+
+
+def choose_state(measured, by="loss", edges=BAND_EDGES_HZ):
+    """Centring state of the hybrid from the tester's measured codes.
+
+    `measured` maps each state to a dict of `frequency_hz` and the
+    `s21` and `s11` arrays indexed [code, frequency]. By loss, the state
+    with the smallest worst loss at the band edges wins, because a loss
+    taken at band centre alone ranks under-capacitive states best; a tie
+    within 1 mdB goes to the better match, then to the lower state. By
+    match, the best worst return loss over the band wins, ties to the
+    smaller edge loss. Returns (state, list of StateScore by state).
+    """
+    if by not in ("loss", "match"):
+        raise MeasurementError(f"unknown state rule {by!r}, use 'loss' or 'match'")
+    if not hasattr(measured, "items") or not measured:
+        raise MeasurementError("no centring states measured")
+    scores = sorted((score_state(state, data, edges) for state, data in measured.items()),
+                    key=lambda score: score.state)
+    if len({score.state for score in scores}) != len(scores):
+        raise MeasurementError("a centring state is given twice")
+
+    def better(left, right):
+        primary = ("edge_loss_db", -1) if by == "loss" else ("match_db", 1)
+        secondary = ("match_db", 1) if by == "loss" else ("edge_loss_db", -1)
+        for name, sign in (primary, secondary):
+            difference = sign * (getattr(left, name) - getattr(right, name))
+            if abs(difference) > TIE_DB:
+                return difference > 0
+        return left.state < right.state
+
+    best = scores[0]
+    for score in scores[1:]:
+        if better(score, best):
+            best = score
+    return best.state, scores
+
+
+def read_codes(path):
+    """Measurement codes from the committed ngspice include."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: file not found")
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.replace("(", " ( ").replace(")", " ) ").split()
+        if words[:3] == ["set", "trim_codes", "="]:
+            if len(words) < 5 or words[3] != "(" or words[-1] != ")":
+                raise MeasurementError(f"{path}: garbled trim_codes line")
+            codes = _codes(words[4:-1], "trim codes")
+            if codes.size < MIN_POINTS or np.unique(codes).size != codes.size:
+                raise MeasurementError(f"{path}: {codes.size} trim codes, {MIN_POINTS} distinct ones needed")
+            return np.sort(codes)
+    raise MeasurementError(f"{path}: no 'set trim_codes = ( ... )' line")
 
 
 # ----------------------------------------------------------------------

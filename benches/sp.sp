@@ -1,10 +1,11 @@
-arrsteer sp: S-parameters of the whole path at every code
+arrsteer sp: S-parameters of the whole path at every code, trimmed state
 *--------------------------------------------------------------------
-* sp.sp   two-port S-parameters at all 64 codes
+* sp.sp   two-port S-parameters at every code
 *--------------------------------------------------------------------
 * Every block is transistors: the code reaches the loads through the
-* DAC, buffer and bias as in use. One Touchstone file per code, read
-* by the post script.
+* DAC, buffer and bias as in use. The tester's 27 C, 1.8 V measurement
+* at the trim's codes and the corner's sweep run in one ngspice run, so
+* that both see one mismatch draw.
 
 .include cells/arrsteer_coil.spice
 .include cells/arrsteer_loads.spice
@@ -13,6 +14,8 @@ arrsteer sp: S-parameters of the whole path at every code
 .include cells/arrsteer_bias.spice
 .include cells/arrsteer_hybrid.spice
 .include cells/arrsteer.spice
+.include benches/trim_codes.inc
+.include benches/nodesets.inc
 
 * supplies and references through their source impedance
 Vdd    vdd 0 {vdd}
@@ -21,24 +24,22 @@ Rrefh  refh VREFH 100
 Vrefl  refl 0 {vrefl}
 Rrefl  refl VREFL 100
 
-* code inputs through 1 kohm
-Vd5 d5s 0 0
-Vd4 d4s 0 0
-Vd3 d3s 0 0
-Vd2 d2s 0 0
-Vd1 d1s 0 0
-Vd0 d0s 0 0
-Rd5 d5s D5 1k
-Rd4 d4s D4 1k
-Rd3 d3s D3 1k
-Rd2 d2s D2 1k
-Rd1 d1s D1 1k
-Rd0 d0s D0 1k
-
-* centring state 4 (CEN 100) through 1 kohm
-Vcen2 cen2s 0 {vdd}
+* code and centring inputs through 1 kohm
+Vd5   d5s   0 0
+Vd4   d4s   0 0
+Vd3   d3s   0 0
+Vd2   d2s   0 0
+Vd1   d1s   0 0
+Vd0   d0s   0 0
+Vcen2 cen2s 0 0
 Vcen1 cen1s 0 0
 Vcen0 cen0s 0 0
+Rd5   d5s   D5   1k
+Rd4   d4s   D4   1k
+Rd3   d3s   D3   1k
+Rd2   d2s   D2   1k
+Rd1   d1s   D1   1k
+Rd0   d0s   D0   1k
 Rcen2 cen2s CEN2 1k
 Rcen1 cen1s CEN1 1k
 Rcen0 cen0s CEN0 1k
@@ -49,11 +50,12 @@ Xdut RFIN RFOUT D5 D4 D3 D2 D1 D0 CEN2 CEN1 CEN0 VREFH VREFL vdd 0 arrsteer
 Vp1 RFIN 0 dc 0 ac 1 portnum 1 z0 50
 Vp2 RFOUT 0 dc 0 ac 1 portnum 2 z0 50
 
+.include benches/tester.inc
+
 .control
 set num_threads=1
-op
-let vsupply = v(vdd)
-set vsup = $&vsupply
+
+*==== corner sweep in the chosen state =================================
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
   let b5 = $vsup*(floor($code/32) % 2)
   let b4 = $vsup*(floor($code/16) % 2)
@@ -69,7 +71,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   alter vd0 dc = $&b0
   sp lin 11 2.40e9 2.50e9
   let Rbase = 50
-  wrs2p sp_{$code}.s2p
+  wrs2p sp_s{$chosen}_{$code}.s2p
 end
 .endc
 .end

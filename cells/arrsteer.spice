@@ -36,13 +36,12 @@ Xbuf    VDAC VCTL VCTL IB VDD VSS arrsteer_buf
 Xbias   VMID VCTL VRET IB VDD VSS VRET VREPL VREPL arrsteer_bias
 
 *==== estimated wire loads =============================================
+* The loads' own nets (A1, A2, B1, B2 and the varactor nets) are drawn
+* and come with their extraction, so only the routing between blocks
+* is estimated here.
 
 Cwire_p2   P2   VSS 30f
 Cwire_p3   P3   VSS 30f
-Cwire_a1   A1   VSS 20f
-Cwire_a2   A2   VSS 20f
-Cwire_b1   B1   VSS 20f
-Cwire_b2   B2   VSS 20f
 Cwire_vctl VCTL VSS 300f
 Cwire_vret VRET VSS 200f
 Cwire_vdac VDAC VSS 50f

@@ -13,16 +13,16 @@
 * body resistance is a fixed value per instance, so a merged nf=50
 * device would show half the Q of what is drawn.
 .subckt arrsteer_loads_fingers RF G B
-XF0 RF G RF B sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=0.725 as=0.725 pd=0.29 ps=0.29
-XF1 RF G RF B sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=0.725 as=0.725 pd=0.29 ps=0.29
-XF2 RF G RF B sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=0.725 as=0.725 pd=0.29 ps=0.29
-XF3 RF G RF B sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=0.725 as=0.725 pd=0.29 ps=0.29
-XF4 RF G RF B sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=0.725 as=0.725 pd=0.29 ps=0.29
-XF5 RF G RF B sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=0.725 as=0.725 pd=0.29 ps=0.29
-XF6 RF G RF B sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=0.725 as=0.725 pd=0.29 ps=0.29
-XF7 RF G RF B sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=0.725 as=0.725 pd=0.29 ps=0.29
-XF8 RF G RF B sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=0.725 as=0.725 pd=0.29 ps=0.29
-XF9 RF G RF B sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=0.725 as=0.725 pd=0.29 ps=0.29
+XF0 RF G RF B sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XF1 RF G RF B sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XF2 RF G RF B sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XF3 RF G RF B sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XF4 RF G RF B sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XF5 RF G RF B sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XF6 RF G RF B sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XF7 RF G RF B sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XF8 RF G RF B sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XF9 RF G RF B sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
 .ends arrsteer_loads_fingers
 
 * 50 fingers of 5 um, 1.45 pF inverted, 0.26 pF depleted

@@ -1,0 +1,78 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# nodesets.py   control-block nodesets for the RF benches
+# ----------------------------------------------------------------------
+"""Writes benches/nodesets.inc from the operating point at tt.
+
+The RF benches solve one operating point per code and state. Without a
+first guess for the bias and buffer loops ngspice falls back to gmin or
+source stepping at every point, which takes two to three times as long.
+The nodesets are only a first guess: every point is still solved to
+convergence, and the startup bench shows that the loops start alone.
+
+    make nodesets        (op of the sp deck at tt, then this script)
+"""
+
+import argparse
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT    = Path(__file__).resolve().parents[1]
+OUTPUT  = ROOT / "benches" / "nodesets.inc"
+KEEP    = re.compile(r"^v\(xdut\.(xbias\.|xbuf\.|vctl\)|vret\)|vmid\)|vdac\)|ib\))")
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+HEADER = """* nodesets.inc   first guess for the control loops (generated)
+* Written by benches/nodesets.py from the operating point of the sp
+* deck at tt, code 0; do not edit by hand.
+"""
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="nodesets from the sp deck's operating point")
+    parser.add_argument("run_deck", help="run.sp of an sp run at tt (signoff sim ... sp --corner tt)")
+    parser.add_argument("--output", default=str(OUTPUT))
+    arguments = parser.parse_args(argv)
+
+    deck = Path(arguments.run_deck).resolve()
+    # the circuit alone: no control blocks, no .end, and none of the
+    # deck's own nodesets, so that the guess is fresh
+    kept, inside = [], False
+    for line in deck.read_text().splitlines():
+        word = line.strip().lower()
+        if word.startswith(".control"):
+            inside = True
+        elif word.startswith(".endc"):
+            inside = False
+        elif not inside and not word.startswith(".nodeset") and word != ".end":
+            kept.append(line)
+    netlist = "\n".join(kept)
+
+    work = deck.parent / "nodesets"
+    work.mkdir(exist_ok=True)
+    (work / ".spiceinit").write_text(SPICEINIT)
+    (work / "op.sp").write_text(netlist.replace(".include cells.spice", f".include {deck.parent}/cells.spice")
+                                + "\n.control\nset num_threads=1\nop\nwrnodev op.ns\n.endc\n.end\n")
+    result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=work, capture_output=True, text=True, timeout=600)
+    found = work / "op.ns"
+    if result.returncode != 0 or not found.is_file():
+        sys.exit(f"ngspice op failed in {work}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+
+    lines = []
+    for line in found.read_text().splitlines():
+        if not line.startswith(".ic "):
+            continue
+        node, value = line[4:].split("=")
+        node = node.strip()
+        if KEEP.match(node):
+            lines.append(f".nodeset {node} = {float(value):.6g}")
+    if len(lines) < 10:
+        sys.exit(f"only {len(lines)} control nodes found in {found}")
+    Path(arguments.output).write_text(HEADER + "\n".join(lines) + "\n")
+    print(f"{len(lines)} nodesets written to {arguments.output}")
+
+
+if __name__ == "__main__":
+    main()

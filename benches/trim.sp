@@ -1,0 +1,94 @@
+arrsteer trim: one trim at 27 C and 1.8 V, checked at the four ends
+*--------------------------------------------------------------------
+* trim.sp   S21 at 2.45 GHz, every code, five conditions
+*--------------------------------------------------------------------
+* The tester's measurement sets the centring state; then S21 at every
+* code is simulated in that state at 27 C, 1.8 V and at the four ends.
+* The post script replays the trim on the measured codes alone and
+* checks the eleven states against the full curves.
+
+.include cells/arrsteer_coil.spice
+.include cells/arrsteer_loads.spice
+.include cells/arrsteer_dac.spice
+.include cells/arrsteer_buf.spice
+.include cells/arrsteer_bias.spice
+.include cells/arrsteer_hybrid.spice
+.include cells/arrsteer.spice
+.include benches/trim_codes.inc
+.include benches/nodesets.inc
+
+* supplies and references through their source impedance
+Vdd    vdd 0 {vdd}
+Vrefh  refh 0 {vrefh}
+Rrefh  refh VREFH 100
+Vrefl  refl 0 {vrefl}
+Rrefl  refl VREFL 100
+
+* code and centring inputs through 1 kohm
+Vd5   d5s   0 0
+Vd4   d4s   0 0
+Vd3   d3s   0 0
+Vd2   d2s   0 0
+Vd1   d1s   0 0
+Vd0   d0s   0 0
+Vcen2 cen2s 0 0
+Vcen1 cen1s 0 0
+Vcen0 cen0s 0 0
+Rd5   d5s   D5   1k
+Rd4   d4s   D4   1k
+Rd3   d3s   D3   1k
+Rd2   d2s   D2   1k
+Rd1   d1s   D1   1k
+Rd0   d0s   D0   1k
+Rcen2 cen2s CEN2 1k
+Rcen1 cen1s CEN1 1k
+Rcen0 cen0s CEN0 1k
+
+Xdut RFIN RFOUT D5 D4 D3 D2 D1 D0 CEN2 CEN1 CEN0 VREFH VREFL vdd 0 arrsteer
+
+* 50 ohm ports at 0 V DC
+Vp1 RFIN 0 dc 0 ac 1 portnum 1 z0 50
+Vp2 RFOUT 0 dc 0 ac 1 portnum 2 z0 50
+
+.include benches/tester.inc
+
+.control
+set num_threads=1
+
+*==== every code at 27 C, 1.8 V and the four ends ======================
+* The loops also pass 27 C at the end supplies and the end temperatures
+* at 1.8 V; only the nominal point and the four ends are simulated.
+foreach vcond 1.8 1.62 1.98
+ foreach tcond 27 -40 105
+  let nominal = ($vcond eq 1.8) + ($tcond eq 27)
+  if nominal ne 1
+  option temp=$tcond
+  alter vdd dc = $vcond
+  let c2 = $vcond*(floor($chosen/4) % 2)
+  let c1 = $vcond*(floor($chosen/2) % 2)
+  let c0 = $vcond*($chosen % 2)
+  alter vcen2 dc = $&c2
+  alter vcen1 dc = $&c1
+  alter vcen0 dc = $&c0
+  foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
+    let b5 = $vcond*(floor($code/32) % 2)
+    let b4 = $vcond*(floor($code/16) % 2)
+    let b3 = $vcond*(floor($code/8) % 2)
+    let b2 = $vcond*(floor($code/4) % 2)
+    let b1 = $vcond*(floor($code/2) % 2)
+    let b0 = $vcond*($code % 2)
+    alter vd5 dc = $&b5
+    alter vd4 dc = $&b4
+    alter vd3 dc = $&b3
+    alter vd2 dc = $&b2
+    alter vd1 dc = $&b1
+    alter vd0 dc = $&b0
+    sp lin 1 2.45e9 2.45e9
+    let Rbase = 50
+    wrs2p end_t{$tcond}_v{$vcond}_s{$chosen}_{$code}.s2p
+  end
+  end
+ end
+end
+.endc
+.end
