@@ -5,10 +5,11 @@
 PYTHON  ?= python3
 CONFIG  := signoff/arrsteer.toml
 CORNER  ?= tt
-PIPPKGS := numpy scipy scikit-rf matplotlib pytest
+PIPPKGS := numpy scipy scikit-rf matplotlib pytest klayout
 
 .PHONY: setup test sparams signoff trim func settle idd stb startup \
-        cv hybrid dac buf bias blocks variant datasheet clean
+        cv hybrid dac buf bias blocks variant datasheet clean \
+        layout extract trim-codes nodesets
 
 #==== set-up ============================================================
 
@@ -19,23 +20,47 @@ setup:
 
 #==== main job and tests ================================================
 
-sparams: setup
+sparams: setup extract
 	signoff sim $(CONFIG) sp --corner $(CORNER)
 
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup extract
 	signoff run $(CONFIG)
+	signoff run signoff/arrsteer_loads.toml
+
+#==== drawn loads ======================================================
+# Magic gives one finger of each varactor net the whole net's source
+# junction again; layout/junctions.py gives each finger its own share.
+
+layout: setup
+	$(PYTHON) layout/loads.py
+
+extract: layout
+	signoff extract signoff/arrsteer_loads.toml
+	$(PYTHON) layout/junctions.py
+
+#==== generated bench inputs ============================================
+# Both are committed. Remake them after a change of the RF path
+# (trim-codes) or of the control blocks (nodesets).
+
+trim-codes: setup extract
+	signoff sim $(CONFIG) sp --corner tt --samples 0 --out build/trim_codes
+	$(PYTHON) benches/trim_codes.py build/trim_codes/spec/sp/tt
+
+nodesets: setup extract
+	signoff sim $(CONFIG) sp --corner tt --samples 0 --out build/nodesets
+	$(PYTHON) benches/nodesets.py build/nodesets/spec/sp/tt/run.sp
 
 #==== row benches, one corner ===========================================
 
-trim func settle idd stb startup: setup
+trim func settle idd stb startup: setup extract
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 #==== block benches, every corner =======================================
 
-cv hybrid dac buf bias: setup
+cv hybrid dac buf bias: setup extract
 	for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) $@ --corner $$corner || exit 1; done
 
 blocks: cv hybrid dac buf bias
@@ -55,7 +80,7 @@ variant: setup
 	mkdir -p build/variant_$(VARIANT)
 	git ls-files -z | xargs -0 tar -cf - | tar -xf - -C build/variant_$(VARIANT)
 	cd build/variant_$(VARIANT) && patch -p1 < benches/variants/$(VARIANT).patch
-	cd build/variant_$(VARIANT) && signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+	cd build/variant_$(VARIANT) && $(MAKE) extract && signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 #==== datasheet curves ==================================================
 # Drawn from the sp runs of the last `make signoff`.
