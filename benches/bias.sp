@@ -76,12 +76,18 @@ let tzero = 273.15
 set spanerr = 0
 set trackerr = 0
 
-foreach tc 27 -40 105
+* The span is also checked between the ends, because g(T) bends near its zero.
+* Loop gains and transients run at the three ends only.
+foreach tc 27 -40 105 0 50 70 85 95
   option temp=$tc
   if $tc < 0
     set tn = "m40c"
   else
     set tn = "{$tc}c"
+  end
+  set full = 0
+  if $tc = 27 | $tc = -40 | $tc = 105
+    set full = 1
   end
 
   * C-V centre of the unit varactor at VSB = VMID and VMID +- 0.1 V, by bisection
@@ -188,6 +194,10 @@ foreach tc 27 -40 105
     end
   end
   alter vdd dc = $vdd0
+  if $full = 0
+    destroy all
+    continue
+  end
 
   * loop gains, each broken at its sense port
   alter @vinj1[acmag] = 1

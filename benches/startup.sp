@@ -28,6 +28,9 @@ xc2 g vss sky130_fd_pr__cap_mim_m3_1 W=86 L=86
 .control
 set num_threads=1
 save i(vib) v(vret) @m.xbias.xmn1.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmk.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmd5.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmg11.msky130_fd_pr__nfet_01v8[id]
+* Gear integration: with the trapezoidal rule the buffer bias current rang
+* by 2 % from step to step at ss_cold, which read as no start-up at all.
+option method=gear
 tran 10n 40u uic
 
 * last exit from a 2 % band of each final current

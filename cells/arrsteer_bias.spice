@@ -7,13 +7,19 @@
 .subckt arrsteer_bias VMID VCTL VRET IBUF VDD VSS VRETS VREPL VREPLS
 
 *--------------------------------------------------------------------
-* Beta multiplier, 2.5 uA per branch
+* Beta multiplier, 2.3 uA per branch
 *--------------------------------------------------------------------
-XMP1   NB     PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=2    W=8     nf=4  ad=1.16 as=1.74 pd=9.16 ps=13.74   $ 2 um fingers, 1 um fingers at L=2 hit a bad model bin
+XMP1   NC     PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=2    W=8     nf=4  ad=1.16 as=1.74 pd=9.16 ps=13.74   $ 2 um fingers, 1 um fingers at L=2 hit a bad model bin
 XMP2   PB     PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=2    W=8     nf=4  ad=1.16 as=1.74 pd=9.16 ps=13.74
 XMN1   NB     NB     VSS    VSS  sky130_fd_pr__nfet_01v8     L=2    W=2     nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ unit nfet, moderate inversion
-XMN2   PB     NB     RS     VSS  sky130_fd_pr__nfet_01v8     L=2    W=8     nf=4  ad=1.16  as=1.74  pd=9.16  ps=13.74  $ K = 4
-XR1    RS     VSS    VSS  sky130_fd_pr__res_high_po  W=0.35 L=28                                              $ about 27 kohm sets 2.5 uA
+XMN2   D2     NB     RS     VSS  sky130_fd_pr__nfet_01v8     L=2    W=8     nf=4  ad=1.16  as=1.74  pd=9.16  ps=13.74  $ K = 4
+XR1    RS     VSS    VSS  sky130_fd_pr__res_high_po  W=0.35 L=28                                              $ about 29 kohm sets 2.3 uA
+
+* The K = 4 device is cascoded from NC, about 0.13 V above NB. Unshielded, its
+* drain followed VDD and the branch current rose 5 % from 1.62 to 1.98 V, which
+* the I2 subtraction below magnified to a 15 % change of g at 27 C.
+XRN    NC     NB     VSS  sky130_fd_pr__res_high_po  W=0.35 L=60                                              $ about 61 kohm
+XMN2C  PB     NC     D2     VSS  sky130_fd_pr__nfet_01v8     L=1    W=8     nf=4  ad=1.16  as=1.74  pd=9.16  ps=13.74  $ VDS of XMN2 near 0.15 V, 0.2 V of headroom at ss_cold, 1.62 V
 
 * start-up
 * weak pull-up of four L=8 devices in series, since L=20 lands on a bad ss model bin
@@ -70,12 +76,12 @@ XMG9   GM     GM     VDD    VDD  sky130_fd_pr__pfet_01v8     L=4    W=20    nf=4
 XMG10  X      GM     VDD    VDD  sky130_fd_pr__pfet_01v8     L=4    W=20    nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74
 XMG11  GT     Q      VSS    VSS  sky130_fd_pr__nfet_01v8     L=2    W=8     nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16  $ tail I2
 
-* I2 = I(XMT3) - 2.5 x I(XMT2), falls to zero near 105 C
+* I2 = I(XMT3) - 2 x I(XMT2), falls to zero near 105 C
 XMT1   DP     PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=2    W=8     nf=4  ad=1.16 as=1.74 pd=9.16 ps=13.74
 XMT2   DP     DP     VSS    VSS  sky130_fd_pr__nfet_01v8     L=1    W=8     nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16
-XRP    DP     VSS    VSS  sky130_fd_pr__res_high_po  W=0.35 L=370                                             $ about 340 kohm, takes VGS/R and puts the zero of I2 near 105 C
-XMT3   Q      PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=2    W=10    nf=5  ad=1.74 as=1.74 pd=13.74 ps=13.74   $ five 2 um units, same bin as the PB diode
-XMT4   Q      DP     VSS    VSS  sky130_fd_pr__nfet_01v8     L=1    W=20    nf=5  ad=3.48  as=3.48  pd=25.74 ps=25.74
+XRP    DP     VSS    VSS  sky130_fd_pr__res_high_po  W=0.35 L=378                                             $ about 377 kohm, takes VGS/R and puts the zero of I2 near 105 C
+XMT3   Q      PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=2    W=8     nf=4  ad=1.16 as=1.74 pd=9.16 ps=13.74   $ 1 : 1 with the PB diode
+XMT4   Q      DP     VSS    VSS  sky130_fd_pr__nfet_01v8     L=1    W=16    nf=4  ad=2.32  as=3.48  pd=17.16 ps=25.74  $ 2 : 1; this pair of ratios gave the least span error over process
 XMT5   Q      Q      VSS    VSS  sky130_fd_pr__nfet_01v8     L=2    W=8     nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16
 
 *--------------------------------------------------------------------
@@ -86,6 +92,6 @@ XMD1   DD     VREP   DT     VSS  sky130_fd_pr__nfet_01v8     L=1    W=20    nf=4
 XMD2   VRET   X      DT     VSS  sky130_fd_pr__nfet_01v8     L=1    W=20    nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74
 XMD3   DD     DD     VDD    VDD  sky130_fd_pr__pfet_01v8     L=2    W=40    nf=8  ad=5.8   as=7.25  pd=42.32 ps=52.9   $ wide loads keep DD up at 1.62 V, -40 C
 XMD4   VRET   DD     VDD    VDD  sky130_fd_pr__pfet_01v8     L=2    W=40    nf=8  ad=5.8   as=7.25  pd=42.32 ps=52.9
-XRF    VRETS  X      VSS  sky130_fd_pr__res_high_po  W=0.35 L=340                                              $ about 320 kohm, sets g = 0.24 at 27 C
+XRF    VRETS  X      VSS  sky130_fd_pr__res_high_po  W=0.35 L=376                                              $ about 375 kohm, sets g = 0.24 at 27 C
 
 .ends arrsteer_bias
