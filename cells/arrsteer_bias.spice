@@ -7,19 +7,27 @@
 .subckt arrsteer_bias VMID VCTL VRET IBUF VDD VSS VRETS VREPL VREPLS
 
 *--------------------------------------------------------------------
-* Beta multiplier, 2.3 uA per branch
+* Beta multiplier, 2.4 uA per branch
 *--------------------------------------------------------------------
 XMP1   NC     PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=2    W=8     nf=4  ad=1.16 as=1.74 pd=9.16 ps=13.74   $ 2 um fingers, 1 um fingers at L=2 hit a bad model bin
 XMP2   PB     PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=2    W=8     nf=4  ad=1.16 as=1.74 pd=9.16 ps=13.74
-XMN1   NB     NB     VSS    VSS  sky130_fd_pr__nfet_01v8     L=2    W=2     nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ unit nfet, moderate inversion
-XMN2   D2     NB     RS     VSS  sky130_fd_pr__nfet_01v8     L=2    W=8     nf=4  ad=1.16  as=1.74  pd=9.16  ps=13.74  $ K = 4
-XR1    RS     VSS    VSS  sky130_fd_pr__res_high_po  W=0.35 L=28                                              $ about 29 kohm sets 2.3 uA
 
-* The K = 4 device is cascoded from NC, about 0.13 V above NB. Unshielded, its
+* The core pair runs in weak inversion, so that the current is n kT/q ln 4 / R
+* and scales with the other res_high_po parts. In moderate inversion it went as
+* R^-1.45 and moved the span factor by 4 % at the res corners.
+XMN1   NB     NB     VSS    VSS  sky130_fd_pr__nfet_01v8     L=2    W=40    nf=20 ad=5.8   as=6.38  pd=45.8  ps=50.38  $ 0.06 uA/um
+XMN2   D2     NB     RS     VSS  sky130_fd_pr__nfet_01v8     L=2    W=160   nf=80 ad=23.2  as=23.78 pd=183.2 ps=187.78 $ K = 4
+XR1    RS     VSS    VSS  sky130_fd_pr__res_high_po  W=0.35 L=18                                              $ about 19 kohm sets 2.4 uA
+
+* The K = 4 device is cascoded from NC, about 0.24 V above NB. Unshielded, its
 * drain followed VDD and the branch current rose 5 % from 1.62 to 1.98 V, which
 * the I2 subtraction below magnified to a 15 % change of g at 27 C.
-XRN    NC     NB     VSS  sky130_fd_pr__res_high_po  W=0.35 L=60                                              $ about 61 kohm
-XMN2C  PB     NC     D2     VSS  sky130_fd_pr__nfet_01v8     L=1    W=8     nf=4  ad=1.16  as=1.74  pd=9.16  ps=13.74  $ VDS of XMN2 near 0.15 V, 0.2 V of headroom at ss_cold, 1.62 V
+XRN    NC     NB     VSS  sky130_fd_pr__res_high_po  W=0.35 L=100                                             $ about 100 kohm
+XMN2C  PB     NC     D2     VSS  sky130_fd_pr__nfet_01v8     L=1    W=80    nf=40 ad=11.6  as=12.18 pd=91.6  ps=96.18  $ weak inversion, XMN2 at 0.15 V VDS and 0.24 V left at ss_cold, 1.62 V
+
+* mirror reference at the unit density
+XMP6   NB2    PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=2    W=8     nf=4  ad=1.16 as=1.74 pd=9.16 ps=13.74
+XMN3   NB2    NB2    VSS    VSS  sky130_fd_pr__nfet_01v8     L=2    W=2     nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ NB2 for every nfet copy
 
 * start-up
 * weak pull-up of four L=8 devices in series, since L=20 lands on a bad ss model bin
@@ -27,7 +35,7 @@ XMS1A  SU1    VSS    VDD    VDD  sky130_fd_pr__pfet_01v8   L=8    W=0.42  nf=1  
 XMS1B  SU2    VSS    SU1    VDD  sky130_fd_pr__pfet_01v8   L=8    W=0.42  nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMS1C  SU3    VSS    SU2    VDD  sky130_fd_pr__pfet_01v8   L=8    W=0.42  nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMS1D  SU     VSS    SU3    VDD  sky130_fd_pr__pfet_01v8   L=8    W=0.42  nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMS2   SU     NB     VSS    VSS  sky130_fd_pr__nfet_01v8     L=1    W=1     nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMS2   SU     NB2    VSS    VSS  sky130_fd_pr__nfet_01v8     L=1    W=1     nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMS3   PB     SU     VSS    VSS  sky130_fd_pr__nfet_01v8     L=1    W=1     nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * buffer bias
@@ -70,28 +78,28 @@ XMG7   CA     DA     GT     VSS  sky130_fd_pr__nfet_01v8     L=1    W=20    nf=4
 XMG8   CB     DB     GT     VSS  sky130_fd_pr__nfet_01v8     L=1    W=20    nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74
 * Cascodes hold both output drains near 0.2 V. Without them the drain difference
 * (X against GM) unbalanced the pair by 7 % at -40 C and moved VRET by 8 mV.
-XMG12  X      NB     CA     VSS  sky130_fd_pr__nfet_01v8     L=0.5  W=20    nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74
-XMG13  GM     NB     CB     VSS  sky130_fd_pr__nfet_01v8     L=0.5  W=20    nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74
+XMG12  X      NB2    CA     VSS  sky130_fd_pr__nfet_01v8     L=0.5  W=20    nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74
+XMG13  GM     NB2    CB     VSS  sky130_fd_pr__nfet_01v8     L=0.5  W=20    nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74
 XMG9   GM     GM     VDD    VDD  sky130_fd_pr__pfet_01v8     L=4    W=20    nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74  $ L=4 for output resistance against supply
 XMG10  X      GM     VDD    VDD  sky130_fd_pr__pfet_01v8     L=4    W=20    nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74
 XMG11  GT     Q      VSS    VSS  sky130_fd_pr__nfet_01v8     L=2    W=8     nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16  $ tail I2
 
-* I2 = I(XMT3) - 2 x I(XMT2), falls to zero near 105 C
+* I2 = I(XMT3) - 1.5 x I(XMT2), falls to zero near 105 C
 XMT1   DP     PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=2    W=8     nf=4  ad=1.16 as=1.74 pd=9.16 ps=13.74
 XMT2   DP     DP     VSS    VSS  sky130_fd_pr__nfet_01v8     L=1    W=8     nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16
-XRP    DP     VSS    VSS  sky130_fd_pr__res_high_po  W=0.35 L=378                                             $ about 377 kohm, takes VGS/R and puts the zero of I2 near 105 C
-XMT3   Q      PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=2    W=8     nf=4  ad=1.16 as=1.74 pd=9.16 ps=13.74   $ 1 : 1 with the PB diode
-XMT4   Q      DP     VSS    VSS  sky130_fd_pr__nfet_01v8     L=1    W=16    nf=4  ad=2.32  as=3.48  pd=17.16 ps=25.74  $ 2 : 1; this pair of ratios gave the least span error over process
+XRP    DP     VSS    VSS  sky130_fd_pr__res_high_po  W=0.35 L=350                                             $ about 350 kohm, takes VGS/R and puts the zero of I2 near 105 C
+XMT3   Q      PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=2    W=6     nf=3  ad=1.16 as=1.16 pd=9.16 ps=9.16     $ 3 : 4 of the PB diode
+XMT4   Q      DP     VSS    VSS  sky130_fd_pr__nfet_01v8     L=1    W=12    nf=3  ad=2.32  as=2.32  pd=17.16 ps=17.16  $ 1.5 : 1; this pair of ratios gave the least span error over process
 XMT5   Q      Q      VSS    VSS  sky130_fd_pr__nfet_01v8     L=2    W=8     nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16
 
 *--------------------------------------------------------------------
 * VRET driver, VRET = VREP + RF x (I(XMG7) - I(XMG8))
 *--------------------------------------------------------------------
-XMD5   DT     NB     VSS    VSS  sky130_fd_pr__nfet_01v8     L=2    W=16    nf=8  ad=2.32  as=2.9   pd=18.32 ps=22.9   $ 20 uA tail, slews 40 pF at 0.5 V/us
+XMD5   DT     NB2    VSS    VSS  sky130_fd_pr__nfet_01v8     L=2    W=16    nf=8  ad=2.32  as=2.9   pd=18.32 ps=22.9   $ 20 uA tail, slews 40 pF at 0.5 V/us
 XMD1   DD     VREP   DT     VSS  sky130_fd_pr__nfet_01v8     L=1    W=20    nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74  $ L=1 halves the offset from the DD-VRET mismatch
 XMD2   VRET   X      DT     VSS  sky130_fd_pr__nfet_01v8     L=1    W=20    nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74
 XMD3   DD     DD     VDD    VDD  sky130_fd_pr__pfet_01v8     L=2    W=40    nf=8  ad=5.8   as=7.25  pd=42.32 ps=52.9   $ wide loads keep DD up at 1.62 V, -40 C
 XMD4   VRET   DD     VDD    VDD  sky130_fd_pr__pfet_01v8     L=2    W=40    nf=8  ad=5.8   as=7.25  pd=42.32 ps=52.9
-XRF    VRETS  X      VSS  sky130_fd_pr__res_high_po  W=0.35 L=376                                              $ about 375 kohm, sets g = 0.24 at 27 C
+XRF    VRETS  X      VSS  sky130_fd_pr__res_high_po  W=0.35 L=421                                              $ about 420 kohm, sets g = 0.24 at 27 C
 
 .ends arrsteer_bias
