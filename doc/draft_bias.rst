@@ -28,9 +28,11 @@ zero. Two levers were applied, one after the other, and both are in the cell.
    pfet copy (XMP6, XMN3), so that their currents keep their old values.
 
 After each lever the mirror ratios of the I2 cell, XRP and XRF were set
-again by a bounded sweep of the schematic at 1.8 V, at eight temperatures
-from -40 to 105 C and at the corners tt, ss (res and cap high), ff (res and
-cap low), ss (res and cap low) and ff (res and cap high). The sizes that
+again by a grid sweep of the bias cell alone on the schematic (under 200
+runs in all), at 1.8 V and eight temperatures from -40 to 105 C. The sweep
+after the first lever covered the three locked corners, and the sweep after
+the second also covered ss with res and cap low and ff with res and cap
+high. XRF was then chosen for the smallest worst error. The sizes that
 changed are given in the following table.
 
 .. list-table::
@@ -334,6 +336,12 @@ each. The results on the schematic are given in the following table.
      - 35.4
      - 37.9
      - 31.1
+
+signoff's own check was not run to its end. With the entry in a local copy
+of the configuration, ``signoff run signoff/arrsteer.toml --only faults``
+first reruns every row on a clean copy with eight simulations at once
+(``func``, ``trim``, ``bias`` at every corner), which is more than the
+machine's share allows, so it was stopped and the entry was not committed.
 
 4 Design failures
 =================
