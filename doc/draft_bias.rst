@@ -175,6 +175,14 @@ row is judged at tt only, where it is 162.5 uA against the budget of 185 uA.
 Start-up is slower because the wide core devices load NB, and it stays
 under 5 us.
 
+The ``trim`` bench was run once at tt on the final cell
+(``signoff sim signoff/arrsteer.toml trim --corner tt --samples 0``,
+schematic). Its worst end is 4.65 deg RMS at -40 C, 1.98 V, against 4.92 deg
+on the first cut. The other ends are 1.24 deg (27 C, 1.8 V), 1.60 deg
+(-40 C, 1.62 V), 2.04 deg (105 C, 1.62 V) and 1.40 deg (105 C, 1.98 V). The
+gap between 1.62 and 1.98 V at -40 C points at the supply dependence of
+VRET, not at the span. trim was not run at ss_cold or ff_hot.
+
 2 Crossings of the specification
 ================================
 
