@@ -12,18 +12,30 @@
 Xhyb    RFIN P2 P3 RFOUT CEN2 CEN1 CEN0 VDD VSS arrsteer_hybrid
 Xloads  P2 A1 A2 P3 B1 B2 A1V A2V B1V B2V VCTL VRET VSS arrsteer_loads
 
-* 120 ohm, 40 deg section coils, Z sin(theta)/w
-Xsec_a  A1 A2 arrsteer_coil lval=5.01n
-Xsec_b  B1 B2 arrsteer_coil lval=5.01n
+* section coils, 4.71 nH: 6 % under the 120 ohm, 40 deg value, which
+* lowers the coil's loss more than it narrows the range
+Xsec_a  A1 A2 arrsteer_coil lval=4.71n
+Xsec_b  B1 B2 arrsteer_coil lval=4.71n
 
-* Channel-resistance estimate, L / (12 W mu Cox Vov) for one
-* W = 250 um, L = 0.5 um varactor at Vov = 0.35 V above the C-V centre
-* (cv bench, tt 27 C: 1.94 ohm). The kit model is quasi-static and
-* shows none. The temperature terms follow mu, 2.80 ohm at 105 C.
-Rest_a1 A1 A1V 1.95  tc1=5.0e-3 tc2=8.3e-6
-Rest_a2 A2 A2V 0.975 tc1=5.0e-3 tc2=8.3e-6
-Rest_b1 B1 B1V 1.95  tc1=5.0e-3 tc2=8.3e-6
-Rest_b2 B2 B2V 0.975 tc1=5.0e-3 tc2=8.3e-6
+* Channel-resistance estimate, L / (12 W mu Cox Vov), following each
+* code's bias. The kit model is quasi-static and shows none. 1.95 ohm is
+* one W = 250 um, L = 0.5 um varactor at Vov = 0.35 V (cv bench, tt
+* 27 C). Vov is the charge-sheet form s ln(1 + exp(x)) with x = (VGS -
+* Vth) / s, Vth and s from the cv bench (centre 0.507 V at VSB 0.45 V,
+* h = 0.185, -0.99 mV/K, s = 113 mV at 27 C in proportion to T). Only the
+* channel's share of the capacitance flows through the channel, so the
+* series-equivalent value is scaled by (Cch / C)^2, with C ratio 4.53.
+* Without that factor the estimate would grow without bound in depletion.
+* x is clamped to +-20 because the op's gmin steps pass through node
+* voltages where exp() overflows.
+.func vslope(tc) {0.113*(tc + 273.15)/300.15}
+.func xinv(vgs, vsb, tc) {max(-20, min(20, (vgs - 0.507 - 0.185*(vsb - 0.45) + 0.99e-3*(tc - 27))/vslope(tc)))}
+.func share(x) {3.53/(1 + exp(-x))/(1 + 3.53/(1 + exp(-x)))}
+.func rchan(r0, x, tc) {r0*0.35/(vslope(tc)*ln(1 + exp(x)))*pow(share(x), 2)*(1 + 5.0e-3*(tc - 27) + 8.3e-6*(tc - 27)*(tc - 27))}
+Rest_a1 A1 A1V r={rchan(1.95, xinv(v(VRET) - v(A1), v(A1), temper), temper)}
+Rest_a2 A2 A2V r={rchan(0.975, xinv(v(VRET) - v(A2), v(A2), temper), temper)}
+Rest_b1 B1 B1V r={rchan(1.95, xinv(v(VRET) - v(B1), v(B1), temper), temper)}
+Rest_b2 B2 B2V r={rchan(0.975, xinv(v(VRET) - v(B2), v(B2), temper), temper)}
 
 *==== control ==========================================================
 

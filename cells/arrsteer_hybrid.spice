@@ -19,7 +19,7 @@ XR   BOT ENB VSS sky130_fd_pr__res_high_po W=0.35 L=105
 .ends arrsteer_hybrid_unit_in
 
 .subckt arrsteer_hybrid_unit_load TOP EN ENB VSS
-XC   TOP BOT sky130_fd_pr__cap_mim_m3_1 W=7.44 L=7.44
+XC   TOP BOT sky130_fd_pr__cap_mim_m3_1 W=7.59 L=7.59
 XS   BOT EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=110 nf=22 ad=15.95 as=17.4 pd=116.4 ps=127.0
 XR   BOT ENB VSS sky130_fd_pr__res_high_po W=0.35 L=105
 .ends arrsteer_hybrid_unit_load
@@ -38,10 +38,10 @@ XU5  NODE EN2 ENB2 VSS arrsteer_hybrid_unit_in
 XU6  NODE EN2 ENB2 VSS arrsteer_hybrid_unit_in
 .ends arrsteer_hybrid_bank_in
 
-* P2 and P3: 2.04 pF fixed plus 7 x 0.115 pF, in proportion to the
-* node's total, so that every node moves by the same fraction per step
+* P2 and P3: 2.11 pF fixed plus 7 x 0.120 pF, the bank in proportion to
+* the node's total, so that every node moves by the same fraction per step
 .subckt arrsteer_hybrid_bank_load NODE EN2 EN1 EN0 ENB2 ENB1 ENB0 VSS
-XCF  NODE VSS sky130_fd_pr__cap_mim_m3_1 W=31.81 L=31.81
+XCF  NODE VSS sky130_fd_pr__cap_mim_m3_1 W=32.31 L=32.31
 XU0  NODE EN0 ENB0 VSS arrsteer_hybrid_unit_load
 XU1  NODE EN1 ENB1 VSS arrsteer_hybrid_unit_load
 XU2  NODE EN1 ENB1 VSS arrsteer_hybrid_unit_load
@@ -78,7 +78,7 @@ Xsh23  P2 P3 arrsteer_coil lval=3.248n
 Xbank1 P1 EN2 EN1 EN0 ENB2 ENB1 ENB0 VSS arrsteer_hybrid_bank_in
 Xbank4 P4 EN2 EN1 EN0 ENB2 ENB1 ENB0 VSS arrsteer_hybrid_bank_in
 
-* 0.6 pF less at the load ports: the shunt susceptance this removes
+* Less capacitance at the load ports: the shunt susceptance this removes
 * rotates the loads' arc, with the DC block, so that its unused part
 * sits at Gamma = +1, which a series DC block alone cannot move
 Xbank2 P2 EN2 EN1 EN0 ENB2 ENB1 ENB0 VSS arrsteer_hybrid_bank_load

@@ -38,9 +38,9 @@ XG4 RF G B arrsteer_loads_fingers
 
 *==== load A =========================================================
 
-* DC block, 2.16 pF: with the hybrid's trimmed port capacitor it turns
+* DC block, 2.26 pF: with the hybrid's trimmed port capacitor it turns
 * the arc off Gamma = +1; bottom plate on the hybrid side
-XCBA   A1 PA  sky130_fd_pr__cap_mim_m3_1 W=32.70 L=32.70
+XCBA   A1 PA  sky130_fd_pr__cap_mim_m3_1 W=33.50 L=33.50
 
 * varactors, L = 0.5 um for Q >= 20 with r about 5.7
 XVA1   A1V VRET VSS arrsteer_loads_varactor
@@ -59,7 +59,7 @@ XCRA3  VRET VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 
 *==== load B, mirror of load A ========================================
 
-XCBB   B1 PB  sky130_fd_pr__cap_mim_m3_1 W=32.70 L=32.70
+XCBB   B1 PB  sky130_fd_pr__cap_mim_m3_1 W=33.50 L=33.50
 
 XVB1   B1V VRET VSS arrsteer_loads_varactor
 XVB2   B2V VRET VSS arrsteer_loads_varactor
