@@ -13,13 +13,14 @@
 * 90 against the off capacitance.
 .subckt arrsteer_hybrid_unit_in TOP EN ENB VSS
 XC   TOP BOT sky130_fd_pr__cap_mim_m3_1 W=8.29 L=8.29
-* 895 um per pF for Q over 50 at ff_hot and at ss, 105 C, 1.62 V
+* about 900 um per pF: on-state Q near 70 at ss_cold and ff_hot
 XS   BOT EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=130 nf=26 ad=18.85 as=20.3 pd=137.5 ps=148.1
 XR   BOT ENB VSS sky130_fd_pr__res_high_po W=0.35 L=105
 .ends arrsteer_hybrid_unit_in
 
 .subckt arrsteer_hybrid_unit_load TOP EN ENB VSS
 XC   TOP BOT sky130_fd_pr__cap_mim_m3_1 W=7.59 L=7.59
+* about 920 um per pF, the same Q
 XS   BOT EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=110 nf=22 ad=15.95 as=17.4 pd=116.4 ps=127.0
 XR   BOT ENB VSS sky130_fd_pr__res_high_po W=0.35 L=105
 .ends arrsteer_hybrid_unit_load
@@ -74,7 +75,7 @@ Xser43 P4 P3 arrsteer_coil lval=2.297n
 Xsh14  P1 P4 arrsteer_coil lval=3.248n
 Xsh23  P2 P3 arrsteer_coil lval=3.248n
 
-* port capacitors, 3.137 pF at P1 and P4 in state 3 at nominal MIM
+* port capacitors, about 3.1 pF at P1 and P4 in state 3 at nominal MIM
 Xbank1 P1 EN2 EN1 EN0 ENB2 ENB1 ENB0 VSS arrsteer_hybrid_bank_in
 Xbank4 P4 EN2 EN1 EN0 ENB2 ENB1 ENB0 VSS arrsteer_hybrid_bank_in
 
