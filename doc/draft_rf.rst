@@ -361,7 +361,9 @@ sits at a band edge in every run (2.50 GHz at tt and ss_cold, 2.40 GHz at
 ff_hot). Every corner meets 7 dB and the 6.7 dB budget, and typical meets
 6.45 dB. The range at ss_cold, 252.4 deg, is under its 255 deg budget and
 above the 240 deg limit. Settling is 0.81, 1.27 and 0.73 us at tt, ss_cold
-and ff_hot, and the loops' phase margin at tt is 79.8 deg. The trim bench
+and ff_hot, and the loops' phase margin at tt is 79.8 deg. The ``func``
+bench at tt, in its default state 4, steers 260.1 deg, and its transient
+takes about 1.4 times as long with the behavioural estimate. The trim bench
 was not run with these values.
 
 4 Design failures
