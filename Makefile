@@ -38,7 +38,7 @@ layout: setup
 	$(PYTHON) layout/loads.py
 
 extract: layout
-	signoff extract signoff/arrsteer_loads.toml
+	signoff extract layout/extract.toml
 	$(PYTHON) layout/junctions.py
 
 #==== generated bench inputs ============================================

@@ -13,7 +13,7 @@ the whole varactor. Here each such finger's source gets the share its
 drain already has, which restores the drawn total and spreads it the
 way the fingers are drawn. Every other line is kept as Magic wrote it.
 
-    signoff extract signoff/arrsteer_loads.toml && python3 layout/junctions.py
+    signoff extract layout/extract.toml && python3 layout/junctions.py
 """
 
 import re
@@ -40,7 +40,7 @@ def spread(line):
 
 def main():
     if not SOURCE.is_file():
-        sys.exit(f"{SOURCE}: not found; run signoff extract signoff/arrsteer_loads.toml first")
+        sys.exit(f"{SOURCE}: not found; run signoff extract layout/extract.toml first")
     lines, changed = [], 0
     for line in SOURCE.read_text().splitlines():
         line, touched = spread(line)

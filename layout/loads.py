@@ -9,8 +9,8 @@ import klayout.db as db
 
 #==== sizes (um) =========================================================
 
-DCBLOCK_W      = 31.47
-DCBLOCK_L      = 31.47
+DCBLOCK_W      = 33.50
+DCBLOCK_L      = 33.50
 BYPASS_W       = 50.0
 BYPASS_L       = 50.0
 BYPASS_COUNT   = 3
