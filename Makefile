@@ -74,13 +74,14 @@ clean:
 
 VARIANT ?= g0
 BENCH   ?= trim
+VFLAGS  ?=
 
 variant: setup
 	rm -rf build/variant_$(VARIANT)
 	mkdir -p build/variant_$(VARIANT)
 	git ls-files -z | xargs -0 tar -cf - | tar -xf - -C build/variant_$(VARIANT)
 	cd build/variant_$(VARIANT) && patch -p1 < benches/variants/$(VARIANT).patch
-	cd build/variant_$(VARIANT) && $(MAKE) extract && signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+	cd build/variant_$(VARIANT) && $(MAKE) extract && signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 $(VFLAGS)
 
 #==== datasheet curves ==================================================
 # Drawn from the sp runs of the last `make signoff`.
