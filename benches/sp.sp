@@ -72,6 +72,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   sp lin 11 2.40e9 2.50e9
   let Rbase = 50
   wrs2p sp_s{$chosen}_{$code}.s2p
+  destroy all
 end
 .endc
 .end

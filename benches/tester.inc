@@ -43,6 +43,8 @@ foreach state 0 1 2 3 4 5 6 7
     sp lin 3 2.40e9 2.50e9
     let Rbase = 50
     wrs2p meas_s{$state}_{$code}.s2p
+    * every analysis keeps its plot, 4.6 GB in a run, unless destroyed
+    destroy all
   end
 end
 

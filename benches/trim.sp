@@ -86,6 +86,7 @@ foreach vcond 1.8 1.62 1.98
     sp lin 1 2.45e9 2.45e9
     let Rbase = 50
     wrs2p end_t{$tcond}_v{$vcond}_s{$chosen}_{$code}.s2p
+    destroy all
   end
   end
  end
