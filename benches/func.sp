@@ -57,6 +57,7 @@ Rcen0 cen0s CEN0 1k
 * gated carrier, 0.05 V open circuit behind 50 ohm (-22 dBm available).
 * At 0.2 V (-10 dBm) the varactors' own swing compresses the steering by
 * 4 to 7 deg, which the small-signal sp bench cannot show.
+Vgate gate 0 pwl(0 0 1.4860u 0 1.4870u 1 1.4990u 1 1.5000u 0 2.9860u 0 2.9870u 1 2.9990u 1 3.0000u 0 4.4860u 0 4.4870u 1 4.4990u 1 4.5000u 0 5.9860u 0 5.9870u 1 5.9990u 1 6.0000u 0 7.4860u 0 7.4870u 1 7.4990u 1 7.5000u 0 8.9860u 0 8.9870u 1 8.9990u 1 9.0000u 0 10.4860u 0 10.4870u 1 10.4990u 1 10.5000u 0 11.9860u 0 11.9870u 1 11.9990u 1 12.0000u 0 13.4860u 0 13.4870u 1 13.4990u 1 13.5000u 0)
 Bcar   ref 0 V = 0.05*v(gate)*sin(2*3.14159265358979*2.45e9*time)
 
 * 50 ohm ports, as resistors in the transient and as ports for the

@@ -70,9 +70,10 @@ following table.
    * - 6
      - MIM density moves by +-11.5 %, which detunes the hybrid by 5.5 %.
      - serious, return_loss, insertion_loss
-     - None yet: the loss rows miss at ss_cold and ff_hot and stand in
-       the pending list.
-     - ``hybrid`` at ss_cold and ff_hot; ``sp`` at every corner.
+     - 3-bit centring bank on every port node of the hybrid, set once at
+       test (case C1 below).
+     - ``hybrid`` at densities 0.89, 1.0 and 1.115 in every state; ``sp``
+       at every corner in the state the trim chooses.
    * - 7
      - An 18 dB hybrid term and a 25 deg load-to-load error add to 9.3 dB
        of return loss.
@@ -150,4 +151,108 @@ The cases of the second reading are given in the following table.
        matched value.
      - serious, return_loss
      - None yet. The project's own row ``hybrid_return_loss`` holds it.
-     - ``hybrid`` prints the return loss with reflecting loads.
+     - ``hybrid`` prints the return loss with reflecting loads in the best
+       centring state at the corner's density (own row
+       ``hybrid_return_loss``, 14.87 dB at ss_cold against 9.09 dB before
+       the bank).
+
+4 Review of the first cut
+=========================
+
+The first cut was read as netlists and run at the three corners and at a
+few more conditions, the RF path's loss was studied with its passive values
+re-optimised for the worst corner, and the centring bank added to the plan
+was searched for faults. The cases and their status are given in the
+following table. The figures named here are in the design notes, sections
+2 and 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - C1
+     - The MIM density moves -11 % and +11.5 % against fixed coils, which
+       adds 1.83 and 1.16 dB to the loss of typical. Passive values alone
+       reach only 7.58 dB at ff_hot.
+     - serious, insertion_loss, loss_variation
+     - 3-bit centring bank on the hybrid's port nodes, chosen at test;
+       three recorded attempts on the loss.
+     - ``sp`` at every corner in the trim's state; design notes,
+       section 3.3.
+   * - C2
+     - The trim bench took its measurement codes from the part's own
+       64-code curve, which a tester does not have.
+     - serious, trim_rms
+     - Sixteen codes fixed from the typical design table
+       (``benches/trim_codes.inc``, written by ``benches/trim_codes.py``);
+       the trim sees only the part's phases at those codes.
+     - ``trim`` at every corner; ``tests/test_state.py``
+       (``test_codes_from_typical_trim_a_different_part``).
+   * - C3
+     - The return-loss row with 20 samples judged the typical samples
+       only.
+     - serious, return_loss
+     - The locked row now runs 20 samples at every corner.
+     - ``return_loss`` row, 60 samples.
+   * - C4
+     - The kit's body resistance is per instance, so a varactor's Q
+       depends on how it is split into instances.
+     - serious, insertion_loss (extracted)
+     - One schematic instance per drawn finger, as Magic extracts;
+       substrate tap ring round every array. Magic's lumped source
+       junction is spread per finger by ``layout/junctions.py``.
+     - ``cv`` prints each drawn varactor's Q beside the schematic
+       varactor's; schematic against extracted table.
+   * - C5
+     - Small units with small switches leave too much off capacitance, so
+       the ratio is 1.16 where 1.25 is needed.
+     - serious, insertion_loss
+     - About 1.0 pF of units per node, switches of about 900 um per pF
+       (the measured on resistance is 750 to 980 ohm um), off drains held
+       at VDD through res_high_po.
+     - ``hybrid`` at the three densities in every state (ratio 1.25 and
+       steps under 3.8 %).
+   * - C6
+     - A loss taken at 2.45 GHz alone ranks under-capacitive states best.
+     - serious, insertion_loss, loss_variation
+     - The trim chooses by the worst loss at 2.40 and 2.50 GHz over its
+       measured codes, ties to the better match.
+     - ``tests/test_state.py`` (known answer, two states in both orders,
+       a tie, garbled input); ``sp`` prints the chosen state.
+   * - C7
+     - Even a perfect bank leaves ff_hot near 7.0 dB.
+     - serious, insertion_loss
+     - The varactors split per finger, the section coil at 4.71 nH and
+       the DC block at 2.26 pF bring typical under 6.45 dB.
+     - ``sp`` at typical; design notes, section 3.3.
+   * - C8
+     - A post script cannot set the trim's state before the sweep, and two
+       ngspice runs need not draw the same mismatch.
+     - serious, every row of ``sp``, ``trim``, ``func``
+     - One ngspice run simulates the 27 C, 1.8 V measurement in every
+       state, calls the product's state choice, and runs the corner in
+       the chosen state (``benches/tester.inc``).
+     - ``sp``, ``trim`` and ``func`` print the state per corner and
+       sample; ``tests/test_state.py`` (run folder cases).
+   * - C9
+     - Off drains at 0 V swing 0.23 V at 0 dBm and forward-bias at ff_hot.
+     - minor
+     - Off drains held at VDD through res_high_po.
+     - ``hybrid`` (off capacitance at the drain bias).
+   * - C10
+     - The switch Q budget held at typical only.
+     - minor
+     - Switches sized for Q 50 at every corner.
+     - ``hybrid`` prints the switch Q at every corner (69 at ss_cold and
+       ff_hot, 53 at ff with res and cap high; 47 at ss, 105 C, 1.62 V,
+       which is no sign-off corner).
+   * - C11
+     - The design notes cited the plan page.
+     - minor
+     - Every fact is stated in the project's own terms.
+     - Reading of ``doc/design_notes.rst``.
