@@ -70,7 +70,8 @@ clean:
 
 #==== design variants ===================================================
 # A variant is a patch applied to a copy of the project in
-# build/variant_NAME; the product files are never changed.
+# build/variant_NAME; the product files are never changed. A patch to
+# the drawn loads' schematic runs with VFLAGS=--schematic.
 
 VARIANT ?= g0
 BENCH   ?= trim
@@ -81,7 +82,7 @@ variant: setup
 	mkdir -p build/variant_$(VARIANT)
 	git ls-files -z | xargs -0 tar -cf - | tar -xf - -C build/variant_$(VARIANT)
 	cd build/variant_$(VARIANT) && patch -p1 < benches/variants/$(VARIANT).patch
-	cd build/variant_$(VARIANT) && $(MAKE) extract && signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 $(VFLAGS)
+	cd build/variant_$(VARIANT) && { [ "$(VFLAGS)" = --schematic ] || $(MAKE) extract; } && signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 $(VFLAGS)
 
 #==== datasheet curves ==================================================
 # Drawn from the sp runs of the last `make signoff`.

@@ -9,65 +9,113 @@ arrsteer is a reflection-type phase shifter. A lumped branch-line hybrid
 splits RFIN between its through and coupled ports (P2, P3), each closed by
 the same three-varactor load, and the two reflections recombine at the
 isolated port (RFOUT). The phase of S21 follows the loads' reflection phase.
-Every figure in this note comes from the schematic; no block is drawn yet.
+The two loads are drawn as one matched cell and every whole-path figure in
+section 2 is simulated with that cell extracted. The hybrid, the coils and
+the control blocks are schematics.
 
 The load is the multi-varactor load of the thesis on new topologies of power
 dividers, baluns and phase shifters (Chapter IV, sections IV.1.3 and IV.2):
-a varactor C at the port node A1, a lumped 120 ohm, 40 deg section (5.01 nH),
-and 2C at the far node A2. Because the kit's varactor is quasi-static, its
-channel resistance is an explicit estimate in series with each varactor
-(section 2.1). The main sizes are given in the following table.
+a varactor C at the port node A1, a lumped 120 ohm section, and 2C at the
+far node A2. The kit's varactor is quasi-static, so its channel resistance
+is an explicit estimate in series with each varactor. The hybrid's port
+capacitors carry a 3-bit centring bank that is set once at test, because
+the MIM density moves by -11 % and +11.5 % at the cap corners while the
+coils stay fixed. The main sizes are given in the following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 22 50
+   :widths: 28 26 46
 
    * - Item
      - Value
      - Reason
    * - Varactor unit
-     - nfet_01v8, L = 0.5 um, W = 250 um (50 x 5 um)
-     - L sets Q against ratio: the hand Q is 32 at 27 C and 22 at 105 C
-       (above the budget of 20), with a C ratio of 4.4 to 5 over the full
-       C-V. Three units per load, one at A1 and two at A2.
+     - nfet_01v8, L = 0.5 um, 50 fingers of 5 um, one instance per finger
+     - L sets Q against ratio. The kit's body resistance is a fixed value
+       per instance, so the schematic is split the way Magic extracts the
+       drawn fingers. Three units per load, one at A1 and two at A2.
    * - DC block
-     - 2.0 pF MIM per load
-     - With the hybrid's trimmed port capacitors, rotates the arc so that
-       the range is 264 to 283 deg at every corner.
-   * - Hybrid port capacitors at P2, P3
-     - 2.54 pF, 0.6 pF under the branch-line value
-     - A series block alone cannot move the code where the load is open
-       off Gamma = +1 (review case R1).
+     - 2.26 pF MIM (33.5 um square) per load
+     - Rotates the arc so that its unused part sits near Gamma = +1, with
+       the bank's P2/P3 capacitance.
+   * - Section coil
+     - 4.71 nH, Q 15
+     - 6 % under the 120 ohm, 40 deg value. With the bias-following
+       channel estimate the loss peaks at mid codes, where the section
+       carries most current, and a shorter section lowers it.
+   * - Centring bank
+     - Fixed MIM plus 7 equal units per port node, 3 bits (1, 2, 4
+       units); about 900 um of switch per pF
+     - Ratio 1.25 per node with the off switches counted, so that
+       densities 0.89 to 1.115 each have a state that centres the hybrid.
    * - Bias resistors
      - res_high_po, 40 kohm, one per RF node
      - Above 20 kohm for the RF node, 140 ns with the node capacitance.
    * - VRET bypass
      - 15.1 pF MIM per load
-     - Over ten times the largest varactor of its group (1.45 pF).
+     - Over ten times the largest varactor of its group (1.45 pF). A
+       doubled bypass gains 0.05 dB and slows VRET settling past 2 us.
    * - Channel-resistance estimate
-     - 1.95 ohm per unit at 27 C, temperature terms from mu
-     - L / (12 W mu Cox Vov) at Vov = 0.35 V above the C-V centre, mu Cox
-       from the ``cv`` bench.
+     - L / (12 W mu Cox Vov), Vov following each code's bias
+     - Vov in charge-sheet form from the ``cv`` bench, scaled by the
+       channel's share of the capacitance (section 3.3.3).
    * - DAC unit resistor
      - res_high_po 40 kohm
      - The worst ladder current, 0.551 V / R at code 21, must stay under
-       20 uA, so the DAC output impedance is 40 kohm, not 9 kohm.
+       20 uA.
    * - Buffer
      - lvt pfet pair W = 40, L = 1; 90 uA output sink; Cc = 3 pF
      - Input range to 0.80 V at ss_cold, UGBW above 2 MHz with the bias
        current 30 % low.
    * - Span scaling g(T)
-     - Gilbert gain cell, tail current zero near 105 C
-     - 1 - g = (1 + h) T / 378 K - h with h = 0.185 from the kit.
+     - Gain cell with a tail current that falls to zero near 105 C, fed by
+       a cascoded weak-inversion beta multiplier
+     - 1 - g = (1 + h) T / 378 K - h with h = 0.185 from the kit, within
+       3 % over supply and temperature (section 4.1).
 
 The top cell holds the section coils, the channel-resistance estimates and the
-estimated wire loads, because they are ideal elements. Three ports were added
-to the architecture's lists so that the stability bench can open every loop:
-INN of ``arrsteer_buf`` (tied to OUT in the top), VRETS and VREPLS of
+estimated wire loads of the routing between blocks, because they are ideal
+elements. The loads' own nets come with their extraction. Three ports were
+added so that the stability bench can open every loop: INN of
+``arrsteer_buf`` (tied to OUT in the top), VRETS and VREPLS of
 ``arrsteer_bias`` (tied to VRET and VREPL). ``arrsteer_loads`` carries the
 varactors' source-drain nets (A1V, A2V, B1V, B2V) as ports, so that the
-estimates stay outside the cell that will be drawn. The hybrid instantiates
-its own four coils, and the top the two section coils.
+estimates stay outside the drawn cell. The hybrid holds its own four coils
+and the centring bank with its enable inverters, and the top holds the two
+section coils.
+
+1.1 Trim and centring state on the benches
+------------------------------------------
+
+The state of the centring bank is chosen at test from the part's own
+measurement, so every row is judged in the state that the trim would set on
+that part. The RF benches (``sp``, ``trim``, ``func``) include
+``benches/tester.inc``. In one ngspice run it simulates the tester's
+measurement at 27 C and 1.8 V: S21 and S11 at 2.40, 2.45 and 2.50 GHz at
+the sixteen trim codes, in all eight states. It then calls the product's
+state choice (``python3 -m arrsteer.sparams --choose``, which uses
+``arrsteer.trim.choose_state``), reads the state back from a one-point raw
+file, restores the corner's temperature and supply, and sets the state.
+The bench then runs its own analysis in that state, and its post script
+chooses the state again from the same files and refuses a sweep in another
+state. Because it is one run, the measurement and the sweep see one
+mismatch draw.
+
+The corner's 64-code sweep runs in the chosen state only. A sweep in all
+eight states cost 640 operating points per run against 192, which put the
+60 mismatch runs of the return-loss row past the 30 minutes that CI aims
+at. The ``hybrid`` bench shows every state at every density.
+
+The trim's sixteen measurement codes are fixed before any part is measured,
+in ``benches/trim_codes.inc``, written by ``benches/trim_codes.py`` from the
+typical design table (``make trim-codes``): 0 6 11 16 21 25 28 31 34 38 41
+44 48 52 57 63, taken at equal steps along the typical curve in state 3.
+The trim bench fits the part's phases at those codes alone.
+
+The RF benches include ``benches/nodesets.inc``, a first guess for the bias
+and buffer nodes written by ``benches/nodesets.py`` from the operating point
+at tt (``make nodesets``). It halves the time of each operating point at tt
+and changes no converged value (0.1 deg and 0.002 dB at most).
 
 2 Results
 =========
@@ -75,14 +123,20 @@ its own four coils, and the top the two section coils.
 2.1 Whole circuit
 -----------------
 
-The rows of the specification and the project's own rows, from
-``signoff run signoff/arrsteer.toml`` on the schematic, are given in the
-following table. Every block is transistors in these runs, and the code
-reaches the loads through the DAC, the buffer and the bias.
+The rows of the specification and the project's own rows are given in the
+following table. They come from ``signoff run signoff/arrsteer.toml`` with
+the loads extracted (``make extract``) and every other block as its
+schematic, except the two function rows, which come from
+``signoff sim signoff/arrsteer.toml func --corner CORNER --samples 0`` after
+the bench's carrier gate was restored (section 7). Every block is
+transistors in these runs, the code reaches the loads through the DAC, the
+buffer and the bias, and each corner runs in the centring state that the
+trim chose from its own 27 C measurement (state 3 at tt, 0 at ss_cold and 7
+at ff_hot, in every mismatch sample too).
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 16 18 18 18
+   :widths: 34 14 17 17 17
 
    * - Row
      - Limit
@@ -91,113 +145,656 @@ reaches the loads through the DAC, the buffer and the bias.
      - ff_hot
    * - phase_range (deg)
      - >= 240
-     - 271.2
-     - 264.4
-     - 282.9
+     - 252.4
+     - 242.1
+     - 262.9
    * - insertion_loss (dB)
      - <= 7
-     - 6.77
-     - 7.70 (missed)
-     - 8.74 (missed)
+     - 6.27
+     - 6.20
+     - 6.51
    * - loss_variation (dB)
      - <= 3
-     - 1.21
-     - 2.63
-     - 3.49 (missed)
-   * - return_loss (dB; tt is the worst of 20 mismatch samples)
+     - 1.31
+     - 1.40
+     - 1.33
+   * - return_loss (dB), nominal / worst of 20 samples
      - >= 10
-     - 17.94
-     - 11.25
-     - 12.82
+     - 17.93 / 17.86
+     - 17.04 / 16.96
+     - 17.69 / 17.62
    * - trim_rms (deg)
      - <= 6
-     - 4.92
-     - 3.06
-     - 3.21
+     - 4.61
+     - 3.14
+     - 3.41
    * - settling (us)
      - <= 2
-     - 0.81
-     - 1.28
-     - 0.71
+     - 0.89
+     - 1.38
+     - 0.73
    * - supply_current (uA)
      - <= 210
-     - 164.4
+     - 162.5
      - n/a
      - n/a
    * - function_tt, function (deg)
      - >= 240
-     - 267.9
-     - 263.6
-     - 285.4
+     - 252.5
+     - 242.7
+     - 262.9
    * - stability (deg)
      - >= 45
-     - 79.8
-     - 80.7
-     - 78.6
+     - 78.1
+     - 79.2
+     - 77.6
    * - startup (us)
      - <= 5
-     - 1.41
-     - 2.30
-     - 0.96
-   * - hybrid_return_loss (dB)
+     - 2.01
+     - 3.22
+     - 1.47
+   * - hybrid_return_loss (dB, own row, schematic)
      - >= 10
-     - 15.42
-     - 9.09 (missed)
-     - 10.51
-   * - span_scaling (%)
+     - 15.45
+     - 14.87
+     - 15.11
+   * - span_scaling (%, own row, schematic)
      - <= 3
-     - 3.36 (missed)
-     - 2.24
-     - 5.24 (missed)
+     - 1.20
+     - 2.41
+     - 2.83
+   * - phase_range_360 (deg, stretch)
+     - >= 360
+     - 252.4
+     - 242.1 (missed)
+     - 262.9
 
-The curves of S21 phase and insertion loss against code at 2.45 GHz
-(``doc/phase_vs_code.png``, ``doc/loss_vs_code.png``) are drawn by
+The same ``sp`` runs are the one row of ``signoff run
+signoff/arrsteer_loads.toml``, which passes with DRC, LVS and the layout
+fault (section 5). The model row is not built. The range at ss_cold is
+2.1 deg over its limit and under the 255 deg budget, and section 8 says
+where it goes. The curves of S21 phase and insertion loss against code at
+2.45 GHz (``doc/phase_vs_code.png``, ``doc/loss_vs_code.png``) are drawn by
 ``doc/plot_sp.py`` from the same run's Touchstone files.
 
-2.2 Block benches
------------------
+2.2 Schematic against extracted loads
+-------------------------------------
 
-Each block bench was run at tt, ss_cold and ff_hot with
-``signoff sim signoff/arrsteer.toml BENCH --corner CORNER`` (``make cv``
-and so on), on the schematic. The varactor's C-V, from ``cv``, is given in the
-following table (a two-finger slice at VSB = 0.45 V, corner tt; ss_cold and
-ff_hot move the centre by +13 and -19 mV and the widths by under 2 %).
+The whole path with the loads' schematic and with their extraction is
+given in the following table. The schematic runs are
+``signoff sim signoff/arrsteer.toml sp --corner CORNER --samples 0
+--schematic``, the extracted ones the runs of section 2.1. Each corner is
+in its trim state in both.
 
 .. list-table::
    :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
 
-   * - Temperature
-     - -40 C
-     - 27 C
-     - 105 C
-   * - C-V width, 20 to 80 % (mV)
-     - 250
-     - 314
-     - 389
-   * - C-V centre, VGS (V)
-     - 0.572
-     - 0.507
-     - 0.428
-   * - C ratio over the full sweep
-     - 4.74
-     - 4.53
-     - 4.37
-   * - Model Q at the code-0 end
-     - 213
-     - 214
-     - 216
-   * - Hand Q, 12 mu Vov / (w L^2)
-     - 48.5
-     - 31.9
-     - 22.4
+   * - Figure
+     - tt sch
+     - tt ext
+     - ss_cold sch
+     - ss_cold ext
+     - ff_hot sch
+     - ff_hot ext
+   * - IL (dB)
+     - 6.15
+     - 6.27
+     - 6.08
+     - 6.20
+     - 6.59
+     - 6.51
+   * - Spread (dB)
+     - 1.12
+     - 1.31
+     - 1.22
+     - 1.40
+     - 1.24
+     - 1.33
+   * - Range (deg)
+     - 263.5
+     - 252.4
+     - 253.9
+     - 242.1
+     - 272.9
+     - 262.9
+   * - RL (dB)
+     - 17.91
+     - 17.93
+     - 17.02
+     - 17.04
+     - 17.64
+     - 17.69
 
-The width scales as 0.79 and 1.24 of its 27 C value, against 0.78 and 1.26
-for absolute temperature, which is the cause of finding 1. The model's Q is
-seven to ten times the hand estimate, which is why the estimate is kept in
-every bench.
+The extraction costs 10 to 12 deg of range. The drawn wiring adds 32 fF
+(A1V) and 64 fF (A2V) between the varactor nets and VRET, which is fixed
+capacitance beside the varactors and lowers their ratio, and 85 fF across
+each DC block.
 
-The hybrid alone with lossless loads round the circle (``hybrid``) and the
-control blocks are given in the following table.
+2.3 Crossings
+-------------
+
+The crossings of the specification's ranges were run once outside CI, with
+each block's shortest bench, as recorded in section 4.2. The RF path was run
+at the two passive crossings with the ``sp`` and ``hybrid`` benches, loads
+extracted (``signoff sim build/cross.toml BENCH --corner CORNER --samples
+0``, with the configuration of section 4.2). The results are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - ss, -40 C, 1.62 V, res and cap low
+     - ff, 105 C, 1.98 V, res and cap high
+   * - Trim state
+     - 7
+     - 0
+   * - IL / spread (dB)
+     - 6.22 / 1.04
+     - 6.31 / 1.45
+   * - Range (deg)
+     - 253.2
+     - 253.1
+   * - RL (dB)
+     - 17.81
+     - 17.87
+   * - Hybrid RL, reflecting loads, best state (dB)
+     - 15.15
+     - 15.40
+   * - Switch Q, P1 / P2 unit
+     - 90.5 / 91.2
+     - 53.0 / 53.2
+
+Every block works at every crossing. The span factor misses its own 3 %
+at the two passive crossings (3.20 % and 3.10 %) and stands in the pending
+list, and the VRET tracking drift at ss with res low is 7.46 mV against a
+3 mV budget (section 4.2).
+
+3 RF path
+=========
+
+3.1 Centring bank
+-----------------
+
+Each of the hybrid's four port nodes carries a fixed cap_mim_m3_1 and a
+3-bit binary bank of identical cap_mim_m3_1 units (1, 2 and 4 units per bit).
+Every unit has its own nfet_01v8 switch (L = 0.15 um, 5 um fingers) from its
+bottom plate to VSS and its own res_high_po pull-up (W = 0.35 um,
+L = 105 um, about 100 kohm) from the bottom plate to the inverted enable.
+An off unit therefore has its drain at VDD, which cuts its junction
+capacitance by a third against 0 V and keeps the junction reversed under
+the RF swing. An on unit has both ends of the pull-up at 0 V. The bank
+draws no DC current. The state is S = 4 CEN2 + 2 CEN1 + CEN0, and a larger
+S switches more units on, so it gives more capacitance.
+
+Two inverters per bit, built from kit transistors inside the hybrid cell,
+make ENB (to the pull-ups) and EN (to the switch gates) from each CEN pin.
+
+The bank on each node is in proportion to the node's total, so every node
+moves by the same fraction per step. The sizes are given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Item
+     - P1, P4 (arrsteer_hybrid_bank_in)
+     - P2, P3 (arrsteer_hybrid_bank_load)
+   * - Fixed MIM
+     - 35.37 um square, 2.52 pF
+     - 32.31 um square, 2.11 pF
+   * - Unit MIM
+     - 8.29 um square, 0.142 pF
+     - 7.59 um square, 0.120 pF
+   * - Unit switch
+     - W = 130 um, nf = 26 (about 900 um per pF)
+     - W = 110 um, nf = 22 (about 920 um per pF)
+   * - Unit pull-up
+     - res_high_po 0.35 x 105 um
+     - res_high_po 0.35 x 105 um
+
+The switch width was set from the on resistance measured in a scratch deck
+(nfet_01v8, L = 0.15 um, gate at VDD): 758, 753 and 982 ohm um at tt,
+ss_cold and ff_hot, and 1108 ohm um at ss, 105 C, 1.62 V. The 520 ohm um
+first assumed is optimistic, so the 650 um per pF first proposed gives Q 43 at
+ff_hot. The off capacitance with the drain at 1.6 V is 0.47 to 0.50 fF/um
+(0.60 to 0.73 fF/um at 0 V).
+
+Because the off switches do not follow the MIM density, the node's ratio
+depends on the density, and a linear bank of seven equal steps cannot have
+a ratio of 1.25 at density 0.89 and steps of 3.7 % at density 1.115 at the
+same time. The bank is sized to meet both budgets at nominal density and
+1.8 V. Its figures from the ``hybrid`` bench are given in the following
+table (``signoff sim signoff/arrsteer.toml hybrid --corner CORNER --samples 0
+--out build/fh2_CORNER``, schematic, density 1.0 unless stated).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - P1 node, C(0) to C(7) (pF)
+     - 2.80 to 3.52
+     - 2.82 to 3.52
+     - 2.78 to 3.52
+   * - P2 node, C(0) to C(7) (pF)
+     - 2.34 to 2.95
+     - 2.36 to 2.95
+     - 2.32 to 2.95
+   * - Ratio C(7)/C(0), P1 / P2 node
+     - 1.258 / 1.259
+     - 1.250 / 1.250
+     - 1.267 / 1.268
+   * - Ratio at the corner's own density, P1 / P2
+     - 1.258 / 1.259
+     - 1.266 / 1.267
+     - 1.251 / 1.251
+   * - Largest step (%)
+     - 3.65
+     - 3.53
+     - 3.78
+   * - Largest step at the corner's own density (%)
+     - 3.65
+     - 3.77
+     - 3.53
+   * - Switch Q, one unit on, P1 / P2 unit
+     - 78.2 / 78.7
+     - 69.0 / 69.3
+     - 69.4 / 70.0
+
+The supply sets the off drains' bias, so the off capacitance is larger at
+1.62 V and smaller at 1.98 V, which moves the ratio and the step with the
+corner. At ss, 105 C, 1.62 V (``--corner ss_cold --at temp=105``), which is
+no sign-off corner, the switch Q is 46.9 and 47.1.
+
+The hybrid's return loss with reflecting loads, in each density's best
+state, is given in the following table (same runs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Corner (own density)
+     - density 0.89
+     - density 1.0
+     - density 1.115
+   * - tt (1.0)
+     - 15.15 dB, state 7
+     - 15.45 dB, state 3
+     - 15.15 dB, state 0
+   * - ss_cold (1.115)
+     - 15.15 dB, state 7
+     - 15.32 dB, state 3
+     - 14.87 dB, state 0
+   * - ff_hot (0.89)
+     - 15.11 dB, state 7
+     - 15.42 dB, state 3
+     - 15.43 dB, state 0
+
+The project's row ``hybrid_return_loss`` takes the corner's own density in
+its best state: 15.45 dB (tt, state 3), 14.87 dB (ss_cold, state 0) and
+15.11 dB (ff_hot, state 7), against 15.42, 9.09 and 10.51 dB of the first
+cut. At tt in state 3 the two-pass loss round the circle is 1.34 to
+4.45 dB, the worst used arc 3.93 dB, the return loss with matched loads
+19.9 dB and the isolation 15.8 dB. Typical picks state 3, not the benches' default state 4, because the
+off switches add a fixed part that does not scale with the MIM.
+
+3.2 Hybrid bench
+----------------
+
+The ``hybrid`` bench runs the hybrid at the corner's own MIM density first,
+then at the kit's low, nominal and high MIM parameters, in every state. The
+kit's cap corners change both the area density ``sw_cap_mim_ca`` (1.78,
+2.00 and 2.23 fF/um2) and the edge growth ``sw_cap_mim_dw`` (0.055, 0.15
+and 0.245 um), so a small unit moves by more than a large fixed MIM (an
+8.29 um unit moves by -13 % and +14 %). The bench reproduces both. Because
+``alterparam`` cannot reach the kit's parameters, two probe MIMs (10 and
+50 um) give the corner's own pair, and every MIM of the hybrid is then
+altered to the value that the other pair gives its size. The bench prints
+the return loss and the used-arc loss for every density and state, the best
+state per density, the bank's capacitance, ratio and steps per density, the
+switch Q, and then the first cut's figures at the corner's own density in
+its best state (``hyb_state_best``).
+
+3.3 Insertion loss attempts
+---------------------------
+
+Every figure in this section comes from the whole-path ``sp`` bench on the
+schematic, every block transistors, with
+``signoff sim signoff/arrsteer.toml sp --corner CORNER --samples 0 --out
+build/NAME``. Runs in a state other than the committed default (state 4)
+were made with the CEN sources of a local, uncommitted copy of
+``benches/sp.sp`` set to that state. The figures are the worst over
+2.40 to 2.50 GHz and all 64 codes. Before the attempts, with the varactors
+split one instance per finger and the first-cut hybrid, the loss was 6.06,
+6.82 and 7.96 dB at tt, ss_cold and ff_hot.
+
+3.3.1 Passive values for the worst corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The passive values found for the worst corner before the finger split were
+run again on the first-cut hybrid (no bank): series coils 2.267 nH
+(x 0.987), shunt coils 3.342 nH (x 1.029), P1 and P4 MIM 39.02 um square,
+P2 and P3 MIM 36.36 um square, DC block 41.06 um square, section coil
+5.095 nH. The results (``--out build/att_a/sp_CORNER``, the values applied
+to a local copy of the cells) are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - IL (dB)
+     - Spread (dB)
+     - Range (deg)
+     - RL (dB)
+   * - tt
+     - 6.00
+     - 1.58
+     - 255.6
+     - 14.8
+   * - ss_cold
+     - 6.65
+     - 2.64
+     - 255.5
+     - 10.6
+   * - ff_hot
+     - 6.94
+     - 2.69
+     - 260.4
+     - 11.0
+
+The finger split raised the varactors' Q, so these values now meet 7 dB at
+every corner (before the split: 6.68, 7.45 and 7.58 dB). They miss the
+budgets for loss (6.7 dB), spread (2.5 dB) and return loss with margin
+(10.6 dB against 10.5 dB before mismatch), so they were not kept.
+
+3.3.2 Centring bank with the loads re-optimised
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bank of section 1 (P2/P3 fixed part 31.81 um and unit 7.44 um at that
+time) was combined with the first-cut coils and the section coil of
+5.01 nH, and the DC block, the P2/P3 fixed part and the section coil were
+searched for the worst corner. The search ran on hand-run copies of the
+``sp`` deck in signoff's simulator mode (33 codes, three frequencies, one
+state per corner, 17 points), so its figures are not records. A larger DC
+block lowered the ff_hot loss and narrowed the range at ss_cold, and other
+P2/P3 fixed parts and section coils of 4.80 to 5.30 nH were worse at the
+worst corner. A DC block of 32.7 um (2.16 pF) keeps the range above its
+budget and was kept.
+
+The state of each corner was chosen by the smallest worst loss at 2.40
+and 2.50 GHz, as the trim does, with the full 64 codes and 11 frequencies
+in the same hand-run copies. The chosen states gave 6.06 dB at tt (states 2
+and 4 gave 6.34 and 6.33 dB), 5.90 dB at ss_cold (state 1 gave 6.19 dB)
+and 6.59 dB at ff_hot (state 6 gave 6.87 dB). The whole-path figures in
+the chosen states (``--out build/b_CORNER_sSTATE``) are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 18 18 18 18
+
+   * - Corner
+     - State
+     - IL (dB)
+     - Spread (dB)
+     - Range (deg)
+     - RL (dB)
+   * - tt
+     - 3
+     - 6.06
+     - 1.22
+     - 267.6
+     - 17.7
+   * - ss_cold
+     - 0
+     - 5.90
+     - 1.36
+     - 256.5
+     - 16.8
+   * - ff_hot
+     - 7
+     - 6.59
+     - 1.20
+     - 278.2
+     - 17.7
+
+These meet the limits and the budgets of loss (6.7 dB all, 6.45 dB
+typical), spread, range and return loss at every corner, with the
+constant channel-resistance estimate. ff_hot sits at the top state and
+ss_cold at the bottom one, so the bank has no spare state at either end.
+
+3.3.3 Loss at typical
+~~~~~~~~~~~~~~~~~~~~~
+
+The section coil came first. In the search copies, section coils of 4.6,
+4.8 and 5.3 nH with DC blocks of 31.5 and 34.0 um all gave a higher loss at
+tt than 5.01 nH with 32.7 um, so with the constant estimate and a Q-15
+coil the section's value was already at its optimum for typical.
+
+The VRET bypass came second. Doubling it to 29.5 pF per load (70 um
+squares) lowered the ff_hot loss by about 0.05 dB in the search copies and
+left tt unchanged, but it stretched the settling at ss_cold to 2.27 us
+(``signoff sim signoff/arrsteer.toml settle --corner ss_cold --samples 0
+--out build/f_settle_ss``), over the 2 us limit. The bypass stays at
+15.1 pF. The review's 0.2 dB for an ideal VRET comes from the return that
+the six varactors share, which a larger shared bypass barely reaches. A
+bypass of its own at each varactor group's gate fingers would be the next
+step, but that changes the loads' instance structure, so it was not made.
+
+Third, the channel-resistance estimate was made to follow each code's bias.
+The estimate L / (12 W mu Cox Vov) is kept, with Vov in the charge-sheet
+form s ln(1 + exp(x)), x = (VGS - Vth) / s, and Vth, h and the slope s from
+the ``cv`` bench at tt. Only the channel's share of the varactor's
+capacitance passes through the channel, so the series-equivalent value is
+scaled by (Cch / C)^2. The estimate falls to about 0.6 of the old value at
+code 0 and rises to about 2.4 times it near the middle of the C-V, where
+the varactor's Q is about 20 at 27 C and lower at 105 C. The process
+shift of the C-V centre (+13 and -19 mV at ss and ff) is not in the
+estimate. On the design of section 3.2, in its chosen states, the loss
+rose as given in the following table (``--out build/c2_CORNER_sSTATE``,
+the section 3.2 values applied to a local copy of the cells).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 18 18 18 18
+
+   * - Corner
+     - State
+     - IL (dB)
+     - Spread (dB)
+     - Range (deg)
+     - RL (dB)
+   * - tt
+     - 3
+     - 6.59
+     - 1.56
+     - 267.8
+     - 17.8
+   * - ss_cold
+     - 0
+     - 6.19
+     - 1.40
+     - 256.6
+     - 17.0
+   * - ff_hot
+     - 7
+     - 7.13
+     - 1.91
+     - 278.4
+     - 17.9
+
+With this estimate a shorter section pays, because the loss now peaks in
+the middle codes where the section carries the most current. A second
+search (9 points) gave a section coil of 4.71 nH, a DC block of 33.5 um
+(2.26 pF) and a P2/P3 fixed part of 32.31 um (2.11 pF), with the P2/P3
+unit then raised to 7.59 um to keep that bank's ratio at 1.25. The
+final figures in the chosen states (``--out build/g_CORNER_sSTATE``, the
+committed cells) are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 18 18 18 18
+
+   * - Corner
+     - State
+     - IL (dB)
+     - Spread (dB)
+     - Range (deg)
+     - RL (dB)
+   * - tt
+     - 3
+     - 6.15
+     - 1.16
+     - 262.4
+     - 17.9
+   * - ss_cold
+     - 0
+     - 6.09
+     - 1.24
+     - 252.4
+     - 17.0
+   * - ff_hot
+     - 7
+     - 6.56
+     - 1.23
+     - 271.6
+     - 17.7
+
+The neighbouring states were run too: tt state 2 6.42 dB and state 4
+6.56 dB, ss_cold state 1 6.53 dB, ff_hot state 6 6.85 dB. The worst loss
+sits at a band edge in every run (2.50 GHz at tt and ss_cold, 2.40 GHz at
+ff_hot). Every corner meets 7 dB and the 6.7 dB budget, and typical meets
+6.45 dB. The range at ss_cold, 252.4 deg, is under its 255 deg budget and
+above the 240 deg limit. Settling is 0.81, 1.27 and 0.73 us at tt, ss_cold
+and ff_hot, and the loops' phase margin at tt is 79.8 deg. The ``func``
+bench at tt, in its default state 4, steers 260.1 deg, and its transient
+takes about 1.4 times as long with the behavioural estimate. The trim bench
+was not run with these values.
+
+4 Control and bias
+==================
+
+4.1 Span scaling
+----------------
+
+4.1.1 Design
+~~~~~~~~~~~~
+
+The span factor 1 - g(T) is set by the gain cell of ``arrsteer_bias``.
+Its tail current I2 is the difference of a VGS/R current and a copy of the
+beta-multiplier current, and it falls to zero near 105 C. Because I2 is a
+difference, any error in either term is magnified in g, most of all near the
+zero. Two levers were applied, one after the other, and both are in the cell.
+
+#. **Supply.** The K = 4 device of the beta multiplier is cascoded (XMN2C),
+   with its gate on NC, 0.24 V above NB through XRN. Unshielded, its drain
+   followed VDD, the reference current rose 5 % from 1.62 to 1.98 V, and g
+   moved by 15 % at 27 C. The supply now moves the span error by about
+   0.3 % at any temperature.
+#. **Resistor corner.** The core pair (XMN1, XMN2) runs in weak inversion
+   at 0.06 uA/um, so that the reference current is n kT/q ln 4 / R and
+   scales with the other res_high_po parts. In moderate inversion it went
+   as R^-1.45, and the span error moved by 3 to 4 % between res low and res
+   high at tt. The nfet copies (driver tail, gain-cell cascodes, start-up
+   sense) now take their gate from NB2, a unit-density diode fed by its own
+   pfet copy (XMP6, XMN3), so that their currents keep their old values.
+
+After each lever the mirror ratios of the I2 cell, XRP and XRF were set
+again by a grid sweep of the bias cell alone on the schematic (under 200
+runs in all), at 1.8 V and eight temperatures from -40 to 105 C. The sweep
+after the first lever covered the three locked corners, and the sweep after
+the second also covered ss with res and cap low and ff with res and cap
+high. XRF was then chosen for the smallest worst error. The sizes that
+changed are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 26 34
+
+   * - Device
+     - Before
+     - After
+     - Reason
+   * - XMN2C, XRN
+     - (none)
+     - nfet L 1, W 80; res_high_po L 100
+     - Cascode of the K = 4 device against the supply
+   * - XMN1, XMN2
+     - W 2 and W 8, L 2
+     - W 40 and W 160, L 2
+     - Weak inversion, current as 1/R
+   * - XR1
+     - L 28 (29 kohm)
+     - L 18 (19 kohm)
+     - 2.4 uA per branch at tt, 27 C
+   * - XMP6, XMN3
+     - (none)
+     - pfet W 8 L 2; nfet W 2 L 2
+     - NB2 reference for the nfet copies
+   * - XMT3, XMT4
+     - 1.25 : 1 and 2.5 : 1
+     - 0.75 : 1 and 1.5 : 1
+     - Least span error over the five corners
+   * - XRP
+     - L 370
+     - L 350 (350 kohm)
+     - Zero of I2 near 105 C
+   * - XRF
+     - L 340
+     - L 421 (420 kohm)
+     - Slope of g, since I2 is smaller
+
+4.1.2 Bench
+~~~~~~~~~~~
+
+The ``bias`` bench checked the span at -40, 27 and 105 C only. g(T) bends
+near its zero, and the old cell had its largest error between those points
+(5.35 % at 70 C at ff_hot, 1.8 V, against 4.34 % at -40 C). The bench now
+also checks the span and the tracking at 0, 50, 70, 85 and 95 C, each at
+1.62, 1.8 and 1.98 V. Loop gains and transients still run at the three ends.
+
+4.1.3 Results
+~~~~~~~~~~~~~
+
+The figures of the ``bias`` bench at each stage are given in the following
+table. Every figure is from the schematic, with
+``signoff sim signoff/arrsteer.toml bias --corner CORNER --samples 0 --out build/NAME``.
+The first line was run with the bench at three temperatures, the others with
+eight.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - span_err_max_pct (%)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - First cut
+     - 3.36
+     - 2.24
+     - 5.24
+   * - Cascode only
+     - 1.34
+     - 2.82
+     - 2.61
+   * - Cascode and weak-inversion core
+     - 1.20
+     - 2.41
+     - 2.83
+
+The other figures of the final cell are given in the following table, from
+the ``bias``, ``stb``, ``startup``, ``settle`` and ``idd`` benches on the
+schematic (``signoff sim signoff/arrsteer.toml BENCH --corner CORNER
+--samples 0``). The first-cut values are in brackets.
 
 .. list-table::
    :header-rows: 1
@@ -207,121 +804,499 @@ control blocks are given in the following table.
      - tt
      - ss_cold
      - ff_hot
-   * - hybrid two-pass loss round the circle, min to max (dB)
-     - 1.29 to 4.33
-     - 1.66 to 4.66
-     - 1.05 to 4.33
-   * - hybrid return loss, matched loads (dB)
-     - 19.7
-     - 13.0
-     - 15.5
-   * - hybrid return loss, reflecting loads (dB)
-     - 15.4
-     - 9.09
-     - 10.5
-   * - DAC INL / DNL (LSB)
-     - 0.095 / 0.055
-     - 0.080 / 0.049
-     - 0.106 / 0.061
-   * - DAC ladder current, worst code (uA)
-     - 16.6
-     - 15.2
-     - 18.4
-   * - DAC switch Ron / (R/200)
-     - 0.51
-     - 0.73
-     - 0.60
-   * - buffer output at 0.80 V and 0.10 V input (V)
-     - 0.7999 / 0.1003
-     - 0.7999 / 0.1002
-     - 0.8000 / 0.1008
-   * - buffer PM (deg) / UGBW (MHz)
-     - 98.5 / 3.48
-     - 104.6 / 3.76
-     - 93.5 / 3.08
-   * - buffer settling into the loads (us)
-     - 0.81
-     - 0.99
-     - 0.66
-   * - buffer supply current (uA)
-     - 110.6
-     - 107.1
-     - 114.0
-   * - bias: h = dVth/dVSB at VMID
-     - 0.185
-     - 0.185
-     - 0.186
-   * - bias: VRET - VMID less the C-V centre, 27 C (mV)
-     - 29.2
-     - 23.9
-     - 36.7
-   * - bias: tracking drift after trim, worst (mV)
-     - 3.48
-     - 4.37
-     - 4.58
-   * - bias: 1 - g at -40 / 27 / 105 C
-     - 0.567 / 0.766 / 0.999
-     - 0.558 / 0.750 / 0.997
-     - 0.581 / 0.791 / 1.000
-   * - bias: 1 - g error, worst (%)
-     - 3.36
-     - 2.24
-     - 5.24
-   * - bias: VMID with and without replica, -40 and 105 C (V)
-     - 0.4495, 0.4495
-     - 0.4495, 0.4495
-     - 0.4495, 0.4495
-   * - bias: VRET headroom, -40 C, 1.62 V, VCTL 0.80 V (V)
-     - 0.41
-     - 0.39
-     - 0.43
-   * - bias: PM follower / VRET driver (deg)
-     - 99.7 / 78.7
-     - 100.5 / 79.4
-     - 98.6 / 77.8
-   * - bias: block current, 27 C (uA)
-     - 40.4
-     - 36.2
-     - 46.9
+   * - span error, worst (%)
+     - 1.20 (3.36)
+     - 2.41 (2.24)
+     - 2.83 (5.24)
+   * - tracking drift after trim, worst (mV)
+     - 3.53 (3.48)
+     - 2.82 (4.37)
+     - 4.44 (4.58)
+   * - VRET - VMID less the C-V centre, 27 C, 1.8 V (mV)
+     - 28.4 (29.2)
+     - 23.0 (23.9)
+     - 35.6 (36.7)
+   * - VRET headroom, -40 C, 1.62 V, VCTL 0.80 V (V)
+     - 0.41 (0.41)
+     - 0.39 (0.39)
+     - 0.43 (0.43)
+   * - VMID error (mV)
+     - 0.00003
+     - 0.00003
+     - 0.00003
+   * - PM follower / VRET driver, bias bench (deg)
+     - 99.4 / 76.3
+     - 99.7 / 77.0
+     - 98.5 / 75.5
+   * - stb: pm_min_deg
+     - 77.5 (79.8)
+     - 79.2 (80.7)
+     - 77.0 (78.6)
+   * - startup: t_start_us
+     - 2.01 (1.41)
+     - 3.22 (2.30)
+     - 1.47 (0.96)
+   * - settle: t_settle_us
+     - 0.86 (0.81)
+     - 1.33 (1.28)
+     - 0.69 (0.71)
+   * - idd: total_ua (row at tt only)
+     - 162.5 (164.4)
+     - 119.8
+     - 223.7
+   * - bias block current, 27 C (uA)
+     - 40.7 (40.4)
+     - 36.9 (36.2)
+     - 46.2 (46.9)
 
-The buffer's offset with mismatch was run once outside signoff: the generated
-``run.sp`` of ``buf`` at tt, with ``MC_MM_SWITCH=1`` and seeds 1 to 20, in
-signoff's simulator mode. Its sigma is 1.68 mV (range -3.49 to +2.01 mV).
+The current at ff_hot rose from 208.9 uA (cascode only) to 223.7 uA,
+because the weak-inversion reference grows with absolute temperature. The
+row is judged at tt only, where it is 162.5 uA against the budget of 185 uA.
+Start-up is slower because the wide core devices load NB, and it stays
+under 5 us.
 
-2.3 Recorded variant runs
--------------------------
+The ``trim`` bench was run once at tt on the final cell
+(``signoff sim signoff/arrsteer.toml trim --corner tt --samples 0``,
+schematic). Its worst end is 4.65 deg RMS at -40 C, 1.98 V, against 4.92 deg
+on the first cut. The other ends are 1.24 deg (27 C, 1.8 V), 1.60 deg
+(-40 C, 1.62 V), 2.04 deg (105 C, 1.62 V) and 1.40 deg (105 C, 1.98 V). The
+gap between 1.62 and 1.98 V at -40 C points at the supply dependence of
+VRET, not at the span. trim was not run at ss_cold or ff_hot.
 
-A variant is a patch in ``benches/variants/`` applied to a copy of the project
-(``make variant VARIANT=NAME BENCH=BENCH``). The runs at tt are given in the
-following table.
+4.2 Crossings of the specification
+----------------------------------
+
+The crossings were run once, outside CI, with each block's shortest bench.
+The slow-cold case is the ss_cold corner itself (ss, -40 C, 1.62 V, res and
+cap high). The fast-hot case at low supply is
+``--corner ff_hot --at vdd=1.62``. The passive swaps use a scratch
+configuration, ``build/cross.toml``, which is not committed. It includes
+``signoff/arrsteer.toml`` and adds two corners, so that the committed
+benches run unchanged.
+
+.. code-block:: toml
+
+   include = "signoff/arrsteer.toml"
+
+   [[corner]]
+   name = "ss_rclow"
+   process = "ss"
+   vdd = 1.62
+   temp = -40
+   res = "low"
+   cap = "low"
+   params = {vrefh = 0.81, vrefl = 0.10}
+
+   [[corner]]
+   name = "ff_rchigh"
+   process = "ff"
+   vdd = 1.98
+   temp = 105
+   res = "high"
+   cap = "high"
+   params = {vrefh = 0.81, vrefl = 0.10}
+
+The commands were
+``signoff sim signoff/arrsteer.toml BENCH --corner ss_cold``,
+``signoff sim signoff/arrsteer.toml BENCH --corner ff_hot --at vdd=1.62``
+and ``signoff sim build/cross.toml BENCH --corner ss_rclow`` (or
+``ff_rchigh``), each with ``--samples 0`` and its own ``--out``. The
+``bias`` and ``cv`` benches sweep temperature themselves, and ``bias`` also
+sweeps the supply, so only the process, the passives and the supply of its
+loop and transient runs change there. ``dac``, ``buf`` and ``cv`` contain no
+bias cell and were run on the first cut. The results on the schematic are
+given in the following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 14 64
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - ss_cold
+     - ff_hot, 1.62 V
+     - ss, res/cap low
+     - ff, res/cap high
+   * - dac: INL / DNL (LSB)
+     - 0.080 / 0.049
+     - 0.108 / 0.061
+     - 0.107 / 0.066
+     - 0.080 / 0.046
+   * - dac: ladder current (uA)
+     - 15.2
+     - 18.4
+     - 20.2
+     - 13.8
+   * - dac: Ron / (R/200)
+     - 0.73
+     - 0.72
+     - 0.97
+     - 0.45
+   * - buf: error at 0.80 / 0.10 V (mV)
+     - 0.12 / 0.21
+     - 0.05 / 1.19
+     - 0.12 / 0.21
+     - 0.05 / 0.78
+   * - buf: PM (deg) / UGBW (MHz)
+     - 104.6 / 3.76
+     - 93.3 / 2.87
+     - 97.0 / 4.46
+     - 99.3 / 2.63
+   * - buf: settling (us)
+     - 0.99
+     - 0.66
+     - 0.62
+     - 1.06
+   * - cv: ratio at -40 / 27 / 105 C
+     - 4.43 / 4.39 / 4.14
+     - 5.00 / 4.86 / 4.64
+     - 4.43 / 4.39 / 4.14
+     - 5.00 / 4.86 / 4.64
+   * - bias: span error, first lever only (%)
+     - 2.82
+     - 2.61
+     - 6.29
+     - 5.06
+   * - bias: span error, final (%)
+     - 2.41
+     - 2.83
+     - 3.20
+     - 3.10
+   * - bias: tracking drift, final (mV)
+     - 2.82
+     - 4.86
+     - 7.46
+     - 2.84
+   * - stb: pm_min_deg, final
+     - 79.2
+     - 76.9
+     - 78.3
+     - 78.2
+   * - settle: t_settle_us, final
+     - 1.33
+     - 0.69
+     - 0.83
+     - 1.05
+
+The DAC ladder current reaches 20.2 uA at ss with res low, against a
+budget of 20 uA that holds at typical, so the DAC was left as it is.
+
+The span error is the one figure that misses at a crossing. It was 6.29 %
+at ss with res and cap low and 5.06 % at ff with res and cap high after the
+first lever, which is why the second was made. It is now 3.20 % and 3.10 %.
+With the reference current following 1/R, what remains is the spread of the
+nfet threshold, which moves the zero of I2 (up at ss, down at ff), and the
+res corner no longer offsets it. A CTAT term with a smaller process spread
+than VGS would be needed to close it. The row to add is
+``span_scaling_rc``, ``bias.span_err_max_pct`` at most 3 % at the two
+swapped corners (open). The tracking drift at ss with res low, 7.46 mV, is
+also far over the 3 mV budget, because the replica current follows the
+resistor corner while the C-V centre does not.
+
+4.3 Planted circuit fault
+-------------------------
+
+``tests/faults/buf_no_miller.patch`` leaves out the control buffer's Miller
+capacitor (XCC). Its entry is the following.
+
+.. code-block:: toml
+
+   [[fault]]
+   patch = "tests/faults/buf_no_miller.patch"
+   fails = "spec:stability"
+
+It was checked by hand on two copies of the tracked files in ``build/``, one
+patched with ``patch -p1`` and one clean, with
+``signoff sim signoff/arrsteer.toml stb --corner CORNER --samples 0`` in
+each. The results on the schematic are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pm_min_deg
+     - tt
+     - ss_cold
+     - ff_hot
+   * - clean copy
+     - 77.5
+     - 79.2
+     - 77.0
+   * - patched copy
+     - 35.4
+     - 37.9
+     - 31.1
+
+The entry is in ``signoff/arrsteer.toml``, and ``signoff run`` checks it
+with the stability row at every corner (section 2.1).
+
+5 Drawn loads
+=============
+
+5.1 Layout
+----------
+
+The two reflection loads are drawn by ``layout/loads.py`` with klayout.db and
+written to ``build/gds/arrsteer_loads.gds``, which is not committed. Load A is
+drawn once in the cell ``arrsteer_loads_side``, left of the axis x = 0, and
+placed twice in ``arrsteer_loads``, once as drawn and once mirrored about the
+axis. Every device of load B is therefore the mirror twin of its load A device
+at the same distance from the axis, with the same orientation, order and
+routing, and every RF port wire has the same length and width on both sides.
+The ports are labelled on metal in the top cell. The cell measures
+320.40 x 100.00 um (32,040 um2, the ``arrsteer_loads.area_um2`` figure of
+``signoff run``). A picture of the layout is in ``doc/layout.png``, made by
+``python3 layout/plot.py``.
+
+Each load is placed as follows, from the axis outwards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Group
+     - Placement
+   * - Bias resistors
+     - Two res_high_po, 0.35 x 42 um, upright beside the axis. Their VCTL
+       heads are joined across the axis by one met1 bar.
+   * - DC block
+     - cap_mim_m3_1, 33.5 x 33.5 um. The bottom plate (met3) is PA and the
+       top plate (met4) is joined to the A1 resistor head by a met1 to met4 stack.
+   * - Varactors
+     - Three arrays of 50 fingers (W = 5 um, L = 0.5 um) stacked on shared
+       tap strips: two at A2V below, one at A1V on top. Every gate is
+       contacted at both ends, a dummy poly finger tied to VRET is placed at
+       each end of every array, and each array sits in its own p+ tap ring.
+       Source-drain strips are joined by a met2 sheet over the array.
+   * - VRET bypass
+     - Three 50 x 50 um cap_mim_m3_1 in a row above the load, on one met3
+       sheet (VSS) shared by both loads, top plates bridged in met4 (VRET).
+       VRET and VSS reach the varactors through two met2 spines beside the
+       varactor stack.
+
+The port layers are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Port
+     - Layer
+     - Place
+   * - PA, PB
+     - met3
+     - DC block bottom plate, lower edge
+   * - A1, B1
+     - met4
+     - DC block top-plate strap at the resistor head
+   * - A2, B2
+     - met1
+     - lower head of the second bias resistor
+   * - A1V, B1V
+     - met2
+     - top varactor array
+   * - A2V, B2V
+     - met2
+     - bar joining the two lower arrays
+   * - VCTL
+     - met1
+     - resistor head bar across the axis
+   * - VRET
+     - met4
+     - bypass top plates
+   * - VSS
+     - met3
+     - bypass bottom-plate sheet
+
+All sizes stand at the top of the script as parameters, so a change of the
+DC block or bypass size in ``cells/arrsteer_loads.spice`` is followed by
+editing the matching parameter and rerunning the script.
+
+5.2 Build and checks
+--------------------
+
+The GDS is built from the project root by ``make layout``
+(``python3 layout/loads.py``). ``make extract`` then runs Magic through
+``signoff extract layout/extract.toml`` and writes the project's extracted
+netlist with ``layout/junctions.py`` (section 5.3).
+``signoff/arrsteer_loads.toml`` lists ``arrsteer_loads`` alone with this
+layout and that netlist, includes the locked
+``signoff/arrsteer_loads.limits.toml``, and holds the ``sp`` bench of its
+phase_range row, the ``cv`` bench and one layout fault. The results of
+``signoff run signoff/arrsteer_loads.toml`` are given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Check
+     - Result
+   * - drc
+     - no violation (KLayout deck and Magic's full rules)
+   * - lvs
+     - 312 devices and 13 ports match
+   * - pex
+     - the project's netlist matches and holds Magic's capacitance
+   * - spec, phase_range (extracted)
+     - 252.4 deg at tt, 242.1 at ss_cold, 262.9 at ff_hot (limit 240)
+   * - faults
+     - ``split_a2v`` caught by lvs
+
+The planted fault, ``tests/faults/split_a2v.patch``, shortens the met2 bar
+that joins the two A2 varactors by one array pitch. A copy of the project
+with the patch applied and the script rerun passes DRC and fails LVS, with
+A2V and B2V each split into two nets.
+
+5.3 Extraction
+--------------
+
+Magic writes one nfet_01v8 per gate finger, W = 5 um, L = 0.5 um, which is
+the split that the schematic has. The junctions are not split the same way.
+Because source and drain are one net, Magic gives each finger its
+drain-side share (AD = 0.725 um2, PD = 5.29 um) and puts the whole net again
+on the source of one finger (A1V: AS = 73.95 um2, PS = 539.6 um). The
+extracted junction area is then 1.5 times the drawn one, and the kit's body
+resistance, a fixed value per instance, puts all of it behind one finger's
+body resistor. That finger alone set the varactor's Q (29 to 124 against
+343 to 859 for the schematic varactor, ``cv`` at tt) and cost 32 deg of
+range at tt.
+
+``layout/junctions.py`` therefore gives each such finger's source the share
+that its drain already has, which restores the drawn area and spreads it as
+the fingers are drawn, and keeps every other line of Magic's netlist. The
+configurations sign off this netlist with their ``extracted`` key, and
+signoff checks that it matches the schematic and holds Magic's capacitance.
+The two end fingers of each array keep their whole end strip on both sides,
+which counts 0.7 um2 twice per array.
+
+The wiring capacitance per port net, summed from Magic's ``Cw`` elements,
+is given in the following table (load B equals load A).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Net
+     - Total
+     - Main terms
+   * - PA
+     - 103.9 fF
+     - A1 85.5 fF, VSS 18.1 fF
+   * - A1
+     - 91.6 fF
+     - PA 85.5 fF, VSS 5.8 fF
+   * - A2
+     - 0.6 fF
+     -
+   * - A1V
+     - 34.8 fF
+     - VRET 31.5 fF, VSS 2.3 fF
+   * - A2V
+     - 69.5 fF
+     - VRET 63.6 fF, VSS 4.6 fF
+   * - VCTL
+     - 3.3 fF
+     - VSS 3.3 fF
+   * - VRET
+     - 1700.8 fF
+     - VSS 1510.2 fF
+
+The 85.5 fF across the DC block and most of VRET to VSS are met4 over met3
+inside the MIMs, which Magic counts as wiring although the capm lies between
+them. The A1V and A2V terms to VRET are the source-drain li, met1 and met2
+beside and over the gate poly. These were extracted with a 31.47 um DC
+block; the 33.5 um block adds to PA-A1 in proportion to its edge.
+
+5.4 Varactor Q, schematic against extracted
+-------------------------------------------
+
+``benches/cv.sp`` keeps its unit figures and adds the drawn loads. It
+instantiates ``arrsteer_loads`` with bench sources on VCTL (0.45 V) and
+VRET, and beside it one schematic ``arrsteer_loads_varactor``. Every RF node
+is driven through 1 F and biased through 1 H. signoff removes only the
+listed cell from the deck's include of ``cells/arrsteer_loads.spice`` and
+keeps the varactor subcircuits, so one run holds the schematic varactor and
+the cell as the configuration supplies it. Q and C are printed 0.35 V below
+the C-V centre (dep), at the centre (cen) and 0.35 V above it (inv). The
+model Q contains no channel resistance. The results of
+``signoff sim signoff/arrsteer.toml cv --corner tt --samples 0`` (cell
+extracted) are given in the following table. A2V holds two varactors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Point
+     - Q sch 27 C
+     - Q A1V 27 C
+     - Q A2V 27 C
+     - Q sch 105 C
+     - Q A1V 105 C
+     - Q A2V 105 C
+   * - dep
+     - 866.7
+     - 943.1
+     - 938.6
+     - 830.4
+     - 898.9
+     - 895.3
+   * - cen
+     - 585.9
+     - 612.5
+     - 611.8
+     - 575.2
+     - 601.1
+     - 600.3
+   * - inv
+     - 342.2
+     - 350.4
+     - 350.4
+     - 355.3
+     - 364.1
+     - 364.1
+
+B1V and B2V agree with A1V and A2V within 0.2. The capacitance at A1V at
+27 C is 351.9 fF (dep) and 1281.3 fF (inv) extracted, against 315.8 fF and
+1245.2 fF for the schematic varactor, the difference being the wiring.
+
+6 Recorded variant runs
+=======================
+
+A variant is a patch in ``benches/variants/`` applied to a copy of the
+project (``make variant VARIANT=NAME BENCH=BENCH``, with
+``VFLAGS=--schematic`` for a patch to the drawn loads' schematic). The runs
+at tt are given in the following table, each against the design in the same
+view.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 64
 
    * - Variant
      - Bench
      - Result, against the design
    * - ``g0``: span scaling off
      - ``trim``
-     - worst end 20.3 deg RMS (-40 C, 1.62 V), against 4.92 deg. The 27 C
-       residual is 1.73 deg.
+     - worst end 11.6 deg RMS (-40 C, 1.62 V), against 4.61 deg; the 27 C
+       residual is 1.48 deg
    * - ``no_estimate``: channel resistance shorted
      - ``sp``
-     - insertion loss 6.32 dB against 6.77 dB, range 271.2 deg (equal)
+     - insertion loss 5.50 dB against 6.27 dB (loads extracted), range
+       251.7 deg against 252.4 deg; the trim then picks state 2
    * - ``rbias_20k``: bias resistors at their bound
      - ``sp``
-     - insertion loss 6.82 dB against 6.77 dB, range 271.2 deg (equal)
-   * - ``load_offset``: load B's varactors 3.3 % narrower
+     - insertion loss 6.20 dB against 6.15 dB (schematic loads), range
+       263.5 deg (equal)
+   * - ``load_offset``: load B's fingers 3.3 % narrower
      - ``sp``
-     - return loss 16.6 dB against 18.0 dB. The offset gives at most 9.9 deg
-       of load-to-load reflection phase over the codes, measured on the
-       loads alone with ideal VCTL and VRET in a scratch deck.
+     - return loss 16.44 dB against 17.91 dB (schematic loads). On the
+       first cut the same offset gave 9.9 deg of load-to-load reflection
+       phase at the steepest code, measured on the loads alone in a
+       scratch deck; that was not measured again.
 
-3 Design failures
+7 Design failures
 =================
 
-The failures met while building the first cut, each with its cause and fix,
+The failures met while building the design, each with its cause and fix,
 are listed below.
 
 #. **Block figures moved under signoff's simulator mode.** signoff runs
@@ -351,8 +1326,9 @@ are listed below.
 #. **Buffer UGBW 1.9 MHz at ff_hot with the bias current 30 % low.** The
    weak-inversion pair's gm falls with current and temperature. Cc is
    3 pF instead of 4 pF.
-#. **DAC ladder current 61 uA with a 9 kohm ladder.** The tap impedance
-   in the architecture, section 3, and its DAC budget of 20 uA disagree. The unit resistor is 40 kohm.
+#. **DAC ladder current 61 uA with a 9 kohm ladder.** A 9 kohm tap
+   and a ladder budget of 20 uA cannot both hold. The unit resistor is
+   40 kohm.
 #. **Touchstone files missing.** ngspice's ``wrs2p`` writes nothing
    without ``let Rbase = 50`` first. The ``sp`` deck sets it.
 #. **Control loops lost their vectors.** A vector made with ``let`` lives
@@ -376,26 +1352,126 @@ are listed below.
    270 deg curve at 12 deg/code they left the bends under-sampled
    (1.5 to 2.0 deg RMS). Codes are now taken at equal steps along the
    curve with code and phase each scaled to 0..1.
+#. **Hybrid bench grew to 5 GB and ran for over ten minutes.** Every
+   ``sp`` analysis in the angle loop left its plot in memory, and a
+   ``reset`` per angle re-read the kit models. The angle is now set with
+   ``alter`` on the lines' delay, the state with ``alter`` on the CEN
+   sources, and ``destroy all`` follows each analysis, with the loop's
+   vectors made in the constants plot first (24 s per corner).
+#. **alterparam cannot set the kit's MIM parameters.** It reports
+   "parameter not found" for ``sw_cap_mim_ca`` and ``sw_cap_mim_dw``, and a
+   second ``.param`` line in the deck is ignored. The bench alters each MIM
+   instance instead, from the corner's own pair solved with two probes.
+#. **Bank ratio and step budgets cannot both hold at every density.** The
+   off switches' capacitance does not follow the MIM, so the ratio is 1.241
+   at density 0.89 and the step 3.87 % at 1.115 (tt, 1.8 V). The bank meets
+   both at nominal density, and the state grid still centres the hybrid at
+   both ends (return loss above 14.8 dB).
+#. **Switch Q of 43 at ff_hot with 650 um per pF.** The measured on
+   resistance is 982 ohm um at ff_hot, not 520. The switches are about
+   900 um per pF.
+#. **VRET settling 2.27 us at ss_cold with a doubled bypass.** The VRET
+   driver charges the whole bypass. The bypass was put back to 15.1 pF
+   (1.27 us).
+#. **Behavioural estimate overflowed in the operating point.** The
+   bias-following estimate evaluates exp() at the node voltages that
+   ngspice's gmin steps pass through, and the run stopped with "out of
+   range for /". The argument is clamped to +-20, which leaves every
+   converged value unchanged.
+#. **Scratch runs overwrote each other.** Two searches wrote their decks
+   into one folder and gave a range of 1 deg. Every scratch run now has
+   its own folder.
+#. **Span factor moved with the supply.** The beta multiplier's K = 4
+   device had its drain on PB, so the reference rose 5 % from 1.62 to
+   1.98 V and the I2 subtraction turned that into 15 % of g at 27 C
+   (3.36 % span error at tt, 1.98 V). It is cascoded from NC.
+#. **Span error hidden between the bench temperatures.** g(T) bends near
+   its zero, and the error at 70 C was larger than at the ends. The bench
+   now checks eight temperatures.
+#. **Span factor followed the resistor corner.** The moderate-inversion
+   reference went as R^-1.45 while the VGS/R term went as 1/R, so the span
+   error reached 6.29 % at ss with res low. The core pair is in weak
+   inversion.
+#. **Start-up never released after the core went to weak inversion.** The
+   start-up sense sat on NB, which fell to about 0.4 V, so the pull-down on
+   PB stayed on and the block drew 450 uA. The sense is on NB2.
+#. **Start-up read 39 us at ss_cold.** The buffer bias current toggled by
+   2 % from one time step to the next, which is trapezoidal ringing and not
+   a circuit oscillation (the loops have over 75 deg of margin). The
+   ``startup`` bench uses Gear integration, with which it settles in
+   3.2 us.
+#. **C-V centre shifts with the restore supply.** At -40 C the bench's C-V
+   centre came out 0.55 mV apart between runs at 1.8 V and 1.62 V for the
+   loop and transient supply, although the bisection does not depend on it.
+   The tracking drift at ff_hot moves by that much. The cause was not found.
+#. **RF runs took 8 minutes each with the varactors split per finger.**
+   300 finger instances and one operating point per code and state made
+   an all-state sweep cost 640 operating points. The sweep runs in the
+   trim's state alone (section 1.1), and the control nodes get a first
+   guess from ``benches/nodesets.inc``.
+#. **Every operating point at ss_cold went through gmin stepping, from a
+   NaN.** The finger instances had pd = ps = 0.29 um, under their width,
+   and the kit's perimeter model (gate edge included) took a negative
+   sidewall, which gave NaN at -40 C from the first Newton step. Each
+   finger now has pd = ps = 5.29 um, as Magic extracts it.
+#. **Sign-off runs were killed for memory.** Each ``sp`` analysis kept its
+   plot, and one run grew to 4.6 GB, so eight in parallel ran out of
+   memory. ``destroy all`` follows each written Touchstone file.
+#. **Magic's lumped junction cost 32 deg of range.** See section 5.3. The
+   project signs off Magic's netlist with the junctions spread per finger.
+#. **signoff extract refused to run before the project's netlist existed.**
+   The loads' configuration names that netlist. Extraction runs from
+   ``layout/extract.toml``, which lists the loads with Magic's netlist.
+#. **func periods drifted by 3 deg within a window.** With 300 finger
+   instances the truncation error at reltol 1e-4 let the carrier phase
+   drift through each 8 ns window, more at smaller carriers. reltol is
+   1e-5, with spreads under 1.2 deg.
+#. **func read 236.1 deg at ss_cold with a -10 dBm carrier.** The
+   varactors' own RF swing compresses the steering by 4 to 7 deg (248.9
+   against 252.5 deg at tt). The bench drives -22 dBm
+   available, where it reads 242.7 deg against 243.2 deg from ``sp`` at
+   2.45 GHz.
+#. **func failed at every corner in one sign-off run.** An edit of the
+   carrier's comment removed the gate source, the carrier node floated and
+   the operating point failed. The source is back, and the function rows
+   of section 2.1 come from the corrected bench.
+#. **Bypass top plates on separate nets.** The met4 bridges between bypass
+   top plates stopped 0.2 um short of the next plate, so DRC reported met4
+   spacing and LVS split VRET. The bridges overlap both plates.
+#. **cv's bias resistor limited the printed Q.** A 1 Mohm bias held Q near
+   900 down to about 750, and 1 Gohm moved the node with the junction
+   leakage. The nodes are biased through 1 H.
+#. **A striped DC block plate did not pay.** Striping its met4 top plate cut
+   the extracted A1 to PA wiring only from 85.5 to 70.5 fF, because the
+   strip edges add fringe, so the full plate was kept.
 
-4 Open items
+8 Open items
 ============
 
-The insertion loss misses at ss_cold (7.70 dB at 2.50 GHz) and ff_hot
-(8.74 dB at 2.40 GHz), and the loss variation at ff_hot (3.49 dB). MIM density
-moves by +11.5 % and -11 % at the cap corners, so the hybrid's centre moves by
--5.5 % and +5.5 % against coils of fixed value, while the DC blocks and the
-varactors move the load arc as well. At ff_hot the loss peaks at code 41,
-where the arc crosses the hybrid's lossiest angle (``doc/loss_vs_code.png``).
-The hybrid alone with reflecting loads has 9.09 dB of return loss at
-ss_cold (review case R3). The whole path still meets its return loss there
-(11.25 dB).
+The model of phase and loss against code, state, supply and temperature,
+its agreement row, the trim yield and the phase-noise estimate are not
+built, nor is the second planted circuit fault, which must move a figure of
+the model. They stand in ``signoff/pending``.
 
-The span factor 1 - g is within 3 % at 1.8 V but reaches 5.2 % at ff_hot,
-1.98 V, because the zero of the gain cell's tail current moves with process
-and supply. VRET sits 24 to 37 mV above the C-V centre at 27 C, which the
-trim absorbs at the cost of about three codes of range, and its drift after
-trim reaches 4.6 mV against the 3 mV budget. The trim row is met at every
-corner nonetheless (worst 4.92 deg at tt).
+The span factor misses its own 3 % at the two passive crossings (3.20 % and
+3.10 %). The remaining error is the nfet threshold spread, which moves the
+zero of the g(T) tail current, and a temperature term with a smaller
+process spread than a gate voltage would be needed to close it. It stands
+in the pending list. The VRET tracking drift after trim is 3.5 mV at tt and
+4.4 mV at ff_hot against a 3 mV budget, and 7.5 mV at ss with res low. The
+trim row holds at every corner with it (4.61 deg worst).
 
-The drawn loads, the model and the planted faults are not built yet;
-``signoff/pending`` lists them.
+The phase range at ss_cold is 242.1 deg with the loads extracted, 2.1 deg
+over the limit and under the 255 deg budget. At -40 C the span scaling
+leaves the varactors 57 % of the control span, so the C-V is not fully
+traversed, and the drawn wiring adds 32 and 64 fF beside the varactors.
+A longer section coil gains little there (243.7 deg at 5.01 nH). Less
+source-drain metal over the gates and a larger varactor ratio are the
+levers left.
+
+The bank's ratio and step budgets hold at nominal density and not both at
+every density (ratio 1.234 at density 0.89, step 3.79 % at 1.115), and the
+switch Q is 47 at ss, 105 C, 1.62 V, which is no sign-off corner. The
+varactor Q with the bias-following estimate is near 20 at mid codes at
+27 C and lower at 105 C, under its budget of 20, and the loss rows hold
+with it.

@@ -12,8 +12,9 @@ cases through it by hand and with numpy nodal models of ideal elements,
 and reported only faults they could show. A second reading of the
 architecture found three more cases (R1 to R3 below). Each case is listed here with
 the test or run that covers it. A run named here is a ``signoff sim``
-or ``signoff run`` bench of ``signoff/arrsteer.toml`` on the
-schematic, and its figures are in the design notes.
+or ``signoff run`` bench of ``signoff/arrsteer.toml`` with the drawn
+loads extracted, unless it says schematic, and its figures are in the
+design notes.
 
 2 Findings
 ==========
@@ -37,7 +38,8 @@ following table.
      - VRET follows VCTL with the span factor g(T) of the VRET driver,
        1 - g = (1 + h) T / 378 K - h (body effect included, R2).
      - ``cv`` prints the width at -40, 27 and 105 C; ``trim`` prints all
-       four ends at every corner; variant ``g0`` (20.3 deg RMS at tt).
+       four ends at every corner; variant ``g0`` (11.6 deg RMS at tt,
+       against 4.61 deg).
    * - 2
      - 5 mV of VRET shift against VCTL after trim costs about 7.6 deg RMS.
      - serious, trim_rms
@@ -66,7 +68,7 @@ following table.
      - Estimate L / (12 W mu Cox Vov) in series with each varactor in the
        top cell, with mu's temperature dependence.
      - ``cv`` prints model Q and hand Q side by side; variant
-       ``no_estimate`` of ``sp`` (0.45 dB less loss at tt).
+       ``no_estimate`` of ``sp`` (0.77 dB less loss at tt, loads extracted).
    * - 6
      - MIM density moves by +-11.5 %, which detunes the hybrid by 5.5 %.
      - serious, return_loss, insertion_loss
@@ -80,8 +82,8 @@ following table.
      - serious, return_loss
      - Matched loads in one drawn cell; return loss budgeted with
        reflecting loads (R3).
-     - ``sp`` with 20 mismatch samples; variant ``load_offset`` (10 deg
-       between the loads, 16.6 dB at tt).
+     - ``sp`` with 20 mismatch samples; variant ``load_offset`` (load B's fingers 3.3 % narrower,
+       16.4 dB at tt on the schematic loads, against 17.9 dB).
    * - 8
      - A 255 deg range read end to end prints -105 deg, as does a broken
        circuit.

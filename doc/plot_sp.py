@@ -5,7 +5,7 @@
 """Draws doc/phase_vs_code.png and doc/loss_vs_code.png at 2.45 GHz.
 
 Reads the sp runs that `signoff run signoff/arrsteer.toml` leaves in
-build/signoff/arrsteer/spec/sp/CORNER/.
+build/signoff/arrsteer/spec/sp/CORNER/, each in its trim state.
 """
 
 import sys
@@ -17,7 +17,7 @@ import matplotlib.pyplot as plt                     # noqa: E402
 import numpy as np                                  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from arrsteer.sparams import load                   # noqa: E402
+from arrsteer.sparams import load_states            # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build/signoff/arrsteer/spec/sp"
@@ -26,7 +26,10 @@ F0 = 2.45e9
 
 
 def curves(corner):
-    networks = load(RUNS / corner)
+    swept = load_states(RUNS / corner, "sp")
+    if len(swept) != 1:
+        sys.exit(f"{RUNS / corner}: expected the sweep of one state, found {sorted(swept)}")
+    networks = next(iter(swept.values()))
     codes = np.array([code for code, _ in networks])
     index = int(np.argmin(np.abs(networks[0][1].f - F0)))
     s21 = np.array([network.s[index, 1, 0] for _, network in networks])
@@ -51,9 +54,9 @@ def draw(data, column, ylabel, title, name, limit=None):
 
 def main():
     data = {corner: curves(corner) for corner in CORNERS}
-    draw(data, 1, "|phase - phase at code 0| (deg)", "S21 phase at 2.45 GHz (schematic)",
+    draw(data, 1, "|phase - phase at code 0| (deg)", "S21 phase at 2.45 GHz, loads extracted",
          "phase_vs_code.png")
-    draw(data, 2, "insertion loss (dB)", "Insertion loss at 2.45 GHz (schematic)",
+    draw(data, 2, "insertion loss (dB)", "Insertion loss at 2.45 GHz, loads extracted",
          "loss_vs_code.png", limit=7.0)
 
 

@@ -4,16 +4,19 @@ arrsteer is a 2.45 GHz analog reflection-type phase shifter on SKY130 for the
 beam-steering front end of an ISM-band phased-array radio. It is sold as a hard
 macro and trimmed once on the tester at 27 C and 1.8 V. A lumped branch-line
 hybrid carries the RF, and each coupled port is closed by an identical
-three-varactor reflection load. A 6-bit R-2R DAC, a unity-gain buffer and a
+three-varactor reflection load. A 3-bit bank of switched MIM units on the
+hybrid's port nodes (CEN2..CEN0) centres the hybrid on the band against the
+die's MIM density; the trim sets it once with the phase codes. A 6-bit R-2R DAC, a unity-gain buffer and a
 threshold-tracking bias set the varactors' control voltage (VCTL) and their
 return node (VRET).
 
 ```
  RFIN (50 ohm) ---+----------- arrsteer_hybrid ------------+--- RFOUT (50 ohm)
-                  |  Q-15 coils, cap_mim_m3_1 shunt caps   |
-                  +--- P2 ----------------------- P3 ------+
+                  |  Q-15 coils, cap_mim_m3_1 port caps,    |
+                  |  3-bit centring bank on every port  <---+--- CEN2..CEN0
+                  +--- P2 ----------------------- P3 -------+
                         |                          |
-                  +-----+---- arrsteer_loads ------+-----+
+                  +-----+--- arrsteer_loads (drawn) +-----+
                   | Cblk, C at A1, section coil,  2C at A2 |  (same for B)
                   | nfet_01v8 gate varactors, gates on VRET|
                   +-------+------------------------+-------+
@@ -30,32 +33,39 @@ return node (VRET).
 ## Results
 
 The worst figure of each row over the corners tt, ss_cold and ff_hot is given
-below. Every figure comes from one run of `signoff run signoff/arrsteer.toml`
-on the schematic (no block is drawn yet, so no row is on an extracted layout
-yet); return loss includes 20 mismatch samples at tt. Rows marked open stand
-in `signoff/pending`. The block-bench figures and the curves are in the design
-notes, section 2.
+below, each corner in the centring state that the trim chose from its own
+27 C measurement (3, 0 and 7). The loads are drawn and every whole-path
+figure is simulated with their extraction; the hybrid, coils and control
+blocks are schematics. The figures come from one run of
+`signoff run signoff/arrsteer.toml` after `make extract`, except the
+function rows, which come from `signoff sim signoff/arrsteer.toml func
+--corner CORNER` of the same design; return loss includes 20 mismatch
+samples at every corner. The loads' own configuration,
+`signoff run signoff/arrsteer_loads.toml`, ends SIGNOFF PASS (DRC, LVS,
+phase range extracted, layout fault). Rows marked open stand in
+`signoff/pending`. The corner-by-corner figures, the schematic against
+extracted table and the curves are in the design notes, section 2.
 
-| row | limit | worst | corner | status | from |
-|---|---|---|---|---|---|
-| phase_range | >= 240 deg | 264.4 deg | ss_cold | met | schematic |
-| insertion_loss | <= 7 dB | 8.74 dB | ff_hot, 2.40 GHz | open | schematic |
-| loss_variation | <= 3 dB | 3.49 dB | ff_hot, 2.40 GHz | open | schematic |
-| return_loss | >= 10 dB | 11.25 dB | ss_cold | met | schematic |
-| trim_rms | <= 6 deg | 4.92 deg | tt | met | schematic |
-| settling | <= 2 us | 1.28 us | ss_cold | met | schematic |
-| supply_current | <= 210 uA | 164.4 uA | tt | met | schematic |
-| function_tt | >= 240 deg | 267.9 deg | tt | met | schematic |
-| function | >= 240 deg | 263.6 deg | ss_cold | met | schematic |
-| stability | >= 45 deg | 78.6 deg | ff_hot | met | schematic |
-| startup | <= 5 us | 2.30 us | ss_cold | met | schematic |
-| model_agreement | <= 4 deg | not built | tt | open | model |
-| phase_range_360 (stretch) | >= 360 deg | 264.4 deg | ss_cold | missed, gates nothing | schematic |
-| trim_yield (stretch) | >= 0.95 | not built | tt | not built, gates nothing | model |
-| hybrid_return_loss (own) | >= 10 dB | 9.09 dB | ss_cold | open | schematic |
-| span_scaling (own) | <= 3 % | 5.24 % | ff_hot | open | schematic |
+| row | limit | worst | corner | status | from | run |
+|---|---|---|---|---|---|---|
+| phase_range | >= 240 deg | 242.1 deg | ss_cold | met | extracted | signoff run |
+| insertion_loss | <= 7 dB | 6.51 dB | ff_hot | met | extracted | signoff run |
+| loss_variation | <= 3 dB | 1.40 dB | ss_cold | met | extracted | signoff run |
+| return_loss | >= 10 dB | 16.96 dB | ss_cold, sample | met | extracted | signoff run, 60 samples |
+| trim_rms | <= 6 deg | 4.61 deg | tt | met | extracted | signoff run |
+| settling | <= 2 us | 1.38 us | ss_cold | met | extracted | signoff run |
+| supply_current | <= 210 uA | 162.5 uA | tt | met | extracted | signoff run |
+| function_tt | >= 240 deg | 252.5 deg | tt | met | extracted | signoff sim func |
+| function | >= 240 deg | 242.7 deg | ss_cold | met | extracted | signoff sim func |
+| stability | >= 45 deg | 77.6 deg | ff_hot | met | extracted | signoff run |
+| startup | <= 5 us | 3.22 us | ss_cold | met | schematic (bias block) | signoff run |
+| model_agreement | <= 4 deg | not built | tt | open | model | |
+| phase_range_360 (stretch) | >= 360 deg | 242.1 deg | ss_cold | missed, gates nothing | extracted | signoff run |
+| trim_yield (stretch) | >= 0.95 | not built | tt | not built, gates nothing | model | |
+| hybrid_return_loss (own) | >= 10 dB | 14.87 dB | ss_cold | met | schematic | signoff run |
+| span_scaling (own) | <= 3 % | 2.83 % | ff_hot | met | schematic | signoff run |
 
-![S21 phase against code at 2.45 GHz, schematic](doc/phase_vs_code.png)
+![S21 phase against code at 2.45 GHz, loads extracted](doc/phase_vs_code.png)
 
 ## Use
 
@@ -66,22 +76,31 @@ packages with pip):
     make test        # the measurement and trim tests
 
 The project needs ngspice, GNU make and `signoff`, the project's sign-off tool,
-installed on the machine. `signoff run signoff/arrsteer.toml` runs every bench
+installed on the machine; `signoff` also brings Magic and Netgen for the
+drawn loads. `signoff run signoff/arrsteer.toml` runs every bench
 at every corner; its last line is the verdict, and only `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that all that failed is listed in `signoff/pending`,
 which CI prints. `.ci/run` is the CI job.
 
 Other targets: `make trim func settle idd stb startup` run one row bench at
 `CORNER=tt` (or `ss_cold`, `ff_hot`); `make cv hybrid dac buf bias` run a block
-bench at all three corners; `make signoff` runs the whole sign-off.
+bench at all three corners; `make signoff` runs the whole sign-off of both
+configurations. `make layout` draws the loads into `build/gds/` and
+`make extract` writes their extracted netlist (Magic's, with each varactor
+finger given its own junction by `layout/junctions.py`), which every
+whole-path bench simulates. `make trim-codes` and `make nodesets` remake the
+two generated bench inputs, `benches/trim_codes.inc` (the tester's sixteen
+measurement codes, fixed from the typical design table) and
+`benches/nodesets.inc`.
 
 ## Contents
 
 | folder | what it holds |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block |
-| `benches/` | ngspice testbenches and the trim bench |
-| `arrsteer/` | S-parameter, carrier-phase and trim code (Python) |
-| `tests/` | pytest tests; self-made inputs in `tests/cases/` |
+| `benches/` | ngspice testbenches, the tester's measurement (`tester.inc`) and design variants |
+| `arrsteer/` | S-parameter, carrier-phase, trim and centring-state code (Python) |
+| `layout/` | klayout.db script of the drawn loads, its picture and the junction step of the extraction |
+| `tests/` | pytest tests; self-made inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes and design review |
