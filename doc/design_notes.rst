@@ -126,9 +126,8 @@ and changes no converged value (0.1 deg and 0.002 dB at most).
 The rows of the specification and the project's own rows are given in the
 following table. They come from ``signoff run signoff/arrsteer.toml`` with
 the loads extracted (``make extract``) and every other block as its
-schematic, except the two function rows, which come from
-``signoff sim signoff/arrsteer.toml func --corner CORNER --samples 0`` after
-the bench's carrier gate was restored (section 7). Every block is
+schematic, in the CI run of this design. signoff's table words every row
+"on the schematic" because the other blocks stay schematics. Every block is
 transistors in these runs, the code reaches the loads through the DAC, the
 buffer and the bias, and each corner runs in the centring state that the
 trim chose from its own 27 C measurement (state 3 at tt, 0 at ss_cold and 7

@@ -37,10 +37,11 @@ below, each corner in the centring state that the trim chose from its own
 27 C measurement (3, 0 and 7). The loads are drawn and every whole-path
 figure is simulated with their extraction; the hybrid, coils and control
 blocks are schematics. The figures come from one run of
-`signoff run signoff/arrsteer.toml` after `make extract`, except the
-function rows, which come from `signoff sim signoff/arrsteer.toml func
---corner CORNER` of the same design; return loss includes 20 mismatch
-samples at every corner. The loads' own configuration,
+`signoff run signoff/arrsteer.toml` after `make extract` (the CI run of this
+commit, 830 s for both configurations); return loss includes 20 mismatch
+samples at every corner. signoff's own table words every row "on the
+schematic", because the configuration keeps the other blocks as schematics;
+the loads in these runs are the extracted netlist. The loads' own configuration,
 `signoff run signoff/arrsteer_loads.toml`, ends SIGNOFF PASS (DRC, LVS,
 phase range extracted, layout fault). Rows marked open stand in
 `signoff/pending`. The corner-by-corner figures, the schematic against
@@ -55,8 +56,8 @@ extracted table and the curves are in the design notes, section 2.
 | trim_rms | <= 6 deg | 4.61 deg | tt | met | extracted | signoff run |
 | settling | <= 2 us | 1.38 us | ss_cold | met | extracted | signoff run |
 | supply_current | <= 210 uA | 162.5 uA | tt | met | extracted | signoff run |
-| function_tt | >= 240 deg | 252.5 deg | tt | met | extracted | signoff sim func |
-| function | >= 240 deg | 242.7 deg | ss_cold | met | extracted | signoff sim func |
+| function_tt | >= 240 deg | 252.5 deg | tt | met | extracted | signoff run |
+| function | >= 240 deg | 242.7 deg | ss_cold | met | extracted | signoff run |
 | stability | >= 45 deg | 77.6 deg | ff_hot | met | extracted | signoff run |
 | startup | <= 5 us | 3.22 us | ss_cold | met | schematic (bias block) | signoff run |
 | model_agreement | <= 4 deg | not built | tt | open | model | |
