@@ -205,6 +205,17 @@ def figures(networks, fmin=2.40e9, fmax=2.50e9):
 # Command line
 # ----------------------------------------------------------------------
 
+def s21_at(networks, frequency_hz=2.45e9):
+    """S21 of each (code, Network) at one frequency point of the grid."""
+    if not networks:
+        raise MeasurementError("no networks given")
+    frequency = networks[0][1].f
+    column = int(np.argmin(np.abs(frequency - frequency_hz)))
+    if abs(frequency[column] - frequency_hz) > 1e3:
+        raise MeasurementError(f"no point at {frequency_hz / 1e9:g} GHz")
+    return np.array([network.s[column, 1, 0] for _, network in networks])
+
+
 def write_state(path, state):
     """One-point ngspice raw file holding the chosen state, for `load`."""
     Path(path).write_text("Title: centring state\nDate: -\nPlotname: trim\nFlags: real\n"

@@ -20,7 +20,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from arrsteer import MeasurementError, run                      # noqa: E402
-from arrsteer.sparams import load_states, measurement           # noqa: E402
+from arrsteer.sparams import load_states, measurement, s21_at   # noqa: E402
 from arrsteer.trim import choose_state, measurement_codes       # noqa: E402
 
 ROOT     = Path(__file__).resolve().parents[1]
@@ -50,11 +50,7 @@ def main(argv=None):
     if len(swept) != 64:
         raise MeasurementError(f"{folder}: state {state} has {len(swept)} codes, 64 are needed")
 
-    frequency = swept[0][1].f
-    column = int(np.argmin(np.abs(frequency - CENTRE_HZ)))
-    if abs(frequency[column] - CENTRE_HZ) > 1e3:
-        raise MeasurementError(f"{folder}: no point at 2.45 GHz")
-    phase = np.degrees(np.angle([network.s[column, 1, 0] for _, network in swept]))
+    phase = np.degrees(np.angle(s21_at(swept, CENTRE_HZ)))
     codes = measurement_codes(phase, COUNT)
 
     Path(arguments.output).write_text(HEADER.format(state=state,

@@ -20,7 +20,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from arrsteer import MeasurementError, report, run                      # noqa: E402
-from arrsteer.sparams import load, load_states, measurement             # noqa: E402
+from arrsteer.sparams import load, load_states, measurement, s21_at     # noqa: E402
 from arrsteer.trim import choose, choose_state, fit, read_codes, rms_error   # noqa: E402
 
 ROOT      = Path(__file__).resolve().parents[1]
@@ -35,11 +35,7 @@ def label(temp, vdd):
 
 
 def phase_at_centre(networks):
-    frequency = networks[0][1].f
-    column = int(np.argmin(np.abs(frequency - CENTRE_HZ)))
-    if abs(frequency[column] - CENTRE_HZ) > 1e3:
-        raise MeasurementError("no point at 2.45 GHz")
-    return np.degrees(np.angle([network.s[column, 1, 0] for _, network in networks]))
+    return np.degrees(np.angle(s21_at(networks, CENTRE_HZ)))
 
 
 def main(argv=None):

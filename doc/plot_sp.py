@@ -17,7 +17,7 @@ import matplotlib.pyplot as plt                     # noqa: E402
 import numpy as np                                  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from arrsteer.sparams import load_states            # noqa: E402
+from arrsteer.sparams import load_states, s21_at    # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build/signoff/arrsteer/spec/sp"
@@ -31,8 +31,7 @@ def curves(corner):
         sys.exit(f"{RUNS / corner}: expected the sweep of one state, found {sorted(swept)}")
     networks = next(iter(swept.values()))
     codes = np.array([code for code, _ in networks])
-    index = int(np.argmin(np.abs(networks[0][1].f - F0)))
-    s21 = np.array([network.s[index, 1, 0] for _, network in networks])
+    s21 = s21_at(networks, F0)
     phase = np.degrees(np.unwrap(np.angle(s21)))
     return codes, np.abs(phase - phase[0]), -20 * np.log10(np.abs(s21))
 

@@ -7,7 +7,7 @@ import pytest
 import skrf
 
 from arrsteer import MeasurementError
-from arrsteer.sparams import load_states, main as sparams_main, measurement
+from arrsteer.sparams import load_states, main as sparams_main, measurement, s21_at
 from arrsteer.trim import (choose, choose_state, fit, measurement_codes, read_codes,
                            rms_error, score_state)
 
@@ -185,3 +185,13 @@ def test_sweep_in_another_state_fails(tmp_path):
     write_state(tmp_path, 2, 7.5, kind="sp")
     with pytest.raises(MeasurementError):
         sparams_main([str(tmp_path)])
+
+
+def test_s21_at_picks_the_named_point_and_refuses_a_missing_one(tmp_path):
+    write_state(tmp_path, 1, 6.0, codes=(0, 63))
+    networks = load_states(tmp_path, "meas")[1]
+    s21 = s21_at(networks, 2.50e9)
+    assert np.allclose(-20 * np.log10(np.abs(s21)), 5.5)
+    assert np.allclose(-20 * np.log10(np.abs(s21_at(networks, 2.40e9))), 6.0)
+    with pytest.raises(MeasurementError):
+        s21_at(networks, 2.46e9)
