@@ -37,8 +37,8 @@ below, each corner in the centring state that the trim chose from its own
 27 C measurement (3, 0 and 7). The loads are drawn and every whole-path
 figure is simulated with their extraction; the hybrid, coils and control
 blocks are schematics. The figures come from one run of
-`signoff run signoff/arrsteer.toml` after `make extract` (the CI run of this
-commit, 830 s for both configurations); return loss includes 20 mismatch
+`signoff run signoff/arrsteer.toml` after `make extract` (a clean-clone CI run
+of this design, 946 s for both configurations); return loss includes 20 mismatch
 samples at every corner. signoff's own table words every row "on the
 schematic", because the configuration keeps the other blocks as schematics;
 the loads in these runs are the extracted netlist. The loads' own configuration,
