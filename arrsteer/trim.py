@@ -276,8 +276,8 @@ def choose(fitted, states=STATES, step=STEP_DEG):
     return table, rms
 
 
-def rms_error(table, phases_all_codes):
-    """RMS error (deg) of the table's states against measured phases at all codes."""
+def state_errors(table, phases_all_codes):
+    """Error (deg) of each of the table's states against measured phases at all codes."""
     phases = _array(phases_all_codes, "phases at all codes")
     if phases.size != CODES:
         raise MeasurementError(f"{phases.size} phases given, {CODES} are needed")
@@ -287,5 +287,9 @@ def rms_error(table, phases_all_codes):
 
     phases = np.degrees(np.unwrap(np.radians(phases)))
     relative = table.direction * (phases[codes] - phases[codes[0]])
-    error = _wrap(relative - np.asarray(table.targets_deg))
-    return float(np.sqrt(np.mean(error ** 2)))
+    return _wrap(relative - np.asarray(table.targets_deg))
+
+
+def rms_error(table, phases_all_codes):
+    """RMS error (deg) of the table's states against measured phases at all codes."""
+    return float(np.sqrt(np.mean(state_errors(table, phases_all_codes) ** 2)))

@@ -21,13 +21,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from arrsteer import MeasurementError, report, run                      # noqa: E402
 from arrsteer.sparams import load, load_states, measurement, s21_at     # noqa: E402
-from arrsteer.trim import choose, choose_state, fit, read_codes, rms_error   # noqa: E402
+from arrsteer.trim import (choose, choose_state, fit, read_codes, rms_error,   # noqa: E402
+                           state_errors)
 
 ROOT      = Path(__file__).resolve().parents[1]
 CENTRE_HZ = 2.45e9
 NOMINAL   = ("27", "1.8")
 ENDS      = [("-40", "1.62"), ("105", "1.62"), ("-40", "1.98"), ("105", "1.98")]
 END_FILE  = re.compile(r"^end_t(-?\d+)_v([\d.]+)_s(\d+)_(\d+)$")
+STATE_CSV = "trim_states.csv"
 
 
 def label(temp, vdd):
@@ -84,6 +86,15 @@ def main(argv=None):
     figures["rms_worst_deg"] = max(figures[f"rms_{label(*condition)}_deg"] for condition in ENDS)
     nominal = np.degrees(np.unwrap(np.radians(curves[NOMINAL])))
     figures["range_27c_deg"] = float(np.ptp(nominal))
+
+    # error of every phase state, for the datasheet curve
+    lines = ["temp_c,vdd_v,phase_state,code,target_deg,error_deg"]
+    for temp, vdd in [NOMINAL] + ENDS:
+        errors = state_errors(table, curves[(temp, vdd)])
+        for index, (code, target) in enumerate(zip(table.codes, table.targets_deg)):
+            lines.append(f"{temp},{vdd},{index},{code},{target:.1f},{errors[index]:.4f}")
+    (folder / STATE_CSV).write_text("\n".join(lines) + "\n")
+
     report(figures)
 
 

@@ -7,7 +7,7 @@ import pytest
 from scipy.interpolate import interp1d
 
 from arrsteer import MeasurementError
-from arrsteer.trim import choose, fit, measurement_codes, rms_error
+from arrsteer.trim import choose, fit, measurement_codes, rms_error, state_errors
 
 CODES = np.arange(64)
 
@@ -226,3 +226,13 @@ def test_rms_error_refuses_bad_input():
         rms_error({"codes": table.codes}, true)
     with pytest.raises(MeasurementError):
         choose(true)
+
+
+def test_state_errors_known_answer_and_sign():
+    true = 4.5 * CODES
+    table, _ = choose(fit(CODES[::3], true[::3]))
+    shifted = true + 3.0 * (CODES >= 28)
+    errors = state_errors(table, shifted)
+    assert errors == pytest.approx([0.0] * 6 + [3.0] * 5, abs=1e-9)
+    assert state_errors(table, true - 3.0 * (CODES >= 28)) == pytest.approx(-errors, abs=1e-9)
+    assert rms_error(table, shifted) == pytest.approx(np.sqrt(np.mean(errors ** 2)))
