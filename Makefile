@@ -84,8 +84,12 @@ variant: setup
 	cd build/variant_$(VARIANT) && patch -p1 < benches/variants/$(VARIANT).patch
 	cd build/variant_$(VARIANT) && { [ "$(VFLAGS)" = --schematic ] || $(MAKE) extract; } && signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 $(VFLAGS)
 
-#==== datasheet curves ==================================================
-# Drawn from the sp runs of the last `make signoff`.
+#==== datasheet table and curves ========================================
+# Made from the run folders of the last `make signoff` in
+# build/signoff/arrsteer/spec/; a missing folder stops the target.
 
 datasheet: setup
+	$(PYTHON) doc/values_table.py
 	$(PYTHON) doc/plot_sp.py
+	$(PYTHON) doc/plot_trim.py
+	$(PYTHON) doc/plot_model.py
