@@ -12,6 +12,7 @@ import csv
 import math
 import re
 import sys
+import textwrap
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -166,7 +167,7 @@ def read_limits(config):
 
 def number(value, unit):
     if math.isnan(value):
-        return "-"
+        return ""
     return f"{value:.{DECIMALS.get(unit, 3)}f}"
 
 
@@ -193,23 +194,22 @@ def render(summaries, limits, source):
         limit, unit = limits.get(row, ("", ""))
         summary = summaries.get(row)
         if summary is None:
-            cells = ["-", "not measured", "-", unit]
+            cells = ["", "not measured", "", unit]
         else:
             unit = summary.unit
             figures = [number(value, unit) for value in
                        (summary.least, summary.typical, summary.greatest)]
             if summary.corners == ("tt",) and not summary.samples:
-                figures[0] = figures[2] = "-"
+                figures[0] = figures[2] = ""
             cells = figures + [unit]
         cells += [limit, f"{view}, ``{bench}``"]
         lines += [f"   * - {wording}"] + [f"     - {cell}".rstrip() for cell in cells]
 
-    lines += ["",
-              "Min and Max are the least and greatest values over the corners tt, ss_cold "
-              "and ff_hot, mismatch samples included. Typ is the tt run, or the mean of the tt "
-              "samples for a row that runs samples only. A row judged at typical alone gives "
-              "Typ only.",
-              ""]
+    note = ("Min and Max are the least and greatest values over the corners tt, ss_cold "
+            "and ff_hot, mismatch samples included. Typ is the tt run, or the mean of the tt "
+            "samples for a row that runs samples only. A row judged at typical alone gives "
+            "Typ only.")
+    lines += [""] + textwrap.wrap(note, 78) + [""]
     return "\n".join(lines)
 
 

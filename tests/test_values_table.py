@@ -96,7 +96,7 @@ def test_rendered_table(tmp_path):
     # typical-only row and a configured row missing from the run
     current = next(row for row in rows if row.startswith("Supply current"))
     assert [line.strip() for line in current.splitlines()[1:6]] == \
-        ["- -", "- 160.0", "- -", "- uA", "- <= 210"]
+        ["-", "- 160.0", "-", "- uA", "- <= 210"]
     function = next(row for row in rows if row.startswith("Carrier phase change from code 0 to 63, "
                                                           "transient of the whole circuit\n"))
     assert "not measured" in function
