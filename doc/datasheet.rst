@@ -1,0 +1,460 @@
+======================================
+arrsteer datasheet
+======================================
+
+2.45 GHz analog reflection-type phase shifter, SKY130, hard macro
+
+1 Description
+=============
+
+arrsteer steers the phase of a 2.45 GHz ISM-band signal for the beam-steering
+front end of a phased-array radio. A 6-bit code sets at least 240 deg of
+continuous S21 phase at no more than 7 dB insertion loss over 2.40 to
+2.50 GHz. The macro is trimmed once on the tester at 27 C and 1.8 V and then
+holds its eleven phase states from -40 to 105 C and from 1.62 to 1.98 V.
+
+The RF path is a lumped branch-line hybrid whose through and coupled ports
+(P2, P3) are each closed by the same three-varactor reflection load. The two
+reflections recombine at the isolated port, RFOUT. Each load is a gate
+varactor C at the port node, a lumped 120 ohm section and 2C at the far
+node, so that its reflection phase spans far more than one varactor's. A
+3-bit bank of switched MIM units on the hybrid's port nodes (CEN2..CEN0)
+centres the hybrid on the band against the die's MIM density, and is set
+once with the trim.
+
+A 6-bit R-2R DAC between VREFL and VREFH, a unity-gain buffer and a
+threshold-tracking bias set the varactors' control voltage (VCTL, 0.10 to
+0.80 V) and their return node (VRET). VRET follows the varactor threshold
+and scales the span that the varactors see with absolute temperature, so
+that the C-V transition covers the same codes from -40 to 105 C. The block
+diagram is shown below.
+
+.. code-block:: text
+
+    RFIN (50 ohm) --+------------ arrsteer_hybrid -------------+-- RFOUT (50 ohm)
+                    |  Q-15 coils, cap_mim_m3_1 port caps,      |
+                    |  3-bit centring bank on every port  <-----+-- CEN2..CEN0
+                    +------ P2 ------------------- P3 ----------+
+                            |                      |
+                    +-------+-- arrsteer_loads ----+------------+
+                    |  load A and load B, drawn and matched:    |
+                    |  DC block, C at A1, section coil, 2C at   |
+                    |  A2, nfet_01v8 gate varactors             |
+                    +-------+---------------------+-------------+
+                            | VCTL 0.10..0.80 V   | VRET
+                    +-------+-------+     +-------+-------+
+                    | arrsteer_buf  |<-IB-| arrsteer_bias |
+                    +-------+-------+     +-------+-------+
+                            | VDAC                | VMID
+                    +-------+---------------------+-------+
+                    | arrsteer_dac  <-- D5..D0, VREFH, VREFL
+                    +---------------------------------------
+
+2 Pins
+======
+
+The ports of the top cell ``arrsteer`` are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 26 50
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - RFIN
+     - in
+     - RF, 50 ohm, 0 V DC
+     - Input port of the hybrid.
+   * - RFOUT
+     - out
+     - RF, 50 ohm, 0 V DC
+     - Isolated port of the hybrid, where the two reflections recombine.
+       DC-connected to RFIN through the hybrid's coils.
+   * - D5..D0
+     - in
+     - CMOS, VSS or VDD
+     - Phase code, D5 the MSB. VCTL = VREFL + code (VREFH - VREFL) / 64,
+       0.10 V at code 0 and 0.799 V at code 63. S21 phase rises with code.
+   * - CEN2, CEN1, CEN0
+     - in
+     - CMOS, VSS or VDD
+     - Centring state S = 4 CEN2 + 2 CEN1 + CEN0. A larger S switches more
+       capacitance onto the hybrid's port nodes. Set by the trim and held.
+   * - VREFH
+     - in
+     - analog, 0.81 V
+     - Top reference of the DAC ladder.
+   * - VREFL
+     - in
+     - analog, 0.10 V
+     - Bottom reference of the DAC ladder.
+   * - VDD
+     - supply
+     - 1.8 V
+     - Supply of the DAC drivers, buffer, bias and bank inverters.
+   * - VSS
+     - supply
+     - 0 V
+     - Ground of every block and of the RF path.
+
+The code and centring inputs drive kit inverters only and draw no DC
+current. The bank itself draws no DC current in any state.
+
+3 Recommended operating conditions
+==================================
+
+The macro is specified under the conditions of the following table. The
+benches drive VREFH and VREFL through 100 ohm, the code and centring inputs
+through 1 kohm with 1 ns edges, and the RF ports through 50 ohm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 10
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply VDD
+     - 1.62
+     - 1.80
+     - 1.98
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 105
+     - C
+   * - VREFH
+     -
+     - 0.81
+     -
+     - V
+   * - VREFL
+     -
+     - 0.10
+     -
+     - V
+   * - D5..D0, CEN2..CEN0 low level
+     -
+     - 0
+     -
+     - V
+   * - D5..D0, CEN2..CEN0 high level
+     -
+     - VDD
+     -
+     - V
+   * - RF source and load impedance
+     -
+     - 50
+     -
+     - ohm
+   * - RF port DC level
+     -
+     - 0
+     -
+     - V
+   * - RF input power, available
+     -
+     - -22
+     -
+     - dBm
+
+The S-parameter figures are small-signal. The carrier transient (``func``)
+runs at -22 dBm available and reads within 0.5 deg of the ``sp`` range at
+ss_cold. At -10 dBm the varactors' own RF swing compresses the steering by
+4 to 7 deg (design notes, section 7).
+
+4 Electrical characteristics
+============================
+
+The sign-off corners are given in the following table. VREFH and VREFL are
+0.81 V and 0.10 V at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 42
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - Passives
+   * - tt
+     - tt
+     - 1.80 V
+     - 27 C
+     - nominal
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - -40 C
+     - res_high_po and MIM high
+   * - ff_hot
+     - ff
+     - 1.98 V
+     - 105 C
+     - res_high_po and MIM low
+
+The characteristics over these corners are given in the following table,
+generated by ``doc/values_table.py`` (``make datasheet``) from the
+``values.csv`` of one run of ``signoff run signoff/arrsteer.toml`` after
+``make extract``. Every whole-path bench (``sp``, ``trim``, ``settle``,
+``idd``, ``func``, ``stb``) simulates the drawn loads extracted, with every
+other block as its schematic, which the From column calls extracted.
+signoff's own table words every row "on the schematic" because the other
+blocks stay schematics. Each corner runs in the centring state that the trim
+chose from its own 27 C measurement (3 at tt, 0 at ss_cold, 7 at ff_hot, in
+every mismatch sample too).
+
+.. include:: datasheet_values.rst
+
+The function rows were not measured in the run of this table. In the last
+complete CI run of ``signoff run signoff/arrsteer.toml`` (design notes,
+section 2.1), the ``func`` bench steers 252.5 deg at tt, 242.7 deg at
+ss_cold and 262.9 deg at ff_hot (extracted), against the limit of 240 deg.
+
+The supply current is bounded at typical only. On the final bias cell the
+``idd`` bench gave 119.8 uA at ss_cold and 223.7 uA at ff_hot
+(``signoff sim signoff/arrsteer.toml idd --corner CORNER --samples 0``,
+schematic, design notes, section 4.1.3). At ff_hot the weak-inversion
+reference grows with absolute temperature.
+
+The trim of each corner in the same run (``trim`` bench, its post log,
+loads extracted) is given in the following table. The codes are the eleven phase states in order,
+state 0 first, and the RMS errors are against the corner's full 64-code
+curves at 2.45 GHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 13 8 31 8 8 8 8 8 8
+
+   * - Corner
+     - Centring state
+     - Codes of states 0..10
+     - 27 C, 1.8 V (deg)
+     - -40 C, 1.62 V (deg)
+     - 105 C, 1.62 V (deg)
+     - -40 C, 1.98 V (deg)
+     - 105 C, 1.98 V (deg)
+     - Predicted at 27 C (deg)
+   * - tt
+     - 3
+     - 0 12 19 24 28 32 35 38 42 46 51
+     - 1.18
+     - 1.73
+     - 1.85
+     - 4.61
+     - 1.12
+     - 1.19
+   * - ss_cold
+     - 0
+     - 5 15 21 26 30 34 37 41 45 50 57
+     - 1.03
+     - 0.92
+     - 2.64
+     - 3.14
+     - 1.64
+     - 1.06
+   * - ff_hot
+     - 7
+     - 15 21 25 29 32 35 38 41 45 50 58
+     - 0.90
+     - 1.40
+     - 1.10
+     - 3.41
+     - 0.88
+     - 0.92
+
+The steepest step of the 2.45 GHz curve is 6.9 deg per code at tt and
+7.5 deg per code at ff_hot, read from the Touchstone files of the ``sp``
+runs of the same sign-off run (extracted). A state therefore lies within
+about 3.7 deg of the nearest code.
+
+5 Trim procedure
+================
+
+Every part is trimmed once on the tester at 27 C and 1.8 V, with VREFH at
+0.81 V and VREFL at 0.10 V. The trim sets the centring state first and then
+the eleven phase states, from one set of measurements. The code is
+``arrsteer/trim.py``. The sixteen measurement codes are fixed before any
+part is measured, in ``benches/trim_codes.inc``: 0 6 11 16 21 25 28 31 34 38
+41 44 48 52 57 63. They are taken at equal steps along the typical curve
+with code and phase each scaled to 0..1, so they fall closer together where
+the curve is steep.
+
+#. **Measure.** In each of the eight centring states, measure S21 and S11 at
+   2.40, 2.45 and 2.50 GHz at the sixteen codes.
+#. **Choose the centring state.** For each state, take the worst insertion
+   loss at 2.40 and 2.50 GHz over the sixteen codes. The state with the
+   smallest worst loss wins (``choose_state``). A tie within 1 mdB goes to
+   the better worst return loss over the band, then to the lower state. A
+   loss taken at 2.45 GHz alone is not used, because it ranks
+   under-capacitive states best.
+#. **Fit.** In the chosen state, take the S21 phase at 2.45 GHz at the
+   sixteen codes, unwrap it along the code and fit a monotone
+   shape-preserving curve (PCHIP, ``fit``). No further measurement is
+   needed.
+#. **Choose the codes.** For every code of the fitted span as a candidate
+   state 0, take the code nearest to each of 0, 22.5, ..., 225 deg from it,
+   and keep the candidate with the smallest predicted RMS error
+   (``choose``). State 0 is therefore not code 0 in general.
+#. **Store.** The system keeps the centring state on CEN2..CEN0 and the
+   eleven codes in its own table. The macro holds no trim register.
+
+The trim refuses the part with an error when it gets fewer than twelve
+distinct codes, a phase curve that is not monotone in code, a flat curve, or
+garbled or non-finite data. Phase state k then lies k x 22.5 deg from state 0
+in the direction of rising code. The absolute phase is not trimmed.
+
+The centring state's scores at 27 C, 1.8 V, from the tester measurement in
+the ``sp`` runs of the same sign-off run (post log, loads extracted), are
+given in the following table as the worst edge loss and the worst return
+loss, both in dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 30 30
+
+   * - State
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 0
+     - 7.07 / 13.4
+     - **6.29 / 17.2**
+     - 8.88 / 9.0
+   * - 1
+     - 6.69 / 15.2
+     - 6.75 / 14.9
+     - 8.42 / 10.0
+   * - 2
+     - 6.36 / 16.8
+     - 7.27 / 13.0
+     - 7.99 / 11.1
+   * - 3
+     - **6.26 / 17.9**
+     - 7.89 / 11.5
+     - 7.59 / 12.4
+   * - 4
+     - 6.67 / 15.9
+     - 8.57 / 10.3
+     - 7.23 / 13.8
+   * - 5
+     - 7.12 / 14.1
+     - 9.28 / 9.2
+     - 6.90 / 15.3
+   * - 6
+     - 7.64 / 12.6
+     - 10.16 / 8.3
+     - 6.60 / 16.6
+   * - 7
+     - 8.22 / 11.2
+     - 11.09 / 7.5
+     - **6.33 / 17.7**
+
+The chosen state is in bold. ss_cold chooses the lowest state and ff_hot
+the highest, so the bank has no spare state at either end of the MIM
+density. The MIM has no temperature coefficient in the kit, so the state
+chosen at 27 C holds from -40 to 105 C.
+
+6 Model
+=======
+
+The model section and its figures are added from the model bench.
+
+7 Curves
+========
+
+The curves are drawn by ``make datasheet`` from the run folders of the
+sign-off run of section 4 (``doc/plot_sp.py`` from the ``sp`` runs and
+``doc/plot_trim.py`` from the ``trim`` runs, loads extracted). Each corner
+is in its trim state.
+
+.. figure:: phase_vs_code.png
+
+   S21 phase at 2.45 GHz against code, from code 0 (``sp``, extracted).
+
+.. figure:: loss_vs_code.png
+
+   Insertion loss at 2.45 GHz against code (``sp``, extracted). The band
+   edges are worse, and the worst over 2.40 to 2.50 GHz is the insertion
+   loss row of section 4.
+
+.. figure:: rl_vs_code.png
+
+   Input return loss against code, worst over 2.40 to 2.50 GHz (``sp``,
+   extracted, nominal run without mismatch).
+
+.. figure:: trim_error.png
+
+   Error of the eleven trimmed states at 2.45 GHz at the four
+   supply-temperature ends of each corner, trimmed at 27 C and 1.8 V
+   (``trim``, extracted).
+
+8 Layout
+========
+
+The two reflection loads are drawn as one matched cell, ``arrsteer_loads``,
+of 320.40 x 100.00 um, shown below (``python3 layout/plot.py``). Load B is
+the mirror image of load A about the vertical axis. The cell passes DRC and
+LVS in ``signoff run signoff/arrsteer_loads.toml``, and its extraction is
+simulated in every whole-path bench. The hybrid, its centring bank, the
+coils and the control blocks are not drawn. The coils are Q-15 lumped
+models, so the macro's outline and pin placement are not yet fixed.
+
+.. figure:: layout.png
+
+   Drawn loads, ``arrsteer_loads``.
+
+9 Unmet rows and open items
+===========================
+
+The rows that are not met, not built or out of reach are given in the
+following table, with their best figure and the reason. Stretch rows gate
+nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 22 44
+
+   * - Row
+     - Limit
+     - Best figure
+     - Reason
+   * - model_agreement
+     - <= 4 deg at tt
+     - not built
+     - The Python model and its model bench are not built yet.
+   * - trim_yield (stretch)
+     - >= 0.95
+     - not built
+     - Needs the model.
+   * - phase_range_360 (stretch)
+     - >= 360 deg
+     - 242.1 deg at ss_cold, 262.9 deg at ff_hot (extracted)
+     - With ideal elements the three-varactor load needs a varactor ratio
+       near 15 for 357 deg (arrsteer architecture and budgets, section 3).
+       The nfet_01v8 varactor gives 4.1 to 5.0 (``cv`` bench). A switched
+       180 deg bit is later work.
+   * - span_scaling at the crossings (own row)
+     - <= 3 %
+     - 3.20 % at ss with res and cap low, 3.10 % at ff with res and cap
+       high (``bias``, schematic, run once outside CI)
+     - The nfet threshold spread moves the zero of the g(T) tail current,
+       and the resistor corner no longer offsets it. A temperature term
+       with a smaller process spread is needed.
+   * - second planted circuit fault
+     -
+     - not built
+     - It must move a figure of the model.
+
+Two budgets of the architecture are missed while the rows hold. The VRET
+tracking drift after trim is 3.5 mV at tt, 4.4 mV at ff_hot and 7.5 mV at
+ss with res low, against 3 mV (``bias`` bench, schematic, design notes,
+section 4), and the trim row holds with it (4.61 deg worst). The phase range at ss_cold, 242.1 deg, is 2.1 deg over its limit and
+under the 255 deg budget (design notes, section 8).
