@@ -1,0 +1,333 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# model_bench.py   model bench: blocks, fit, agreement, yield, noise
+# ----------------------------------------------------------------------
+"""Command bench `model`: python3 benches/model_bench.py
+
+Runs in $SIGNOFF_DIR at the corner that signoff sets. Every block bench
+is simulated here through $SIGNOFF_HEADER and $SIGNOFF_NETLIST; nothing
+is read from another bench's run.
+"""
+
+import csv
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from arrsteer import MeasurementError, report, run                       # noqa: E402
+from arrsteer import model as m                                          # noqa: E402
+from arrsteer import netlist, noise                                      # noqa: E402
+from arrsteer.sparams import load_states, s21_at                         # noqa: E402
+from arrsteer.trim import read_codes                                     # noqa: E402
+
+ROOT        = Path(__file__).resolve().parents[1]
+LISTED      = ("arrsteer_coil", "arrsteer_loads", "arrsteer_dac", "arrsteer_buf", "arrsteer_bias")
+SEEDS       = range(1, 21)
+DRAWS       = 200
+YIELD_SEED  = 1
+YIELD_LIMIT = 4.0
+DROPPED     = ("Rest_", "Xdac", "Xbuf", "Xbias", "Cwire_vdac", "Cwire_vmid")
+SPICEINIT   = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+INCLUDE     = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
+
+
+# ----------------------------------------------------------------------
+# Running decks
+# ----------------------------------------------------------------------
+
+def deck_text(deck, header, netlist_path):
+    """A bench deck as signoff would run it: its listed cells from the netlist."""
+    lines = Path(deck).read_text().splitlines()
+    out = [lines[0], f".include {header}", f".include {netlist_path}"]
+    for line in lines[1:]:
+        match = INCLUDE.match(line.strip())
+        if match:
+            target = match.group(1)
+            if Path(target).stem in LISTED and target.startswith("cells/"):
+                continue
+            if (ROOT / target).is_file():
+                line = f".include {ROOT / target}"
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def simulate(folder, name, text):
+    """Run one deck in its own folder; returns the log's lines."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    environment = dict(os.environ, ROOT=str(ROOT), PYTHONPATH=str(ROOT))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise MeasurementError(f"{name}: ngspice exited with {result.returncode}, see {folder / name}.log")
+    fatal = [line for line in log.splitlines() if re.match(r"^\s*(error|fatal)", line, re.IGNORECASE)]
+    if fatal:
+        raise MeasurementError(f"{name}: {fatal[0].strip()}")
+    return log.splitlines()
+
+
+def mismatch_header(header, seed):
+    text = Path(header).read_text()
+    if "MC_MM_SWITCH=0" not in text or not re.search(r"^\.option seed=\d+", text, re.MULTILINE):
+        raise MeasurementError(f"{header}: no mismatch switch or seed line to set")
+    text = text.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1")
+    return re.sub(r"^\.option seed=\d+", f".option seed={seed}", text, flags=re.MULTILINE)
+
+
+# ----------------------------------------------------------------------
+# Generated includes
+# ----------------------------------------------------------------------
+
+def fingers_include(kinds):
+    lines = []
+    for index, kind in enumerate(kinds):
+        rf, gate = 2 * index + 1, 2 * index + 2
+        lines += [f"Vp{rf} p{rf} 0 dc 0 ac 1 portnum {rf} z0 50",
+                  f"Cp{rf} p{rf} rf{index} 1",
+                  f"Lp{rf} rf{index} nsb 1",
+                  f"Vp{gate} p{gate} 0 dc 0 ac 1 portnum {gate} z0 50",
+                  f"Cp{gate} p{gate} g{index} 1",
+                  f"Lp{gate} g{index} ng 1",
+                  f"Xk{index} rf{index} g{index} rf{index} 0 {netlist.VARACTOR_MODEL} {' '.join(kind)}"]
+    return "\n".join(lines) + "\n"
+
+
+def dc_block(text):
+    """Parameters of the load A DC block (the MIM between PA and A1)."""
+    cells = netlist.subcircuits(text)
+    for line in cells["arrsteer_loads"].lines:
+        if line[0].lower() == "x":
+            device = netlist.instance(line)
+            if "cap_mim" in device.model and set(device.nodes) == {"A1", "PA"}:
+                return device.model, device.parameters
+    raise MeasurementError("no DC block between PA and A1 in the loads")
+
+
+def mismatch_include(kind, block):
+    lines = []
+    for copy in range(1, 41):
+        lines += [f"Vf{copy} rf{copy} 0 dc 0.45 ac 1",
+                  f"Xf{copy} rf{copy} ng rf{copy} 0 {netlist.VARACTOR_MODEL} {' '.join(kind)}"]
+    model, parameters = block
+    for copy in range(1, 21):
+        lines += [f"Vm{copy} m{copy} 0 dc 0 ac 1",
+                  f"Xm{copy} m{copy} 0 {model} {' '.join(parameters)}"]
+    return "\n".join(lines) + "\n"
+
+
+def echo_points(lines, tag, count):
+    points = []
+    for line in lines:
+        words = line.split()
+        if words and words[0] == tag:
+            if len(words) != count + 1:
+                raise MeasurementError(f"garbled '{tag}' line: {line!r}")
+            points.append(tuple(float(word) for word in words[1:]))
+    if not points:
+        raise MeasurementError(f"no '{tag}' lines in the log")
+    return points
+
+
+# ----------------------------------------------------------------------
+# Blocks
+# ----------------------------------------------------------------------
+
+def varactor_block(folder, header, netlist_path, text):
+    counted = netlist.varactors(text)
+    kinds = list(counted)
+    (folder / "varactor").mkdir(parents=True, exist_ok=True)
+    (folder / "varactor" / "fingers.inc").write_text(fingers_include(kinds))
+    lines = simulate(folder / "varactor", "varactor",
+                     deck_text(ROOT / "benches/model/varactor.sp", header, netlist_path))
+    points = echo_points(lines, "point", 3)
+    table = m.read_varactor(folder / "varactor" / "varactor.dat", points, len(kinds))
+    return m.Varactors(table, [counted[kind] for kind in kinds]), kinds, counted
+
+
+def passive_block(folder, header, netlist_path, text):
+    top = (ROOT / "cells/arrsteer.spice").read_text()
+    include = netlist.without_varactors(text) + netlist.passive_top(top, m.PORTS[2:], DROPPED)
+    (folder / "passive").mkdir(parents=True, exist_ok=True)
+    (folder / "passive" / "passive.inc").write_text(include)
+    lines = simulate(folder / "passive", "passive",
+                     deck_text(ROOT / "benches/model/passive.sp", header, netlist_path))
+    points = echo_points(lines, "point", 4)
+    return m.read_passive(folder / "passive" / "passive.dat", points)
+
+
+def control_block(folder, header, netlist_path):
+    lines = simulate(folder / "control", "control",
+                     deck_text(ROOT / "benches/model/control.sp", header, netlist_path))
+    points = m.read_control(lines)
+    fits = {}
+    for t in m.TEMPERATURES:
+        for v in m.SUPPLIES:
+            key = m._key(t, v)
+            if key not in points or len(points[key]) != m.CODES:
+                raise MeasurementError(f"control: not every code at {t} C, {v} V")
+            fits[key] = m.fit_control(points[key])
+    return fits, points
+
+
+def mismatch_block(folder, header, netlist_path, text, kinds, counted, nominal_points, fits):
+    conditions = [m._key(*m.NOMINAL)] + [m._key(*end) for end in m.ENDS]
+    sample_codes = [0] + [1 << k for k in range(m.BITS)] + [m.CODES - 1]
+    reference = {}
+    for key in conditions:
+        subset = {code: nominal_points[key][code] for code in sample_codes}
+        reference[key] = m.fit_control(subset, kappa=fits[key].kappa, residuals=False).parameters()
+
+    control = {key: {name: [] for name in m.CONTROL_KEYS} for key in conditions}
+    for seed in SEEDS:
+        seeded = folder / "mismatch" / f"seed_{seed}"
+        seeded.mkdir(parents=True, exist_ok=True)
+        (seeded / "header.spice").write_text(mismatch_header(header, seed))
+        lines = simulate(seeded, "control_mismatch",
+                         deck_text(ROOT / "benches/model/control_mismatch.sp",
+                                   seeded / "header.spice", netlist_path))
+        points = m.read_control(lines)
+        for key in conditions:
+            if key not in points or sorted(points[key]) != sorted(sample_codes):
+                raise MeasurementError(f"mismatch seed {seed}: codes missing at {key}")
+            sample = m.fit_control(points[key], kappa=fits[key].kappa, residuals=False).parameters()
+            for name in m.CONTROL_KEYS:
+                control[key][name].append(sample[name] - reference[key][name])
+
+    commonest = max(kinds, key=lambda kind: sum(counted[kind].values()))
+    device = folder / "mismatch" / "varactor"
+    device.mkdir(parents=True, exist_ok=True)
+    (device / "mismatch.inc").write_text(mismatch_include(commonest, dc_block(text)))
+    (device / "header.spice").write_text(mismatch_header(header, SEEDS[0]))
+    lines = simulate(device, "varactor_mismatch",
+                     deck_text(ROOT / "benches/model/varactor_mismatch.sp",
+                               device / "header.spice", netlist_path))
+    fingers = echo_points(lines, "finger", 3)
+    blocks = echo_points(lines, "block", 2)
+    copies = sorted({int(copy) for copy, _, _ in fingers})
+    grid = sorted({vgs for _, vgs, _ in fingers})
+    curves = np.full((len(copies), len(grid)), np.nan)
+    for copy, vgs, capacitance in fingers:
+        curves[copies.index(int(copy)), grid.index(vgs)] = capacitance
+    if np.isnan(curves).any():
+        raise MeasurementError("varactor mismatch: incomplete finger curves")
+    shifts = m.finger_shifts(grid, curves)
+    block_values = np.array([value for _, value in blocks])
+    return m.Mismatch(control=control, finger_sigma_v=float(np.std(shifts, ddof=1)),
+                      block_sigma_f=float(np.std(block_values, ddof=1))), shifts, block_values
+
+
+def path_block(folder, header, netlist_path):
+    """The transistor path: the sp bench itself, run here."""
+    lines = simulate(folder / "path", "sp", deck_text(ROOT / "benches/sp.sp", header, netlist_path))
+    swept = load_states(folder / "path", "sp")
+    if len(swept) != 1:
+        raise MeasurementError(f"path: {len(swept)} states swept, one expected")
+    (state, networks), = swept.items()
+    if [code for code, _ in networks] != list(range(m.CODES)):
+        raise MeasurementError("path: not every code swept")
+    return state, np.degrees(np.angle(s21_at(networks, m.CENTRE_HZ))), lines
+
+
+def noise_block(folder, header, netlist_path, shifter, state, temp, vdd):
+    codes = np.arange(m.CODES)
+    gains = shifter.sensitivities(codes, state, temp, vdd)
+    deck = deck_text(ROOT / "benches/model/noise.sp", header, netlist_path)
+    deck = deck.rstrip().removesuffix(".end").rstrip() + "\n"
+    deck += noise.control_section(codes, gains, state, vdd) + "\n.end\n"
+    simulate(folder / "noise", "noise", deck)
+    ratio = noise.resistor_ratio(folder / "noise" / noise.RESISTOR_FILE)
+    if not 0.5 <= ratio <= 2.0:
+        raise MeasurementError(f"noise: the poly resistor gives {ratio:.3f} of 4kTR, so its noise is missing")
+    spectra = noise.read_spectra(folder / "noise" / noise.SPECTRA_FILE)
+    return spectra, ratio, gains
+
+
+# ----------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist_path = Path(os.environ["SIGNOFF_NETLIST"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        raise MeasurementError(f"signoff's environment is incomplete: {error}") from error
+    text = netlist_path.read_text()
+
+    varactors, kinds, counted = varactor_block(folder, header, netlist_path, text)
+    passive = passive_block(folder, header, netlist_path, text)
+    fits, nominal_points = control_block(folder, header, netlist_path)
+    mismatch, shifts, block_values = mismatch_block(folder, header, netlist_path, text, kinds,
+                                                    counted, nominal_points, fits)
+    estimates = m.Estimates((ROOT / "cells/arrsteer.spice").read_text())
+    shifter = m.PhaseShifter(fits, varactors, passive, estimates, mismatch)
+
+    # agreement with the transistors, in the state the tester chose
+    state, path_phase, _ = path_block(folder, header, netlist_path)
+    every = np.arange(m.CODES)
+    model_phase = shifter.phase_deg(every, state, temp, vdd)
+    model_loss = shifter.loss_db(every, state, temp, vdd)
+    difference = (model_phase - path_phase + 180.0) % 360.0 - 180.0
+    with open(folder / "model_phase.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["code", "state", "path_deg", "model_deg", "model_loss_db"])
+        for code in every:
+            writer.writerow([code, state, f"{path_phase[code]:.4f}", f"{model_phase[code]:.4f}",
+                             f"{model_loss[code]:.4f}"])
+
+    # the product's trim on the model, nominal and in mismatch draws
+    codes = read_codes(ROOT / "benches" / "trim_codes.inc")
+    model_state, _, nominal_rms = shifter.trim(codes)
+    share, worst = shifter.trim_yield(codes, DRAWS, np.random.default_rng(YIELD_SEED), YIELD_LIMIT)
+    np.savetxt(folder / "trim_yield_rms.txt", worst, fmt="%.4f", header="worst-end RMS error per draw, deg")
+
+    # additive phase noise from control-voltage noise
+    spectra, ratio, _ = noise_block(folder, header, netlist_path, shifter, state, temp, vdd)
+    worst_code, levels = noise.worst(spectra)
+    with open(folder / "model_noise.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["code", "freq_hz", "l_dbc_hz"])
+        for code in sorted(spectra):
+            frequencies, s_phi = spectra[code]
+            for frequency, value in zip(frequencies, s_phi):
+                writer.writerow([code, f"{frequency:.6g}", f"{noise.phase_noise_dbc(value):.3f}"])
+
+    nominal = m._key(*m.NOMINAL)
+    print("# model: control path, varactor table and passive network simulated at this corner")
+    print("# phase noise is an estimate from .noise of the whole macro, weighted by the model's slopes")
+    report({
+        "agree_deg":            float(np.max(np.abs(difference))),
+        "agree_mean_deg":       float(np.mean(difference)),
+        "state":                state,
+        "model_state":          model_state,
+        "model_trim_rms_deg":   nominal_rms,
+        "trim_yield":           share,
+        "trim_rms_p95_deg":     float(np.percentile(worst, 95)),
+        "model_inl_max_lsb":    float(np.max(np.abs(fits[nominal].inl_lsb()))),
+        "vos_sigma_mv":         1e3 * float(np.std(mismatch.control[nominal]["vos"], ddof=1)),
+        "vret_sigma_mv":        1e3 * float(np.std(mismatch.control[nominal]["vr0"], ddof=1)),
+        "finger_vth_sigma_mv":  1e3 * mismatch.finger_sigma_v,
+        "dc_block_sigma_pct":   100 * mismatch.block_sigma_f / float(np.mean(block_values)),
+        "pn_code":              worst_code,
+        "pn_10k_dbc_hz":        levels[1e4],
+        "pn_100k_dbc_hz":       levels[1e5],
+        "pn_1m_dbc_hz":         levels[1e6],
+        "resistor_noise_ratio": ratio,
+    })
+
+
+if __name__ == "__main__":
+    run(main)
