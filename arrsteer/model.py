@@ -448,6 +448,24 @@ class Mismatch:
     finger_sigma_v: float
     block_sigma_f:  float
 
+    GROUPS = {"dac":       ("v0", "w0", "w1", "w2", "w3", "w4", "w5"),
+              "buffer":    ("vos", "eps"),
+              "vret":      ("vr0", "g"),
+              "varactors": ()}
+
+    def only(self, group):
+        """A copy with the spread of one group alone (see GROUPS)."""
+        if group not in self.GROUPS:
+            raise MeasurementError(f"unknown mismatch group {group!r}")
+        kept = self.GROUPS[group]
+        control = {key: {name: (values if name in kept else [0.0] * len(values))
+                         for name, values in entry.items()}
+                   for key, entry in self.control.items()}
+        varactors = group == "varactors"
+        return Mismatch(control=control,
+                        finger_sigma_v=self.finger_sigma_v if varactors else 0.0,
+                        block_sigma_f=self.block_sigma_f if varactors else 0.0)
+
     def draws(self, count, rng, counts):
         """`count` random deviations: control ones per condition and net shifts."""
         conditions = [_key(*NOMINAL)] + [_key(*end) for end in ENDS]
@@ -614,11 +632,12 @@ class PhaseShifter:
         errors = [rms_error(table, self.phase_deg(every, state, *end, draw=draw)) for end in ENDS]
         return state, table, max(errors)
 
-    def trim_yield(self, codes, count, rng, limit_deg=4.0):
+    def trim_yield(self, codes, count, rng, limit_deg=4.0, mismatch=None):
         """Share of `count` mismatch draws whose trimmed worst RMS is within limit."""
-        if self.mismatch is None:
+        mismatch = mismatch or self.mismatch
+        if mismatch is None:
             raise MeasurementError("the model has no mismatch data")
-        draws = self.mismatch.draws(count, rng, self.varactors.counts)
+        draws = mismatch.draws(count, rng, self.varactors.counts)
         worst = np.array([self.trim(codes, draw)[2] for draw in draws])
         return float(np.mean(worst <= limit_deg)), worst
 

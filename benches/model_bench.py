@@ -228,14 +228,15 @@ def mismatch_block(folder, header, netlist_path, text, kinds, counted, nominal_p
 
 def path_block(folder, header, netlist_path):
     """The transistor path: the sp bench itself, run here."""
-    lines = simulate(folder / "path", "sp", deck_text(ROOT / "benches/sp.sp", header, netlist_path))
+    simulate(folder / "path", "sp", deck_text(ROOT / "benches/sp.sp", header, netlist_path))
     swept = load_states(folder / "path", "sp")
     if len(swept) != 1:
         raise MeasurementError(f"path: {len(swept)} states swept, one expected")
     (state, networks), = swept.items()
     if [code for code, _ in networks] != list(range(m.CODES)):
         raise MeasurementError("path: not every code swept")
-    return state, np.degrees(np.angle(s21_at(networks, m.CENTRE_HZ))), lines
+    s21 = s21_at(networks, m.CENTRE_HZ)
+    return state, np.degrees(np.angle(s21)), -20 * np.log10(np.abs(s21))
 
 
 def noise_block(folder, header, netlist_path, shifter, state, temp, vdd):
@@ -276,7 +277,7 @@ def main():
     shifter = m.PhaseShifter(fits, varactors, passive, estimates, mismatch)
 
     # agreement with the transistors, in the state the tester chose
-    state, path_phase, _ = path_block(folder, header, netlist_path)
+    state, path_phase, path_loss = path_block(folder, header, netlist_path)
     every = np.arange(m.CODES)
     model_phase = shifter.phase_deg(every, state, temp, vdd)
     model_loss = shifter.loss_db(every, state, temp, vdd)
@@ -293,6 +294,10 @@ def main():
     model_state, _, nominal_rms = shifter.trim(codes)
     share, worst = shifter.trim_yield(codes, DRAWS, np.random.default_rng(YIELD_SEED), YIELD_LIMIT)
     np.savetxt(folder / "trim_yield_rms.txt", worst, fmt="%.4f", header="worst-end RMS error per draw, deg")
+    groups = {}
+    for group in m.Mismatch.GROUPS:
+        groups[f"trim_yield_{group}_only"], _ = shifter.trim_yield(
+            codes, DRAWS, np.random.default_rng(YIELD_SEED), YIELD_LIMIT, mismatch.only(group))
 
     # additive phase noise from control-voltage noise
     spectra, ratio, _ = noise_block(folder, header, netlist_path, shifter, state, temp, vdd)
@@ -311,11 +316,13 @@ def main():
     report({
         "agree_deg":            float(np.max(np.abs(difference))),
         "agree_mean_deg":       float(np.mean(difference)),
+        "agree_loss_db":        float(np.max(np.abs(model_loss - path_loss))),
         "state":                state,
         "model_state":          model_state,
         "model_trim_rms_deg":   nominal_rms,
         "trim_yield":           share,
         "trim_rms_p95_deg":     float(np.percentile(worst, 95)),
+        **groups,
         "model_inl_max_lsb":    float(np.max(np.abs(fits[nominal].inl_lsb()))),
         "vos_sigma_mv":         1e3 * float(np.std(mismatch.control[nominal]["vos"], ddof=1)),
         "vret_sigma_mv":        1e3 * float(np.std(mismatch.control[nominal]["vr0"], ddof=1)),

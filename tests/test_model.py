@@ -247,3 +247,16 @@ def test_draws_follow_the_sample_spread():
     assert np.allclose(hot, 3 * nominal, rtol=1e-3, atol=1e-7)
     shifts = np.array([draw.shifts["A2V"] for draw in draws])
     assert np.std(shifts) == pytest.approx(0.004 / 20, rel=0.15)
+
+
+def test_one_group_keeps_its_spread_alone():
+    keys = [m._key(*m.NOMINAL)] + [m._key(*end) for end in m.ENDS]
+    control = {key: {name: [1e-3, -1e-3, 2e-3] for name in m.CONTROL_KEYS} for key in keys}
+    mismatch = m.Mismatch(control=control, finger_sigma_v=0.004, block_sigma_f=1e-15)
+    buffer = mismatch.only("buffer")
+    assert buffer.control[keys[0]]["vos"] == [1e-3, -1e-3, 2e-3]
+    assert buffer.control[keys[0]]["vr0"] == [0.0, 0.0, 0.0]
+    assert buffer.finger_sigma_v == 0.0
+    assert mismatch.only("varactors").finger_sigma_v == 0.004
+    with pytest.raises(MeasurementError):
+        mismatch.only("coils")
