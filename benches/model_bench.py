@@ -7,6 +7,10 @@
 Runs in $SIGNOFF_DIR at the corner that signoff sets. Every block bench
 is simulated here through $SIGNOFF_HEADER and $SIGNOFF_NETLIST; nothing
 is read from another bench's run.
+
+python3 benches/model_bench.py --from RUN_FOLDER STATE TEMP VDD prints the
+model's phase, loss and match at every code from a finished run folder
+(build/signoff/arrsteer/spec/model/CORNER), without simulating.
 """
 
 import csv
@@ -57,8 +61,20 @@ def deck_text(deck, header, netlist_path):
     return "\n".join(out) + "\n"
 
 
+REPLAY = False
+
+
 def simulate(folder, name, text):
-    """Run one deck in its own folder; returns the log's lines."""
+    """Run one deck in its own folder; returns the log's lines.
+
+    With REPLAY set, a finished run's log is read back instead, so that
+    the model can be queried from a run folder without simulating.
+    """
+    if REPLAY:
+        log = folder / f"{name}.log"
+        if not log.is_file():
+            raise MeasurementError(f"{log}: not found; is this a model bench run folder?")
+        return log.read_text().splitlines()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     deck = folder / f"{name}.sp"
@@ -254,10 +270,55 @@ def noise_block(folder, header, netlist_path, shifter, state, temp, vdd):
 
 
 # ----------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------
+
+def build(folder, header, netlist_path):
+    """The fitted model and its mismatch data from the block benches."""
+    text = netlist_path.read_text()
+    varactors, kinds, counted = varactor_block(folder, header, netlist_path, text)
+    passive = passive_block(folder, header, netlist_path, text)
+    fits, nominal_points = control_block(folder, header, netlist_path)
+    mismatch, _, block_values = mismatch_block(folder, header, netlist_path, text, kinds,
+                                               counted, nominal_points, fits)
+    estimates = m.Estimates((ROOT / "cells/arrsteer.spice").read_text())
+    return m.PhaseShifter(fits, varactors, passive, estimates, mismatch), block_values
+
+
+def query(arguments):
+    """model_bench.py --from RUN_FOLDER STATE TEMP VDD: the model's table."""
+    global REPLAY
+    if len(arguments) != 5:
+        raise MeasurementError("usage: model_bench.py --from RUN_FOLDER STATE TEMP VDD")
+    folder = Path(arguments[1])
+    try:
+        state, temp, vdd = int(arguments[2]), float(arguments[3]), float(arguments[4])
+    except ValueError as error:
+        raise MeasurementError(f"garbled state, temperature or supply: {error}") from error
+    if not (folder / "cells.spice").is_file():
+        raise MeasurementError(f"{folder}: no cells.spice; give a model bench run folder")
+    REPLAY = True
+    shifter, _ = build(folder, folder / "header.spice", folder / "cells.spice")
+    codes = np.arange(m.CODES)
+    s = shifter.s_parameters(codes, state, temp, vdd, frequencies=m.FREQUENCIES)
+    print(f"# model, centring state {state}, {temp:g} C, {vdd:g} V, from {folder}")
+    print("# code  phase_2.45GHz_deg  loss_2.40_dB  loss_2.45_dB  loss_2.50_dB  rl_worst_dB")
+    for code in codes:
+        loss = -20 * np.log10(np.abs(s[code, :, 1, 0]))
+        match = -20 * np.log10(np.abs(s[code, :, 0, 0]))
+        phase = np.degrees(np.angle(s[code, 1, 1, 0]))
+        print(f"{code:6d}  {phase:17.2f}  {loss[0]:12.3f}  {loss[1]:12.3f}  {loss[2]:12.3f}  "
+              f"{match.min():11.2f}")
+
+
+# ----------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------
 
 def main():
+    if sys.argv[1:2] == ["--from"]:
+        query(sys.argv[1:])
+        return
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = Path(os.environ["SIGNOFF_HEADER"])
@@ -266,15 +327,9 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as error:
         raise MeasurementError(f"signoff's environment is incomplete: {error}") from error
-    text = netlist_path.read_text()
 
-    varactors, kinds, counted = varactor_block(folder, header, netlist_path, text)
-    passive = passive_block(folder, header, netlist_path, text)
-    fits, nominal_points = control_block(folder, header, netlist_path)
-    mismatch, shifts, block_values = mismatch_block(folder, header, netlist_path, text, kinds,
-                                                    counted, nominal_points, fits)
-    estimates = m.Estimates((ROOT / "cells/arrsteer.spice").read_text())
-    shifter = m.PhaseShifter(fits, varactors, passive, estimates, mismatch)
+    shifter, block_values = build(folder, header, netlist_path)
+    fits, mismatch = shifter.control, shifter.mismatch
 
     # agreement with the transistors, in the state the tester chose
     state, path_phase, path_loss = path_block(folder, header, netlist_path)
