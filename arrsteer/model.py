@@ -5,9 +5,9 @@
 
 The control path gives each code's voltages:
 
-    VDAC = V0 + sum_k b_k(code) W_k + r_dac(code)                 (INL in W_k and r_dac)
-    VCTL = VDAC + Vos + eps (VDAC - VMID) + r_buf(code)           (buffer offset and gain)
-    VRET = VR0 + g u + kappa u^2 + r_ret(code),  u = VCTL - VMID  (replica and g(T))
+    VDAC = V0 + sum_k b_k(code) W_k                  (INL in the bit weights W_k)
+    VCTL = VDAC + Vos + eps (VDAC - VMID)            (buffer offset and gain)
+    VRET = VR0 + g u + kappa u^2,  u = VCTL - VMID   (replica and g(T))
 
 Each varactor net then sees VSB = VCTL and VGS = VRET - VCTL less its
 threshold shift, and its finger admittance Y(VGS, VSB, T, f) comes from
@@ -25,7 +25,7 @@ every input is interpolated quadratically.
 import ast
 import math
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -133,9 +133,6 @@ class ControlFit:
     vr0:    float
     g:      float
     kappa:  float
-    r_dac:  np.ndarray = field(default=None)
-    r_buf:  np.ndarray = field(default=None)
-    r_ret:  np.ndarray = field(default=None)
 
     def parameters(self):
         return dict(zip(CONTROL_KEYS, [self.v0, *self.w, self.vos, self.eps, self.vr0, self.g]))
@@ -148,15 +145,9 @@ class ControlFit:
             p = {name: value + deviation.get(name, 0.0) for name, value in p.items()}
         weights = np.array([p[f"w{k}"] for k in range(BITS)])
         vdac = p["v0"] + bits(codes) @ weights
-        if self.r_dac is not None:
-            vdac = vdac + self.r_dac[codes]
         vctl = vdac + p["vos"] + p["eps"] * (vdac - self.vmid)
-        if self.r_buf is not None:
-            vctl = vctl + self.r_buf[codes]
         u = vctl - self.vmid
         vret = p["vr0"] + p["g"] * u + self.kappa * u ** 2
-        if self.r_ret is not None:
-            vret = vret + self.r_ret[codes]
         return vdac, vctl, vret
 
     def inl_lsb(self):
@@ -166,23 +157,24 @@ class ControlFit:
         return (vdac - vdac[0] - lsb * np.arange(CODES)) / lsb
 
 
-def fit_control(points, kappa=None, residuals=True):
+def fit_control(points, kappa=None):
     """The control equations from one condition's {code: (VDAC, VCTL, VRET, VMID)}.
 
-    Needs code 0 and the six single-bit codes. With all 64 codes and
-    `residuals`, what the equations leave is kept per code, so that the
-    nominal model reproduces its bench exactly; mismatch samples are
-    fitted with the nominal kappa and no residuals.
+    Needs code 0, the six single-bit codes and one more. Mismatch samples
+    are fitted with the nominal kappa.
     """
     needed = [0] + [1 << k for k in range(BITS)]
     missing = [code for code in needed if code not in points]
-    if missing:
-        raise MeasurementError(f"control data lacks codes {missing}")
+    if missing or len(points) <= len(needed):
+        raise MeasurementError(f"control data lacks codes {missing or 'beyond the single bits'}")
     codes = np.array(sorted(points))
     vdac, vctl, vret, vmid = (np.array([points[code][i] for code in codes]) for i in range(4))
 
-    v0 = points[0][0]
-    w = np.array([points[1 << k][0] - v0 for k in range(BITS)])
+    # least-squares bit weights: the switches' on-resistance makes the
+    # ladder depart from superposition, and this spreads that over the codes
+    design = np.column_stack([np.ones(codes.size), bits(codes)])
+    solution, *_ = np.linalg.lstsq(design, vdac, rcond=None)
+    v0, w = float(solution[0]), solution[1:]
     centre = float(np.mean(vmid))
 
     buffer_fit = np.polyfit(vdac - centre, vctl - vdac, 1)
@@ -194,13 +186,7 @@ def fit_control(points, kappa=None, residuals=True):
     else:
         g, vr0 = (float(value) for value in np.polyfit(u, vret - kappa * u ** 2, 1))
 
-    result = ControlFit(v0=v0, w=w, vmid=centre, vos=vos, eps=eps, vr0=vr0, g=g, kappa=kappa)
-    if residuals and len(codes) == CODES:
-        plain_dac, plain_ctl, plain_ret = result.voltages(codes)
-        result.r_dac = vdac - plain_dac
-        result.r_buf = (vctl - vdac) - (vos + eps * (vdac - centre))
-        result.r_ret = vret - (vr0 + g * u + kappa * u ** 2)
-    return result
+    return ControlFit(v0=v0, w=w, vmid=centre, vos=vos, eps=eps, vr0=vr0, g=g, kappa=kappa)
 
 
 # ----------------------------------------------------------------------

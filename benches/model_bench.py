@@ -201,7 +201,7 @@ def mismatch_block(folder, header, netlist_path, text, kinds, counted, nominal_p
     reference = {}
     for key in conditions:
         subset = {code: nominal_points[key][code] for code in sample_codes}
-        reference[key] = m.fit_control(subset, kappa=fits[key].kappa, residuals=False).parameters()
+        reference[key] = m.fit_control(subset, kappa=fits[key].kappa).parameters()
 
     control = {key: {name: [] for name in m.CONTROL_KEYS} for key in conditions}
     for seed in SEEDS:
@@ -215,7 +215,7 @@ def mismatch_block(folder, header, netlist_path, text, kinds, counted, nominal_p
         for key in conditions:
             if key not in points or sorted(points[key]) != sorted(sample_codes):
                 raise MeasurementError(f"mismatch seed {seed}: codes missing at {key}")
-            sample = m.fit_control(points[key], kappa=fits[key].kappa, residuals=False).parameters()
+            sample = m.fit_control(points[key], kappa=fits[key].kappa).parameters()
             for name in m.CONTROL_KEYS:
                 control[key][name].append(sample[name] - reference[key][name])
 

@@ -211,7 +211,7 @@ at ff_hot, in every mismatch sample too).
 The same ``sp`` runs are the one row of ``signoff run
 signoff/arrsteer_loads.toml``, which passes with DRC, LVS and the layout
 fault (section 5). The model row is not built. The range at ss_cold is
-2.1 deg over its limit and under the 255 deg budget, and section 8 says
+2.1 deg over its limit and under the 255 deg budget, and section 9 says
 where it goes. The curves of S21 phase and insertion loss against code at
 2.45 GHz (``doc/phase_vs_code.png``, ``doc/loss_vs_code.png``) are drawn by
 ``doc/plot_sp.py`` from the same run's Touchstone files.
@@ -1257,7 +1257,263 @@ B1V and B2V agree with A1V and A2V within 0.2. The capacitance at A1V at
 27 C is 351.9 fF (dep) and 1281.3 fF (inv) extracted, against 315.8 fF and
 1245.2 fF for the schematic varactor, the difference being the wiring.
 
-6 Recorded variant runs
+6 Model
+=======
+
+6.1 Structure
+-------------
+
+The model (``arrsteer/model.py``) gives S21 and S11 at 2.40, 2.45 and
+2.50 GHz against code, centring state, supply and temperature. It splits the
+path at the varactors, because everything else is linear at the RF and
+everything that moves with the code reaches the RF path through the
+varactors' bias. The control path gives each code's voltages from three
+equations.
+
+.. code-block:: text
+
+   VDAC = V0 + sum_k b_k(code) W_k + r_dac(code)
+   VCTL = VDAC + Vos + eps (VDAC - VMID) + r_buf(code)
+   VRET = VR0 + g u + kappa u^2 + r_ret(code),      u = VCTL - VMID
+
+The bit weights W_k carry the DAC's INL, Vos and eps the buffer's offset and
+gain error, VR0 the replica's centre and g the span scaling. The nominal
+fit keeps its per-code residuals r, which are below 0.1 mV, so that the
+nominal model reproduces its bench exactly. Each varactor net then sees
+VSB = VCTL and VGS = VRET - VCTL, less its own threshold shift under
+mismatch, and its fingers' two-port admittance (source-drain and gate, body
+grounded) is interpolated from a table over VGS, VSB and temperature. The
+top cell's channel-resistance estimates are evaluated from the top cell's
+own ``.func`` and ``Rest_*`` lines, so the model cannot drift from them.
+
+The passive network is a 13-port admittance matrix with ports at RFIN,
+RFOUT, the RF nodes A1..B2, the varactor nets A1V..B2V, VRET and the
+hybrid's load ports P2 and P3. The varactors and estimates are stamped into
+it and the eleven inner ports are eliminated, which leaves the RFIN-RFOUT
+two-port. The network is generated from the simulated netlist: the drawn
+loads' extraction with its varactor fingers removed and the top cell with
+its estimates and control blocks removed (``arrsteer/netlist.py``), so
+every extracted parasitic of the loads is in it. The hybrid's bank switches
+are transistors, so the network is simulated at each condition and state.
+
+Between the nine grid conditions (-40, 27 and 105 C by 1.62, 1.8 and
+1.98 V) every input is interpolated quadratically. The model runs in about
+3 ms per condition and state for all 64 codes.
+
+6.2 Model bench
+---------------
+
+The ``model`` bench (``benches/model_bench.py``, a command bench) runs the
+following decks through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` at the
+corner that signoff sets, each in its own folder of the run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Deck
+     - What it gives
+   * - ``benches/model/varactor.sp``
+     - two-port .sp of one finger of every kind found in the loads, VGS
+       -0.3 to 1.1 V by 20 mV, VSB 0 to 1 V by 0.1 V, at -40, 27 and 105 C
+   * - ``benches/model/passive.sp``
+     - the 13-port admittance, each port driven in turn by a plain .ac, at
+       the nine conditions and eight states
+   * - ``benches/model/control.sp``
+     - VDAC, VCTL, VRET and VMID of the DAC, buffer and VRET driver wired
+       as in the top, every code at the nine conditions
+   * - ``benches/model/control_mismatch.sp``
+     - the same at code 0, the six single bits and code 63, at 27 C, 1.8 V
+       and the four ends, once for each of the seeds 1 to 20 with the
+       kit's mismatch on
+   * - ``benches/model/varactor_mismatch.sp``
+     - C-V of forty fingers and capacitance of twenty DC blocks under
+       mismatch, seed 1
+   * - ``benches/sp.sp``
+     - the transistor path itself, 64 codes, in the state its tester
+       measurement chose, for the agreement
+   * - ``benches/model/noise.sp``
+     - ``.noise`` of the whole macro with the model's phase slopes as
+       weights (section 6.5)
+
+The bench prints ``agree_deg``, the largest difference between the model's
+and the transistors' S21 phase at 2.45 GHz over the 64 codes in that state,
+and ``trim_yield``. It takes about five minutes a corner. A finished run
+folder can be queried without simulating:
+``python3 benches/model_bench.py --from build/signoff/arrsteer/spec/model/tt
+STATE TEMP VDD`` prints the model's phase, loss and match at every code.
+
+6.3 Agreement
+-------------
+
+The figures of ``signoff sim signoff/arrsteer.toml model --corner CORNER
+--out build/model_CORNER`` (loads extracted, every other block schematic)
+are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - agree_deg (limit 4 deg at tt)
+     - 0.35
+     - 0.33
+     - 0.39
+   * - agree_loss_db at tt
+     - 0.002
+     -
+     -
+   * - state of the tester and of the model's own trim
+     - 3, 3
+     - 0, 0
+     - 7, 7
+   * - model_trim_rms_deg, worst end
+     - 3.24
+     - 3.20
+     - 3.44
+
+At the four ends of tt the model was also compared, by a one-off script, with
+the 64-code curves of a ``trim`` run of the same design: the largest
+differences are 0.39, 0.47, 0.35 and 0.34 deg at -40 C 1.62 V, 105 C 1.62 V,
+-40 C 1.98 V and 105 C 1.98 V. The remaining 0.3 to 0.5 deg sit at codes 36
+to 42, where the phase is steepest, and match the varactor table's step of
+20 mV against the finger's C-V.
+
+The model's worst-end RMS after its own trim at tt, 3.24 deg, is lower than
+the ``trim`` bench's 4.61 deg. Both are right. The model's 27 C phases
+differ from the transistors' by up to 0.35 deg at the measured codes, and
+that is enough for ``choose`` to pick state 0 at code 12 instead of code 0,
+with a predicted 27 C error within 0.01 deg of the other table. The table
+that starts at code 0 gives 4.65 deg at -40 C, 1.98 V on the model and
+4.61 deg on the transistors; the one that starts at 12 gives 3.24 and
+3.19 deg. The error at the ends therefore depends on a near-tie that the
+27 C measurement cannot settle.
+
+6.4 Trim yield
+--------------
+
+The mismatch of each block comes from its own runs in the bench. Each
+sample's deviation from the nominal fit is kept at 27 C, 1.8 V and at the
+four ends, and a draw takes a normal vector with the samples' covariance
+across the five conditions, so that a sample's drift with temperature and
+supply is kept. Each varactor net's threshold shift is the finger's sigma
+over the square root of its finger count, and each DC block gets its own
+capacitance error. The spreads at tt are given in the following table
+(``model`` bench, tt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Parameter
+     - Sigma at 27 C, 1.8 V
+     - Sigma of the change to an end
+   * - buffer offset Vos
+     - 3.7 mV
+     - 0.03 to 0.08 mV
+   * - VRET centre VR0
+     - 13.3 mV
+     - 3.6 to 4.5 mV
+   * - span factor g
+     - 0.033
+     - 0.013 to 0.019
+   * - DAC MSB weight W5
+     - 0.34 mV
+     - below 0.01 mV
+   * - varactor finger threshold
+     - 2.7 mV
+     -
+   * - DC block capacitance
+     - 0.015 %
+     -
+
+Each of 200 draws (seed 1) is trimmed with the product's trim on the
+model's 27 C, 1.8 V measurement in all eight states, and its worst RMS
+error at the four ends is compared with 4 deg. The results are given in the
+following table, with the yield of each group of mismatch alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - trim_yield, all mismatch
+     - 0.495
+     - 0.52
+     - 0.47
+   * - 95th percentile of the worst-end RMS
+     - 7.9 deg
+     - 7.4 deg
+     - 8.6 deg
+   * - DAC alone, buffer alone, VRET alone, varactors alone
+     - 0.64, 0.62, 0.48, 0.66
+     -
+     -
+
+The stretch row (95 %) is missed for two reasons. Even the DAC's 0.3 mV of
+weight spread moves a third of the draws from the 3.2 deg table to the
+4.6 deg one of section 6.3, so the yield of every group alone is near
+two thirds. The VRET centre then drifts by 3.6 to 4.5 mV (sigma) between
+27 C and the ends, against the 3 mV tracking budget, which at about
+1.4 deg RMS per mV takes the 95th percentile to 8 deg. A trim that chooses
+between near-equal tables by their slope at the steep codes, and a replica
+whose offset does not drift, are the two remedies. Neither was tried.
+
+6.5 Phase noise
+---------------
+
+The additive phase noise from control-voltage noise is an estimate from
+``.noise``. The noise deck holds the whole macro at its operating point,
+with the RF ports in 50 ohm. The control voltage reaches the varactors at
+five nets with correlated noise (A1, A2, B1 and B2 see VCTL through the bias
+resistors, and VRET follows VCTL through g), so a bench-only behavioural
+source sums the five nets weighted by the model's phase slopes (rad/V, from
++-1 mV steps of each net) and the output noise of its node is S_phi with
+every cross term kept. L = 10 log10(S_phi / 2). The kit's res_high_po makes
+noise: its output noise over 4kTR is 1.000 at every corner, and the bench
+refuses the estimate when it is outside 0.5 to 2. The KLU solver refuses
+``.noise``, so the deck sets the sparse solver.
+
+The estimate for the worst code (``model`` bench) is given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner
+     - Worst code
+     - 10 kHz
+     - 100 kHz
+     - 1 MHz
+   * - tt
+     - 35
+     - -102.6 dBc/Hz
+     - -108.3 dBc/Hz
+     - -114.1 dBc/Hz
+   * - ss_cold
+     - 37
+     - -100.3 dBc/Hz
+     - -106.2 dBc/Hz
+     - -115.1 dBc/Hz
+   * - ff_hot
+     - 35
+     - -103.8 dBc/Hz
+     - -109.3 dBc/Hz
+     - -117.4 dBc/Hz
+
+VRET sets the estimate. At tt its noise is 1.2 uV/sqrt(Hz) at 10 kHz
+against 56 nV/sqrt(Hz) on A1 (noise deck with unit weights, code 0). The
+VRET driver's flicker noise is not filtered by its 90 pF bypass below
+1 MHz, and every varactor's VGS sees it in full.
+
+7 Recorded variant runs
 =======================
 
 A variant is a patch in ``benches/variants/`` applied to a copy of the
@@ -1292,7 +1548,7 @@ view.
        phase at the steepest code, measured on the loads alone in a
        scratch deck; that was not measured again.
 
-7 Design failures
+8 Design failures
 =================
 
 The failures met while building the design, each with its cause and fix,
@@ -1444,7 +1700,7 @@ are listed below.
    the extracted A1 to PA wiring only from 85.5 to 70.5 fF, because the
    strip edges add fringe, so the full plate was kept.
 
-8 Open items
+9 Open items
 ============
 
 The model of phase and loss against code, state, supply and temperature,

@@ -144,7 +144,6 @@ def test_control_fit_recovers_its_equations():
     assert fitted.g == pytest.approx(0.25, abs=1e-9)
     assert fitted.kappa == pytest.approx(0.05, abs=1e-9)
     assert fitted.vr0 == pytest.approx(0.95, abs=1e-9)
-    assert np.max(np.abs(fitted.r_ret)) < 1e-12
 
 
 def test_inl_of_a_heavy_msb():
