@@ -9,7 +9,6 @@ build/signoff/arrsteer/spec/model/tt/. The agreement row is judged at
 typical, so only that corner is drawn.
 """
 
-import csv
 import sys
 from pathlib import Path
 
@@ -19,7 +18,7 @@ import matplotlib.pyplot as plt                     # noqa: E402
 import numpy as np                                  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from arrsteer import MeasurementError, run          # noqa: E402
+from arrsteer import MeasurementError, read_csv, run   # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 RUN = ROOT / "build/signoff/arrsteer/spec/model/tt"
@@ -35,19 +34,9 @@ AGREE_DEG = 4.0
 
 def table(path, header):
     """Rows of a CSV file as float arrays by column, header checked."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: file not found; run the model bench first")
-    with path.open(newline="") as handle:
-        rows = list(csv.reader(handle))
-    if not rows or [word.strip() for word in rows[0]] != header:
-        raise MeasurementError(f"{path}: header is not {','.join(header)}")
-    if len(rows) < 2:
-        raise MeasurementError(f"{path}: no data rows")
+    rows = read_csv(path, header, "run the model bench first")
     values = []
-    for number, row in enumerate(rows[1:], start=2):
-        if len(row) != len(header):
-            raise MeasurementError(f"{path}, line {number}: {len(row)} fields, {len(header)} expected")
+    for number, row in enumerate(rows, start=2):
         try:
             values.append([float(word) for word in row])
         except ValueError as problem:

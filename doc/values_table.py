@@ -18,7 +18,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from arrsteer import MeasurementError, run          # noqa: E402
+from arrsteer import MeasurementError, read_csv, run   # noqa: E402
 
 ROOT    = Path(__file__).resolve().parents[1]
 VALUES  = ROOT / "build/signoff/arrsteer/spec/values.csv"
@@ -60,6 +60,7 @@ PARAMETERS = {
                            "state", "schematic", "hybrid"),
     "span_scaling":       ("Span factor error over -40..105 C and 1.62..1.98 V",
                            "schematic", "bias"),
+    "dac_inl":            ("Endpoint INL of the control DAC", "schematic", "dac"),
 }
 
 
@@ -81,20 +82,10 @@ class Summary:
 
 def read_values(path):
     """{row: {(corner, sample or 0): value}} and {row: unit} from values.csv."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: file not found; run `make signoff` first")
-    with path.open(newline="") as handle:
-        lines = list(csv.reader(handle))
-    if not lines or [word.strip() for word in lines[0]] != HEADER:
-        raise MeasurementError(f"{path}: header is not {','.join(HEADER)}")
-    if len(lines) < 2:
-        raise MeasurementError(f"{path}: no values")
+    lines = read_csv(path, HEADER, "run `make signoff` first")
 
     values, units = {}, {}
-    for number, line in enumerate(lines[1:], start=2):
-        if len(line) != len(HEADER):
-            raise MeasurementError(f"{path}, line {number}: {len(line)} fields, {len(HEADER)} expected")
+    for number, line in enumerate(lines, start=2):
         row, where, text, unit, _ = (word.strip() for word in line)
         match = WHERE.match(where)
         if not row or match is None or match.group(1) not in CORNERS:
