@@ -7,7 +7,7 @@ CONFIG  := signoff/arrsteer.toml
 CORNER  ?= tt
 PIPPKGS := numpy scipy scikit-rf matplotlib pytest klayout
 
-.PHONY: setup test sparams signoff trim func settle idd stb startup \
+.PHONY: setup test sparams signoff trim func settle idd stb startup model \
         cv hybrid dac buf bias blocks variant datasheet clean \
         layout extract trim-codes nodesets
 
@@ -55,7 +55,7 @@ nodesets: setup extract
 
 #==== row benches, one corner ===========================================
 
-trim func settle idd stb startup: setup extract
+trim func settle idd stb startup model: setup extract
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 #==== block benches, every corner =======================================

@@ -167,7 +167,7 @@ through 1 kohm with 1 ns edges, and the RF ports through 50 ohm.
 The S-parameter figures are small-signal. The carrier transient (``func``)
 runs at -22 dBm available and reads within 0.5 deg of the ``sp`` range at
 ss_cold. At -10 dBm the varactors' own RF swing compresses the steering by
-4 to 7 deg (design notes, section 7).
+4 to 7 deg (design notes, section 8).
 
 4 Electrical characteristics
 ============================
@@ -365,15 +365,50 @@ chosen at 27 C holds from -40 to 105 C.
 6 Model
 =======
 
-The model section and its figures are added from the model bench.
+The Python model (``arrsteer/model.py``) gives S21 and S11 at 2.40, 2.45
+and 2.50 GHz against code, centring state, supply (1.62 to 1.98 V) and
+temperature (-40 to 105 C). It is built from simulations of the blocks at
+one process corner: the DAC's bit weights (its INL), the buffer's offset and
+gain error, the VRET driver's centre and span factor g, a table of the
+varactor fingers' admittance over VGS, VSB and temperature, and the 13-port
+admittance of the passive network (hybrid with its bank in each state,
+coils, DC blocks, bias resistors, VRET bypass and the extracted parasitics
+of the loads). The top cell's channel-resistance estimates are read from
+the top cell itself. The equations and the bench are described in the
+design notes, section 6.
+
+The ``model`` bench of the sign-off runs these block simulations at each
+corner, compares the model with the transistor path at every code, replays
+the product's trim on 200 mismatch draws of the model, and estimates the
+additive phase noise. Its figures are given in the following table
+(``signoff run signoff/arrsteer.toml``, loads extracted; the model row is
+judged at tt).
+
+@@MODELTABLE@@
+
+A model of one corner is queried from a finished sign-off run without
+simulating, for example at 60 C, 1.7 V in centring state 3:
+
+.. code-block:: text
+
+   python3 benches/model_bench.py --from build/signoff/arrsteer/spec/model/tt 3 60 1.7
+
+It prints, for every code, the S21 phase at 2.45 GHz, the insertion loss at
+2.40, 2.45 and 2.50 GHz and the worst input return loss. In Python, the
+bench's ``build()`` returns an ``arrsteer.model.PhaseShifter`` whose
+``s_parameters(codes, state, temp, vdd, frequencies)`` gives the two-port
+S-matrix and whose ``trim(codes)`` replays the tester's trim. Outside the
+simulated grid of -40, 27 and 105 C by 1.62, 1.8 and 1.98 V the inputs are
+interpolated quadratically, and the model refuses conditions outside the
+operating range.
 
 7 Curves
 ========
 
 The curves are drawn by ``make datasheet`` from the run folders of the
-sign-off run of section 4 (``doc/plot_sp.py`` from the ``sp`` runs and
-``doc/plot_trim.py`` from the ``trim`` runs, loads extracted). Each corner
-is in its trim state.
+sign-off run of section 4 (``doc/plot_sp.py`` from the ``sp`` runs,
+``doc/plot_trim.py`` from the ``trim`` runs and ``doc/plot_model.py`` from
+the ``model`` run at tt, loads extracted). Each corner is in its trim state.
 
 .. figure:: phase_vs_code.png
 
@@ -395,6 +430,18 @@ is in its trim state.
    Error of the eleven trimmed states at 2.45 GHz at the four
    supply-temperature ends of each corner, trimmed at 27 C and 1.8 V
    (``trim``, extracted).
+
+.. figure:: model_vs_path.png
+
+   Model against transistors: S21 phase at 2.45 GHz at tt in the trim's
+   centring state, and their difference against the 4 deg limit
+   (``model``, model against the extracted-loads path).
+
+.. figure:: phase_noise.png
+
+   Additive phase noise from control-voltage noise at the worst code at tt,
+   an estimate from ``.noise`` weighted by the model's phase slopes
+   (``model``).
 
 8 Layout
 ========
@@ -426,14 +473,15 @@ nothing.
      - Limit
      - Best figure
      - Reason
-   * - model_agreement
-     - <= 4 deg at tt
-     - not built
-     - The Python model and its model bench are not built yet.
    * - trim_yield (stretch)
      - >= 0.95
-     - not built
-     - Needs the model.
+     - @@YIELD@@
+     - About a third of the draws move, with even the DAC's spread alone,
+       from the trim table that gives 3.2 deg at the worst end to a
+       near-equal one that gives 4.6 deg, a tie that the 27 C measurement
+       cannot settle. The VRET centre then drifts by 3.6 to 4.5 mV (sigma)
+       between 27 C and the ends under mismatch, against the 3 mV tracking
+       budget (design notes, section 6.4).
    * - phase_range_360 (stretch)
      - >= 360 deg
      - 242.1 deg at ss_cold, 262.9 deg at ff_hot (extracted)
@@ -448,13 +496,9 @@ nothing.
      - The nfet threshold spread moves the zero of the g(T) tail current,
        and the resistor corner no longer offsets it. A temperature term
        with a smaller process spread is needed.
-   * - second planted circuit fault
-     -
-     - not built
-     - It must move a figure of the model.
 
 Two budgets of the architecture are missed while the rows hold. The VRET
 tracking drift after trim is 3.5 mV at tt, 4.4 mV at ff_hot and 7.5 mV at
 ss with res low, against 3 mV (``bias`` bench, schematic, design notes,
 section 4), and the trim row holds with it (4.61 deg worst). The phase range at ss_cold, 242.1 deg, is 2.1 deg over its limit and
-under the 255 deg budget (design notes, section 8).
+under the 255 deg budget (design notes, section 9).

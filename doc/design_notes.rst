@@ -311,6 +311,53 @@ at the two passive crossings (3.20 % and 3.10 %) and stands in the pending
 list, and the VRET tracking drift at ss with res low is 7.46 mV against a
 3 mV budget (section 4.2).
 
+2.4 Datasheet table and curves
+------------------------------
+
+The datasheet's characteristics table and curves are made by ``make
+datasheet`` from the run folders of the last ``signoff run
+signoff/arrsteer.toml`` in ``build/signoff/arrsteer/spec/``. The steps are
+given in the following table. Each stops with an error and a non-zero exit
+when its run folder or input file is missing or garbled.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 34 40
+
+   * - Script
+     - Reads
+     - Writes
+   * - ``doc/values_table.py``
+     - ``values.csv``, ``signoff/arrsteer.toml`` and its limits
+     - ``doc/datasheet_values.rst`` (committed, first line says it is
+       generated)
+   * - ``doc/plot_sp.py``
+     - ``sp/CORNER/sp_sS_CODE.s2p``
+     - ``phase_vs_code.png``, ``loss_vs_code.png``, ``rl_vs_code.png``
+   * - ``doc/plot_trim.py``
+     - ``trim/CORNER/trim_states.csv``
+     - ``trim_error.png``
+   * - ``doc/plot_model.py``
+     - ``model/tt/model_phase.csv``, ``model/tt/model_noise.csv``
+     - ``model_vs_path.png``, ``phase_noise.png``
+
+The trim bench's post script now also writes ``trim_states.csv`` into its
+run folder (header ``temp_c,vdd_v,phase_state,code,target_deg,error_deg``,
+eleven states at 27 C, 1.8 V and at the four ends). What it prints is
+unchanged. Run by hand on copies of the three trim run folders of the
+sign-off run (``python3 benches/trim_post.py FOLDER``), it printed exactly
+the lines of each folder's ``post.log``.
+
+``doc/values_table.py`` takes each row's wording, its view (extracted,
+schematic or model) and its bench from its own map, and refuses a row that
+the map does not hold. The typical value of a row that runs mismatch
+samples only is the mean of its tt samples.
+
+``doc/plot_model.py`` refuses a missing file, a wrong header and a table
+that does not hold each of the 64 codes once. The worst code of the phase
+noise curve is the one with the highest noise at 100 kHz, as the model
+bench picks it.
+
 3 RF path
 =========
 
@@ -1027,6 +1074,117 @@ each. The results on the schematic are given in the following table.
 The entry is in ``signoff/arrsteer.toml``, and ``signoff run`` checks it
 with the stability row at every corner (section 2.1).
 
+4.4 Planted DAC fault
+---------------------
+
+``tests/faults/dac_unit_length.patch`` makes a slip in the control DAC.
+The ladder's last series resistor, XS4 (N4 to VOUT), is placed as a bare
+``sky130_fd_pr__res_high_po`` with ``L=212`` typed for the unit's 122 um,
+so it is about 1.7 R while every other resistor of the ladder is the unit.
+The lower five bits then reach VOUT through too high a resistance and the
+MSB is over-weighted. The step from code 31 to 32 becomes about 11 LSB
+instead of 1 and every other step about 0.84 LSB, so the endpoint INL is
+about 4.9 LSB at codes 31 and 32. Its entry is the following.
+
+.. code-block:: toml
+
+   [[fault]]
+   name  = "dac_unit_length"
+   patch = "tests/faults/dac_unit_length.patch"
+   fails = "spec:dac_inl"
+
+The fault is caught by the own row ``dac_inl``, which holds
+``dac.inl_max_lsb`` to the architecture's DAC budget of 0.5 LSB at every
+corner.
+
+.. code-block:: toml
+
+   [[spec]]
+   name  = "dac_inl"
+   figure = "dac.inl_max_lsb"
+   max   = 0.5
+   unit  = "LSB"
+
+The DAC and trim figures were run by hand, on the worktree and on a copy of
+it in ``build/copy`` patched with ``patch -p1``. The DAC figures come from
+``signoff sim signoff/arrsteer.toml dac --corner CORNER --out build/NAME``
+(schematic, no mismatch samples) and are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - dac
+     - tt
+     - ss_cold
+     - ff_hot
+   * - inl_max_lsb, clean
+     - 0.095
+     - 0.080
+     - 0.106
+   * - inl_max_lsb, patched
+     - 4.877
+     - 4.852
+     - 4.882
+   * - dnl_max_lsb, clean
+     - 0.055
+     - 0.049
+     - 0.061
+   * - dnl_max_lsb, patched
+     - 9.67
+     - 9.66
+     - 9.67
+
+Ten mismatch samples of the clean DAC at tt
+(``signoff sim signoff/arrsteer.toml dac --corner tt --samples 10 --out
+build/dac_tt_mc``, schematic) gave an INL of 0.088 to 0.119 LSB and a DNL of
+0.053 to 0.138 LSB, so the row keeps its margin under mismatch. The row itself
+has no samples key and is judged on the plain corner runs.
+
+The slip also moves the trim. The trim figures come from
+``signoff sim signoff/arrsteer.toml trim --corner tt --out build/NAME``
+(loads extracted, the other blocks schematic, no mismatch samples) and are
+given in the following table. The fit on the measured codes cannot follow a
+step of about 11 LSB at mid-scale, so the error after trim rises at 27 C, 1.8 V as
+well as at the four ends, and the binding row ``trim_rms`` (at most 6 deg)
+fails too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - trim at tt (deg)
+     - clean
+     - patched
+   * - rms_27c_180_deg
+     - 1.18
+     - 14.41
+   * - rms_m40_162_deg
+     - 1.73
+     - 13.89
+   * - rms_105_162_deg
+     - 1.85
+     - 15.25
+   * - rms_m40_198_deg
+     - 4.61
+     - 12.57
+   * - rms_105_198_deg
+     - 1.12
+     - 14.75
+   * - rms_worst_deg
+     - 4.61
+     - 15.25
+
+Both runs chose centring state 3. The clean value equals the 4.61 deg of
+the last CI run. The ss_cold and ff_hot trim benches were not run with the
+patch.
+
+The ``--only`` option of ``signoff run`` selects checks and groups, not a
+single fault (``--only faults:dac_unit_length`` is refused). ``signoff run
+signoff/arrsteer.toml --only faults`` first reruns every row as its clean
+reference, which had not finished after 90 minutes and was stopped, so the
+entry is checked by the whole sign-off run (section 2.1).
+
+@@FAULTMODEL@@
+
 5 Drawn loads
 =============
 
@@ -1513,6 +1671,107 @@ against 56 nV/sqrt(Hz) on A1 (noise deck with unit weights, code 0). The
 VRET driver's flicker noise is not filtered by its 90 pF bypass below
 1 MHz, and every varactor's VGS sees it in full.
 
+6.6 Noise testbench checks
+--------------------------
+
+The following checks were run by hand on the tt corner (27 C, 1.8 V) with
+the extracted loads and the schematics of the other blocks, in centring
+state 3. The models and cells came from ``signoff sim CONFIG dump --corner
+tt``, where CONFIG is a scratch copy of the project configuration with one
+command bench (``dump``) that copies ``$SIGNOFF_HEADER`` and
+``$SIGNOFF_NETLIST``. Each run deck
+was the header, the cells, noise.sp without its leaf includes and the
+control section from ``arrsteer.noise.control_section``, run with
+``ngspice -b``. These are bench checks with made-up weights, not product
+figures.
+
+#. **Hierarchical names in Bphi.** ``v(xdut.a1)`` and the other nets resolve
+   to the instance's nodes. At code 0 the op gives v(nphi) = v(xdut.a1) =
+   0.100627 V with weight 1 on A1 alone.
+#. **Weighted sum against a plain run.** With weight 1 on A1 alone, S_phi
+   equals the output noise of a plain ``noise v(xdut.a1)`` run to all seven
+   printed digits at codes 0, 32 and 63. The same holds for VRET.
+#. **Solver.** ngspice 45 aborts ``.noise`` under ``option KLU`` ("Noise
+   simulation is not (yet) supported"), so the deck sets ``.option sparse``.
+   Two runs of one deck gave byte-identical spectra files, and a run without
+   the option (this build then uses Sparse 1.3) gave the same digits.
+#. **Failure exit.** A failed analysis leaves no plot, so the control
+   section checks that the current plot is not ``const`` after each analysis
+   and quits with code 1 otherwise. A run with ``.option klu`` put back
+   exited 1 at the first code, as intended.
+#. **Poly resistor noise.** One res_high_po (W = 0.35 um, L = 42 um, the
+   loads' bias resistor) alone on a node gives an output noise over 4kTR of
+   1.000 at tt (R = 42.75 kohm from the op of an identical copy under 1 V).
+   The ratio is also 1.000 at ss_cold (-40 C, 45.76 kohm) and ff_hot
+   (105 C, 39.46 kohm).
+
+The net noise densities at tt, state 3, are given in the following table.
+The last column is the noise of v(nphi) with weight 1 on both A1 and VRET.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 24 24 26
+
+   * - Code
+     - Offset
+     - A1 (nV/sqrt(Hz))
+     - VRET (nV/sqrt(Hz))
+     - A1 + VRET (nV/sqrt(Hz))
+   * - 0
+     - 10 kHz
+     - 56.0
+     - 1222.8
+     - 1224.6
+   * - 0
+     - 100 kHz
+     - 52.3
+     - 645.7
+     - 650.4
+   * - 0
+     - 1 MHz
+     - 91.2
+     - 283.6
+     - 343.8
+   * - 32
+     - 10 kHz
+     - 57.1
+     - 949.7
+     - 952.2
+   * - 32
+     - 100 kHz
+     - 47.6
+     - 494.6
+     - 498.3
+   * - 32
+     - 1 MHz
+     - 58.3
+     - 262.0
+     - 289.4
+   * - 63
+     - 10 kHz
+     - 58.0
+     - 1178.7
+     - 1180.8
+   * - 63
+     - 100 kHz
+     - 47.5
+     - 611.8
+     - 614.5
+   * - 63
+     - 1 MHz
+     - 48.8
+     - 373.0
+     - 388.5
+
+VRET is about 20 times noisier than A1 below 100 kHz, so its sensitivity
+will set the estimate unless it is much smaller than that of the RF nodes.
+A1 and VRET are correlated. Their correlation coefficient, taken from the
+three runs, is 0.01 at 10 kHz and rises to 0.57 at 1 MHz for code 0, where
+the VRET noise couples into A1 through the varactor against the 42.75 kohm
+bias resistor. Summing separate PSDs would understate S_phi by 25 % there.
+At code 0, A1 is noisier at 1 MHz (91 nV/sqrt(Hz)) than VCTL itself
+(42 nV/sqrt(Hz)) for the same reason.
+
 7 Recorded variant runs
 =======================
 
@@ -1699,14 +1958,37 @@ are listed below.
 #. **A striped DC block plate did not pay.** Striping its met4 top plate cut
    the extracted A1 to PA wiring only from 85.5 to 70.5 fF, because the
    strip edges add fringe, so the full plate was kept.
+#. **The passive network's .sp did not finish.** ngspice's ``.sp`` took
+   0.65 s with eight ports, 3.4 s with nine and more than 30 s with ten on
+   the passive network, and a 13-port run had printed nothing after twelve
+   minutes. The model's passive bench drives each port in turn with a plain
+   ``.ac`` and reads the admittance from the port currents (936 analyses in
+   6 s).
+#. **Twenty control copies in one deck were slow.** With twenty
+   mismatched copies of the DAC, buffer and VRET driver in one netlist an
+   operating point took 7 s, against 0.09 s for one copy. The mismatch
+   bench runs one copy per seed (5.5 s a seed).
+#. **Finger threshold sigma in grid steps.** The first cut of the finger
+   shift fit divided by the C-V slope per grid step, not per volt, and
+   printed 53.8 mV for one 5 um x 0.5 um finger, which is far above the
+   kit's matching. The slope is now taken against VGS (2.7 mV), and the
+   test checks a known shift in volts.
+#. **Per-code residuals did not help the model.** The first cut kept the
+   part of each control voltage that its equation left, so that the
+   nominal model repeated its bench exactly. Single-bit weights left up to
+   3.3 mV on the DAC. With least-squares bit weights and no residual table
+   the agreement at tt went from 0.35 to 0.21 deg, so the model keeps its
+   equations alone.
 
 9 Open items
 ============
 
-The model of phase and loss against code, state, supply and temperature,
-its agreement row, the trim yield and the phase-noise estimate are not
-built, nor is the second planted circuit fault, which must move a figure of
-the model. They stand in ``signoff/pending``.
+The trim yield of the model, a stretch row, is about 0.5 against 0.95
+(section 6.4). It is limited by a near-tie between trim tables that the
+27 C measurement cannot settle and by the VRET centre's drift under
+mismatch, 3.6 to 4.5 mV (sigma) between 27 C and the ends against the 3 mV
+budget. The additive phase noise estimate is set by the VRET noise
+(section 6.5).
 
 The span factor misses its own 3 % at the two passive crossings (3.20 % and
 3.10 %). The remaining error is the nfet threshold spread, which moves the

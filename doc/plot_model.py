@@ -74,11 +74,15 @@ def noise_table(path):
     return curves
 
 
-def worst_code(curves):
-    """Code with the largest phase noise integrated over its offsets."""
-    power = {code: np.trapezoid(10 ** (level / 10), frequency)
-             for code, (frequency, level) in curves.items()}
-    return max(power, key=lambda code: (power[code], -code))
+def worst_code(curves, offset_hz=1e5):
+    """Code with the highest phase noise at 100 kHz, as the model bench picks it."""
+    levels = {}
+    for code, (frequency, level) in curves.items():
+        hits = np.flatnonzero(np.isclose(frequency, offset_hz, rtol=1e-6))
+        if hits.size != 1:
+            raise MeasurementError(f"code {code}: no single point at {offset_hz:g} Hz")
+        levels[code] = level[hits[0]]
+    return max(levels, key=lambda code: (levels[code], -code))
 
 
 # ----------------------------------------------------------------------

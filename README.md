@@ -83,7 +83,7 @@ at every corner; its last line is the verdict, and only `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that all that failed is listed in `signoff/pending`,
 which CI prints. `.ci/run` is the CI job.
 
-Other targets: `make trim func settle idd stb startup` run one row bench at
+Other targets: `make trim func settle idd stb startup model` run one row bench at
 `CORNER=tt` (or `ss_cold`, `ff_hot`); `make cv hybrid dac buf bias` run a block
 bench at all three corners; `make signoff` runs the whole sign-off of both
 configurations. `make layout` draws the loads into `build/gds/` and
@@ -92,16 +92,26 @@ finger given its own junction by `layout/junctions.py`), which every
 whole-path bench simulates. `make trim-codes` and `make nodesets` remake the
 two generated bench inputs, `benches/trim_codes.inc` (the tester's sixteen
 measurement codes, fixed from the typical design table) and
-`benches/nodesets.inc`.
+`benches/nodesets.inc`. `make datasheet` redraws the datasheet's curves and
+its characteristics table from the last `make signoff`.
+
+The model of phase and loss (`arrsteer/model.py`) is fitted by the `model`
+bench from its own block simulations at each corner. A finished run can be
+queried without simulating:
+
+    python3 benches/model_bench.py --from build/signoff/arrsteer/spec/model/tt STATE TEMP VDD
+
+prints the model's phase, loss and match at every code in that centring state
+at that temperature (C) and supply (V).
 
 ## Contents
 
 | folder | what it holds |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block |
-| `benches/` | ngspice testbenches, the tester's measurement (`tester.inc`) and design variants |
-| `arrsteer/` | S-parameter, carrier-phase, trim and centring-state code (Python) |
+| `benches/` | ngspice testbenches, the tester's measurement (`tester.inc`), the model bench and its decks (`model/`) and design variants |
+| `arrsteer/` | S-parameter, carrier-phase, trim, centring-state, model and phase-noise code (Python) |
 | `layout/` | klayout.db script of the drawn loads, its picture and the junction step of the extraction |
 | `tests/` | pytest tests; self-made inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design notes and design review |
+| `doc/` | datasheet, design notes, design review, and the scripts that draw the datasheet's curves |
