@@ -213,10 +213,9 @@ every mismatch sample too).
 
 .. include:: datasheet_values.rst
 
-The function rows were not measured in the run of this table. In the last
-complete CI run of ``signoff run signoff/arrsteer.toml`` (design notes,
-section 2.1), the ``func`` bench steers 252.5 deg at tt, 242.7 deg at
-ss_cold and 262.9 deg at ff_hot (extracted), against the limit of 240 deg.
+The ``func`` bench steers the carrier by 252.5 deg at tt, 242.7 deg at
+ss_cold and 262.9 deg at ff_hot in one transient of the whole circuit
+(extracted), against the limit of 240 deg.
 
 The supply current is bounded at typical only. On the final bias cell the
 ``idd`` bench gave 119.8 uA at ss_cold and 223.7 uA at ff_hot
@@ -384,7 +383,50 @@ additive phase noise. Its figures are given in the following table
 (``signoff run signoff/arrsteer.toml``, loads extracted; the model row is
 judged at tt).
 
-@@MODELTABLE@@
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Model against transistors, largest phase difference at 2.45 GHz
+       over the 64 codes (limit 4 deg at tt)
+     - 0.21 deg
+     - 0.43 deg
+     - 0.38 deg
+   * - Model against transistors, largest loss difference at 2.45 GHz
+     - 0.003 dB
+     - 0.003 dB
+     - 0.002 dB
+   * - Centring state of the tester and of the model's own trim
+     - 3, 3
+     - 0, 0
+     - 7, 7
+   * - Worst-end RMS error after the model's own trim
+     - 2.96 deg
+     - 3.08 deg
+     - 3.04 deg
+   * - Trim yield, share of 200 draws with a worst-end RMS of 4 deg or
+       less (stretch, at least 0.95)
+     - 0.515
+     - 0.520
+     - 0.465
+   * - Worst-end RMS error, 95th percentile of the draws
+     - 7.9 deg
+     - 7.4 deg
+     - 8.5 deg
+   * - Additive phase noise at the worst code, 10 kHz / 100 kHz / 1 MHz
+       (estimate from ``.noise``), dBc/Hz
+     - -102.6 / -108.3 / -114.1
+     - -100.3 / -106.2 / -115.1
+     - -103.8 / -109.3 / -117.4
+
+The model's own trim and the tester's trim on the transistors can pick
+different, near-equal trim tables from the same 27 C measurement (design
+notes, section 6.3), so the model's worst-end RMS can differ from the
+``trim`` row's figures of section 4 (4.61 deg against 2.96 deg at tt).
 
 A model of one corner is queried from a finished sign-off run without
 simulating, for example at 60 C, 1.7 V in centring state 3:
@@ -461,7 +503,7 @@ models, so the macro's outline and pin placement are not yet fixed.
 9 Unmet rows and open items
 ===========================
 
-The rows that are not met, not built or out of reach are given in the
+The rows that are not met or are out of reach are given in the
 following table, with their best figure and the reason. Stretch rows gate
 nothing.
 
@@ -475,13 +517,13 @@ nothing.
      - Reason
    * - trim_yield (stretch)
      - >= 0.95
-     - @@YIELD@@
-     - About a third of the draws move, with even the DAC's spread alone,
-       from the trim table that gives 3.2 deg at the worst end to a
-       near-equal one that gives 4.6 deg, a tie that the 27 C measurement
-       cannot settle. The VRET centre then drifts by 3.6 to 4.5 mV (sigma)
-       between 27 C and the ends under mismatch, against the 3 mV tracking
-       budget (design notes, section 6.4).
+     - 0.465 at ff_hot (0.515 at tt, 0.520 at ss_cold, model)
+     - The VRET centre drifts by 3.6 to 4.5 mV (sigma) between 27 C and
+       the ends under mismatch, against the 3 mV tracking budget. At tt a
+       quarter of the draws also move, with the DAC's spread alone, from
+       the trim table that gives 3.0 deg at the worst end to a near-equal
+       one that gives 4.8 deg, a tie that the 27 C measurement cannot
+       settle (design notes, section 6.4).
    * - phase_range_360 (stretch)
      - >= 360 deg
      - 242.1 deg at ss_cold, 262.9 deg at ff_hot (extracted)

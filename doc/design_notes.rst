@@ -126,7 +126,8 @@ and changes no converged value (0.1 deg and 0.002 dB at most).
 The rows of the specification and the project's own rows are given in the
 following table. They come from ``signoff run signoff/arrsteer.toml`` with
 the loads extracted (``make extract``) and every other block as its
-schematic, in the CI run of this design. signoff's table words every row
+schematic, in one sign-off run of this design (18 min 46 s for both
+configurations, SIGNOFF PASS for each). signoff's table words every row
 "on the schematic" because the other blocks stay schematics. Every block is
 transistors in these runs, the code reaches the loads through the DAC, the
 buffer and the bias, and each corner runs in the centring state that the
@@ -202,15 +203,31 @@ at ff_hot, in every mismatch sample too).
      - 1.20
      - 2.41
      - 2.83
+   * - dac_inl (LSB, own row, schematic)
+     - <= 0.5
+     - 0.095
+     - 0.080
+     - 0.106
+   * - model_agreement (deg, model against transistors)
+     - <= 4 at tt
+     - 0.21
+     - 0.43
+     - 0.38
    * - phase_range_360 (deg, stretch)
      - >= 360
      - 252.4
      - 242.1 (missed)
      - 262.9
+   * - trim_yield (stretch, model)
+     - >= 0.95
+     - 0.515 (missed)
+     - 0.520 (missed)
+     - 0.465 (missed)
 
 The same ``sp`` runs are the one row of ``signoff run
 signoff/arrsteer_loads.toml``, which passes with DRC, LVS and the layout
-fault (section 5). The model row is not built. The range at ss_cold is
+fault (section 5). The model and its figures are in section 6. Both
+planted circuit faults are caught (sections 4.3 and 4.4). The range at ss_cold is
 2.1 deg over its limit and under the 255 deg budget, and section 9 says
 where it goes. The curves of S21 phase and insertion loss against code at
 2.45 GHz (``doc/phase_vs_code.png``, ``doc/loss_vs_code.png``) are drawn by
@@ -1183,7 +1200,33 @@ signoff/arrsteer.toml --only faults`` first reruns every row as its clean
 reference, which had not finished after 90 minutes and was stopped, so the
 entry is checked by the whole sign-off run (section 2.1).
 
-@@FAULTMODEL@@
+The slip moves the model's figures. The ``model`` bench on a copy patched
+in the same way (``signoff sim signoff/arrsteer.toml model --corner tt``,
+loads extracted, other blocks schematic) is given in the following table
+against the sign-off run of the clean design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - model at tt
+     - clean
+     - patched
+   * - model_inl_max_lsb (bit-weight INL)
+     - 0.02
+     - 4.83
+   * - model_trim_rms_deg
+     - 2.96
+     - 15.20
+   * - trim_yield
+     - 0.515
+     - 0.000
+   * - agree_deg
+     - 0.21
+     - 0.18
+
+The model takes the DAC from its own simulation of the patched cell, so it
+follows the fault and still agrees with the transistors, and its trim
+error matches the ``trim`` bench's 15.25 deg with the patch.
 
 5 Drawn loads
 =============
@@ -1435,9 +1478,12 @@ equations.
    VRET = VR0 + g u + kappa u^2 + r_ret(code),      u = VCTL - VMID
 
 The bit weights W_k carry the DAC's INL, Vos and eps the buffer's offset and
-gain error, VR0 the replica's centre and g the span scaling. The nominal
-fit keeps its per-code residuals r, which are below 0.1 mV, so that the
-nominal model reproduces its bench exactly. Each varactor net then sees
+gain error, VR0 the replica's centre and g the span scaling. The bit
+weights are a least-squares fit over the 64 codes, because the switches'
+on-resistance makes the ladder depart slightly from superposition. At tt,
+what the three equations leave is at most 0.8 mV for the DAC, 0.36 mV for
+the buffer and 1.9 mV for VRET (at -40 C, where g is largest), and the
+model keeps no per-code table of it. Each varactor net then sees
 VSB = VCTL and VGS = VRET - VCTL, less its own threshold shift under
 mismatch, and its fingers' two-port admittance (source-drain and gate, body
 grounded) is interpolated from a table over VGS, VSB and temperature. The
@@ -1455,8 +1501,7 @@ every extracted parasitic of the loads is in it. The hybrid's bank switches
 are transistors, so the network is simulated at each condition and state.
 
 Between the nine grid conditions (-40, 27 and 105 C by 1.62, 1.8 and
-1.98 V) every input is interpolated quadratically. The model runs in about
-3 ms per condition and state for all 64 codes.
+1.98 V) every input is interpolated quadratically.
 
 6.2 Model bench
 ---------------
@@ -1496,7 +1541,8 @@ corner that signoff sets, each in its own folder of the run.
 
 The bench prints ``agree_deg``, the largest difference between the model's
 and the transistors' S21 phase at 2.45 GHz over the 64 codes in that state,
-and ``trim_yield``. It takes about five minutes a corner. A finished run
+and ``trim_yield``. It takes about five minutes a corner, and the whole
+sign-off of both configurations took 18 min 46 s with it. A finished run
 folder can be queried without simulating:
 ``python3 benches/model_bench.py --from build/signoff/arrsteer/spec/model/tt
 STATE TEMP VDD`` prints the model's phase, loss and match at every code.
@@ -1504,9 +1550,9 @@ STATE TEMP VDD`` prints the model's phase, loss and match at every code.
 6.3 Agreement
 -------------
 
-The figures of ``signoff sim signoff/arrsteer.toml model --corner CORNER
---out build/model_CORNER`` (loads extracted, every other block schematic)
-are given in the following table.
+The figures of the ``model`` bench in ``signoff run signoff/arrsteer.toml``
+(loads extracted, every other block schematic) are given in the following
+table.
 
 .. list-table::
    :header-rows: 1
@@ -1517,36 +1563,35 @@ are given in the following table.
      - ss_cold
      - ff_hot
    * - agree_deg (limit 4 deg at tt)
-     - 0.35
-     - 0.33
-     - 0.39
-   * - agree_loss_db at tt
+     - 0.21
+     - 0.43
+     - 0.38
+   * - agree_loss_db
+     - 0.003
+     - 0.003
      - 0.002
-     -
-     -
    * - state of the tester and of the model's own trim
      - 3, 3
      - 0, 0
      - 7, 7
    * - model_trim_rms_deg, worst end
-     - 3.24
-     - 3.20
-     - 3.44
+     - 2.96
+     - 3.08
+     - 3.04
 
-At the four ends of tt the model was also compared, by a one-off script, with
-the 64-code curves of a ``trim`` run of the same design: the largest
-differences are 0.39, 0.47, 0.35 and 0.34 deg at -40 C 1.62 V, 105 C 1.62 V,
--40 C 1.98 V and 105 C 1.98 V. The remaining 0.3 to 0.5 deg sit at codes 36
-to 42, where the phase is steepest, and match the varactor table's step of
-20 mV against the finger's C-V.
+At the four ends of tt the model of that run was also compared, by a one-off
+script, with the 64-code curves of the ``trim`` run of the same sign-off:
+the largest differences are 0.57, 0.50, 0.66 and 0.35 deg at -40 C 1.62 V,
+105 C 1.62 V, -40 C 1.98 V and 105 C 1.98 V, at codes 41 to 45, where the
+phase is steepest.
 
-The model's worst-end RMS after its own trim at tt, 3.24 deg, is lower than
+The model's worst-end RMS after its own trim at tt, 2.96 deg, is lower than
 the ``trim`` bench's 4.61 deg. Both are right. The model's 27 C phases
-differ from the transistors' by up to 0.35 deg at the measured codes, and
+differ from the transistors' by up to 0.18 deg at the measured codes, and
 that is enough for ``choose`` to pick state 0 at code 12 instead of code 0,
 with a predicted 27 C error within 0.01 deg of the other table. The table
-that starts at code 0 gives 4.65 deg at -40 C, 1.98 V on the model and
-4.61 deg on the transistors; the one that starts at 12 gives 3.24 and
+that starts at code 0 gives 4.78 deg at -40 C, 1.98 V on the model and
+4.61 deg on the transistors; the one that starts at code 12 gives 2.96 and
 3.19 deg. The error at the ends therefore depends on a near-tie that the
 27 C measurement cannot settle.
 
@@ -1591,7 +1636,8 @@ capacitance error. The spreads at tt are given in the following table
 Each of 200 draws (seed 1) is trimmed with the product's trim on the
 model's 27 C, 1.8 V measurement in all eight states, and its worst RMS
 error at the four ends is compared with 4 deg. The results are given in the
-following table, with the yield of each group of mismatch alone.
+following table, with the yield of each group of mismatch alone (same
+sign-off run).
 
 .. list-table::
    :header-rows: 1
@@ -1602,26 +1648,38 @@ following table, with the yield of each group of mismatch alone.
      - ss_cold
      - ff_hot
    * - trim_yield, all mismatch
-     - 0.495
-     - 0.52
-     - 0.47
+     - 0.515
+     - 0.520
+     - 0.465
    * - 95th percentile of the worst-end RMS
      - 7.9 deg
      - 7.4 deg
-     - 8.6 deg
-   * - DAC alone, buffer alone, VRET alone, varactors alone
-     - 0.64, 0.62, 0.48, 0.66
-     -
-     -
+     - 8.5 deg
+   * - DAC alone
+     - 0.740
+     - 0.975
+     - 0.950
+   * - buffer alone
+     - 0.575
+     - 0.920
+     - 0.475
+   * - VRET driver alone
+     - 0.515
+     - 0.535
+     - 0.455
+   * - varactors and DC blocks alone
+     - 0.785
+     - 1.000
+     - 1.000
 
-The stretch row (95 %) is missed for two reasons. Even the DAC's 0.3 mV of
-weight spread moves a third of the draws from the 3.2 deg table to the
-4.6 deg one of section 6.3, so the yield of every group alone is near
-two thirds. The VRET centre then drifts by 3.6 to 4.5 mV (sigma) between
-27 C and the ends, against the 3 mV tracking budget, which at about
-1.4 deg RMS per mV takes the 95th percentile to 8 deg. A trim that chooses
-between near-equal tables by their slope at the steep codes, and a replica
-whose offset does not drift, are the two remedies. Neither was tried.
+The stretch row (95 %) is missed. The VRET centre drifts by 3.6 to 4.5 mV
+(sigma) between 27 C and the ends under mismatch, against the 3 mV tracking
+budget, and at about 1.4 deg RMS per mV that alone takes the yield to about
+one half at every corner. At tt a second effect adds to it: even the DAC's
+0.3 mV of weight spread moves a quarter of the draws from the 3.0 deg table
+to the 4.8 deg one of section 6.3. A replica whose offset does not drift,
+and a trim that chooses between near-equal tables by a rule that holds at
+the ends, are the two remedies. Neither was tried.
 
 6.5 Phase noise
 ---------------
@@ -1638,8 +1696,8 @@ noise: its output noise over 4kTR is 1.000 at every corner, and the bench
 refuses the estimate when it is outside 0.5 to 2. The KLU solver refuses
 ``.noise``, so the deck sets the sparse solver.
 
-The estimate for the worst code (``model`` bench) is given in the following
-table.
+The estimate for the worst code (``model`` bench of the sign-off run) is
+given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -1667,9 +1725,10 @@ table.
      - -117.4 dBc/Hz
 
 VRET sets the estimate. At tt its noise is 1.2 uV/sqrt(Hz) at 10 kHz
-against 56 nV/sqrt(Hz) on A1 (noise deck with unit weights, code 0). The
-VRET driver's flicker noise is not filtered by its 90 pF bypass below
-1 MHz, and every varactor's VGS sees it in full.
+against 56 nV/sqrt(Hz) on A1 (noise deck with unit weights, code 0, section
+6.6), and every varactor's VGS sees it. Its density falls by about 11 dB a
+decade from 10 to 100 kHz, like flicker noise, but the devices of the VRET
+driver that make it were not identified.
 
 6.6 Noise testbench checks
 --------------------------

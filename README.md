@@ -37,15 +37,17 @@ below, each corner in the centring state that the trim chose from its own
 27 C measurement (3, 0 and 7). The loads are drawn and every whole-path
 figure is simulated with their extraction; the hybrid, coils and control
 blocks are schematics. The figures come from one run of
-`signoff run signoff/arrsteer.toml` after `make extract` (a clean-clone CI run
-of this design, 946 s for both configurations); return loss includes 20 mismatch
-samples at every corner. signoff's own table words every row "on the
+`signoff run signoff/arrsteer.toml` after `make extract` (18 min 46 s for both
+configurations, SIGNOFF PASS for each); return loss includes 20 mismatch
+samples at every corner. The model rows compare the Python model, fitted at
+each corner from its own block simulations, with the transistor path. signoff's own table words every row "on the
 schematic", because the configuration keeps the other blocks as schematics;
 the loads in these runs are the extracted netlist. The loads' own configuration,
 `signoff run signoff/arrsteer_loads.toml`, ends SIGNOFF PASS (DRC, LVS,
-phase range extracted, layout fault). Rows marked open stand in
-`signoff/pending`. The corner-by-corner figures, the schematic against
-extracted table and the curves are in the design notes, section 2.
+phase range extracted, layout fault). What is still open, the span factor
+at the passive crossings, stands in `signoff/pending`. The datasheet (`doc/datasheet.rst`) gives every figure as
+min, typ and max over the corners with its curves; the design notes give
+the corner-by-corner figures (section 2) and the model (section 6).
 
 | row | limit | worst | corner | status | from | run |
 |---|---|---|---|---|---|---|
@@ -60,11 +62,12 @@ extracted table and the curves are in the design notes, section 2.
 | function | >= 240 deg | 242.7 deg | ss_cold | met | extracted | signoff run |
 | stability | >= 45 deg | 77.6 deg | ff_hot | met | extracted | signoff run |
 | startup | <= 5 us | 3.22 us | ss_cold | met | schematic (bias block) | signoff run |
-| model_agreement | <= 4 deg | not built | tt | open | model | |
+| model_agreement | <= 4 deg | 0.21 deg | tt | met | model against extracted | signoff run |
 | phase_range_360 (stretch) | >= 360 deg | 242.1 deg | ss_cold | missed, gates nothing | extracted | signoff run |
-| trim_yield (stretch) | >= 0.95 | not built | tt | not built, gates nothing | model | |
+| trim_yield (stretch) | >= 0.95 | 0.465 | ff_hot | missed, gates nothing | model | signoff run, 200 draws |
 | hybrid_return_loss (own) | >= 10 dB | 14.87 dB | ss_cold | met | schematic | signoff run |
 | span_scaling (own) | <= 3 % | 2.83 % | ff_hot | met | schematic | signoff run |
+| dac_inl (own) | <= 0.5 LSB | 0.106 LSB | ff_hot | met | schematic | signoff run |
 
 ![S21 phase against code at 2.45 GHz, loads extracted](doc/phase_vs_code.png)
 
@@ -74,7 +77,7 @@ Two commands set up a fresh machine and run the work (they install the Python
 packages with pip):
 
     make sparams     # the main job: S-parameters of the whole path at typical
-    make test        # the measurement and trim tests
+    make test        # the measurement, trim and model tests
 
 The project needs ngspice, GNU make and `signoff`, the project's sign-off tool,
 installed on the machine; `signoff` also brings Magic and Netgen for the
