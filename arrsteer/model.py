@@ -306,11 +306,6 @@ def _complex_columns(header, values, names):
     return np.stack(out, axis=-1)
 
 
-def s_to_y(s, z0=Z0):
-    """Admittance matrix of an S matrix (last two axes) with real z0."""
-    return skrf.network.s2y(np.asarray(s, dtype=complex), z0=z0)
-
-
 def read_varactor(path, points, kinds):
     """Two-port Y of each finger kind, [kind, temp, vsb, vgs, freq, 2, 2].
 
@@ -333,7 +328,7 @@ def read_varactor(path, points, kinds):
         s = _complex_columns(header, values, names).reshape(len(FREQUENCIES), ports, ports)
         for kind in range(kinds):
             block = s[:, 2 * kind:2 * kind + 2, 2 * kind:2 * kind + 2]
-            table[kind, t, b, g] = s_to_y(block)
+            table[kind, t, b, g] = skrf.network.s2y(block, z0=Z0)
     if np.isnan(table).any():
         raise MeasurementError(f"{path}: the bias grid is not complete")
     return table
@@ -455,14 +450,13 @@ class Mismatch:
     def draws(self, count, rng, counts):
         """`count` random deviations: control ones per condition and net shifts."""
         conditions = [_key(*NOMINAL)] + [_key(*end) for end in ENDS]
-        samples = {name: np.array([self.control[c][name] for c in conditions])
-                   for name in CONTROL_KEYS}
+        covariances = {name: np.cov(np.array([self.control[c][name] for c in conditions]))
+                       + 1e-30 * np.eye(len(conditions)) for name in CONTROL_KEYS}
         result = []
         nets = {net: sum(kind.get(net, 0) for kind in counts) for net in LOADS.values()}
         for _ in range(count):
             deviation = {c: {} for c in conditions}
-            for name, matrix in samples.items():
-                covariance = np.cov(matrix) + 1e-30 * np.eye(len(conditions))
+            for name, covariance in covariances.items():
                 drawn = rng.multivariate_normal(np.zeros(len(conditions)), covariance)
                 for c, value in zip(conditions, drawn):
                     deviation[c][name] = float(value)
@@ -506,6 +500,14 @@ def finger_shifts(vgs, curves):
 # ----------------------------------------------------------------------
 # The whole path
 # ----------------------------------------------------------------------
+
+def _stamp(y, a, b, admittance):
+    """A two-terminal admittance between ports a and b of y [..., port, port]."""
+    y[:, a, a] += admittance
+    y[:, b, b] += admittance
+    y[:, a, b] -= admittance
+    y[:, b, a] -= admittance
+
 
 class PhaseShifter:
     """Phase and loss of the path from the fitted blocks."""
@@ -562,11 +564,7 @@ class PhaseShifter:
             for node, net in LOADS.items():
                 v_node = vctl + offsets.get(node, 0.0)
                 n, m = PORTS.index(node), PORTS.index(net)
-                conductance = 1.0 / self.estimates.resistance(node, v_gate, v_node, temp)
-                y[:, n, n] += conductance
-                y[:, m, m] += conductance
-                y[:, n, m] -= conductance
-                y[:, m, n] -= conductance
+                _stamp(y, n, m, 1.0 / self.estimates.resistance(node, v_gate, v_node, temp))
                 shift = draw.shifts[net] if draw is not None else 0.0
                 finger = self.varactors.admittance(net, v_gate - v_node, v_node, temp, f, shift)
                 for (i, a), (j, b) in [((0, m), (0, m)), ((0, m), (1, gate)),
@@ -575,12 +573,8 @@ class PhaseShifter:
             if draw is not None:
                 omega = 2 * math.pi * frequency
                 for load, (hybrid_port, node) in BLOCKS.items():
-                    a, b = PORTS.index(hybrid_port), PORTS.index(node)
-                    admittance = 1j * omega * draw.blocks[load]
-                    y[:, a, a] += admittance
-                    y[:, b, b] += admittance
-                    y[:, a, b] -= admittance
-                    y[:, b, a] -= admittance
+                    _stamp(y, PORTS.index(hybrid_port), PORTS.index(node),
+                           1j * omega * draw.blocks[load])
             outer = [0, 1]
             inner = self.internal
             y_oo = y[:, outer][:, :, outer]
@@ -620,7 +614,8 @@ class PhaseShifter:
 
     def trim_yield(self, codes, count, rng, limit_deg=4.0, mismatch=None):
         """Share of `count` mismatch draws whose trimmed worst RMS is within limit."""
-        mismatch = mismatch or self.mismatch
+        if mismatch is None:
+            mismatch = self.mismatch
         if mismatch is None:
             raise MeasurementError("the model has no mismatch data")
         draws = mismatch.draws(count, rng, self.varactors.counts)

@@ -206,3 +206,16 @@ def passive_top(text, extra_ports, drop_prefixes, loads="arrsteer_loads",
         raise MeasurementError(f"{cell}: no element named {', '.join(missing)}*")
     ports = list(top.ports) + [port for port in extra_ports if port not in top.ports]
     return "\n".join([f".subckt {name} {' '.join(ports)}", *kept, f".ends {name}", ""])
+
+
+def dc_block(text, cell="arrsteer_loads", nodes=("A1", "PA")):
+    """Model and parameters of the loads' DC block, the MIM between its nodes."""
+    cells = subcircuits(text)
+    if cell.lower() not in cells:
+        raise MeasurementError(f"no subcircuit {cell} in the netlist")
+    for line in cells[cell.lower()].lines:
+        if line[0].lower() == "x":
+            device = instance(line)
+            if "cap_mim" in device.model.lower() and set(device.nodes) == set(nodes):
+                return device.model, device.parameters
+    raise MeasurementError(f"no MIM between {' and '.join(nodes)} in {cell}")

@@ -31,8 +31,9 @@ from arrsteer.sparams import load_states, s21_at                         # noqa:
 from arrsteer.trim import read_codes                                     # noqa: E402
 
 ROOT        = Path(__file__).resolve().parents[1]
-LISTED      = ("arrsteer_coil", "arrsteer_loads", "arrsteer_dac", "arrsteer_buf", "arrsteer_bias")
 SEEDS       = range(1, 21)
+FINGERS     = 40
+BLOCKS      = 20
 DRAWS       = 200
 YIELD_SEED  = 1
 YIELD_LIMIT = 4.0
@@ -46,14 +47,15 @@ INCLUDE     = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 # ----------------------------------------------------------------------
 
 def deck_text(deck, header, netlist_path):
-    """A bench deck as signoff would run it: its listed cells from the netlist."""
+    """A bench deck as signoff would run it: the netlist's cells replace the deck's copies."""
+    listed = set(netlist.subcircuits(Path(netlist_path).read_text()))
     lines = Path(deck).read_text().splitlines()
     out = [lines[0], f".include {header}", f".include {netlist_path}"]
     for line in lines[1:]:
         match = INCLUDE.match(line.strip())
         if match:
             target = match.group(1)
-            if Path(target).stem in LISTED and target.startswith("cells/"):
+            if target.startswith("cells/") and Path(target).stem.lower() in listed:
                 continue
             if (ROOT / target).is_file():
                 line = f".include {ROOT / target}"
@@ -92,6 +94,13 @@ def simulate(folder, name, text):
     return log.splitlines()
 
 
+def place(path, text):
+    """Write a generated deck input; a replay reads the run as it stands."""
+    if not REPLAY:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+
+
 def mismatch_header(header, seed):
     text = Path(header).read_text()
     if "MC_MM_SWITCH=0" not in text or not re.search(r"^\.option seed=\d+", text, re.MULTILINE):
@@ -118,24 +127,13 @@ def fingers_include(kinds):
     return "\n".join(lines) + "\n"
 
 
-def dc_block(text):
-    """Parameters of the load A DC block (the MIM between PA and A1)."""
-    cells = netlist.subcircuits(text)
-    for line in cells["arrsteer_loads"].lines:
-        if line[0].lower() == "x":
-            device = netlist.instance(line)
-            if "cap_mim" in device.model and set(device.nodes) == {"A1", "PA"}:
-                return device.model, device.parameters
-    raise MeasurementError("no DC block between PA and A1 in the loads")
-
-
 def mismatch_include(kind, block):
     lines = []
-    for copy in range(1, 41):
+    for copy in range(1, FINGERS + 1):
         lines += [f"Vf{copy} rf{copy} 0 dc 0.45 ac 1",
                   f"Xf{copy} rf{copy} ng rf{copy} 0 {netlist.VARACTOR_MODEL} {' '.join(kind)}"]
     model, parameters = block
-    for copy in range(1, 21):
+    for copy in range(1, BLOCKS + 1):
         lines += [f"Vm{copy} m{copy} 0 dc 0 ac 1",
                   f"Xm{copy} m{copy} 0 {model} {' '.join(parameters)}"]
     return "\n".join(lines) + "\n"
@@ -161,8 +159,7 @@ def echo_points(lines, tag, count):
 def varactor_block(folder, header, netlist_path, text):
     counted = netlist.varactors(text)
     kinds = list(counted)
-    (folder / "varactor").mkdir(parents=True, exist_ok=True)
-    (folder / "varactor" / "fingers.inc").write_text(fingers_include(kinds))
+    place(folder / "varactor" / "fingers.inc", fingers_include(kinds))
     lines = simulate(folder / "varactor", "varactor",
                      deck_text(ROOT / "benches/model/varactor.sp", header, netlist_path))
     points = echo_points(lines, "point", 3)
@@ -173,8 +170,7 @@ def varactor_block(folder, header, netlist_path, text):
 def passive_block(folder, header, netlist_path, text):
     top = (ROOT / "cells/arrsteer.spice").read_text()
     include = netlist.without_varactors(text) + netlist.passive_top(top, m.PORTS[2:], DROPPED)
-    (folder / "passive").mkdir(parents=True, exist_ok=True)
-    (folder / "passive" / "passive.inc").write_text(include)
+    place(folder / "passive" / "passive.inc", include)
     lines = simulate(folder / "passive", "passive",
                      deck_text(ROOT / "benches/model/passive.sp", header, netlist_path))
     points = echo_points(lines, "point", 4)
@@ -206,8 +202,7 @@ def mismatch_block(folder, header, netlist_path, text, kinds, counted, nominal_p
     control = {key: {name: [] for name in m.CONTROL_KEYS} for key in conditions}
     for seed in SEEDS:
         seeded = folder / "mismatch" / f"seed_{seed}"
-        seeded.mkdir(parents=True, exist_ok=True)
-        (seeded / "header.spice").write_text(mismatch_header(header, seed))
+        place(seeded / "header.spice", mismatch_header(header, seed))
         lines = simulate(seeded, "control_mismatch",
                          deck_text(ROOT / "benches/model/control_mismatch.sp",
                                    seeded / "header.spice", netlist_path))
@@ -221,15 +216,17 @@ def mismatch_block(folder, header, netlist_path, text, kinds, counted, nominal_p
 
     commonest = max(kinds, key=lambda kind: sum(counted[kind].values()))
     device = folder / "mismatch" / "varactor"
-    device.mkdir(parents=True, exist_ok=True)
-    (device / "mismatch.inc").write_text(mismatch_include(commonest, dc_block(text)))
-    (device / "header.spice").write_text(mismatch_header(header, SEEDS[0]))
+    place(device / "mismatch.inc", mismatch_include(commonest, netlist.dc_block(text)))
+    place(device / "header.spice", mismatch_header(header, SEEDS[0]))
     lines = simulate(device, "varactor_mismatch",
                      deck_text(ROOT / "benches/model/varactor_mismatch.sp",
                                device / "header.spice", netlist_path))
     fingers = echo_points(lines, "finger", 3)
     blocks = echo_points(lines, "block", 2)
     copies = sorted({int(copy) for copy, _, _ in fingers})
+    if len(copies) != FINGERS or len(blocks) != BLOCKS:
+        raise MeasurementError(f"varactor mismatch: {len(copies)} fingers and {len(blocks)} DC blocks "
+                               f"read, {FINGERS} and {BLOCKS} written")
     grid = sorted({vgs for _, vgs, _ in fingers})
     curves = np.full((len(copies), len(grid)), np.nan)
     for copy, vgs, capacitance in fingers:

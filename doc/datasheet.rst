@@ -380,8 +380,10 @@ The ``model`` bench of the sign-off runs these block simulations at each
 corner, compares the model with the transistor path at every code, replays
 the product's trim on 200 mismatch draws of the model, and estimates the
 additive phase noise. Its figures are given in the following table
-(``signoff run signoff/arrsteer.toml``, loads extracted; the model row is
-judged at tt).
+(``model`` bench of ``signoff run signoff/arrsteer.toml``). Every figure is
+the model's, fitted to blocks simulated with the loads extracted, except
+the phase noise, which is the transistors' ``.noise`` weighted by the
+model's slopes. The model row is judged at tt.
 
 .. list-table::
    :header-rows: 1

@@ -1480,10 +1480,11 @@ equations.
 The bit weights W_k carry the DAC's INL, Vos and eps the buffer's offset and
 gain error, VR0 the replica's centre and g the span scaling. The bit
 weights are a least-squares fit over the 64 codes, because the switches'
-on-resistance makes the ladder depart slightly from superposition. At tt,
-what the three equations leave is at most 0.8 mV for the DAC, 0.36 mV for
-the buffer and 1.9 mV for VRET (at -40 C, where g is largest), and the
-model keeps no per-code table of it. Each varactor net then sees
+on-resistance makes the ladder depart slightly from superposition. What
+the three equations leave of the control bench's voltages is at most
+0.8 mV for the DAC, 0.36 mV for the buffer and 1.9 mV for VRET (at -40 C,
+where g is largest), read by a one-off script from the ``model`` run at tt
+(schematic control blocks), and the model keeps no per-code table of it. Each varactor net then sees
 VSB = VCTL and VGS = VRET - VCTL, less its own threshold shift under
 mismatch, and its fingers' two-port admittance (source-drain and gate, body
 grounded) is interpolated from a table over VGS, VSB and temperature. The
@@ -1605,7 +1606,8 @@ across the five conditions, so that a sample's drift with temperature and
 supply is kept. Each varactor net's threshold shift is the finger's sigma
 over the square root of its finger count, and each DC block gets its own
 capacitance error. The spreads at tt are given in the following table
-(``model`` bench, tt).
+(``model`` bench of the sign-off run at tt, schematic control blocks and
+extracted varactor fingers, read by a one-off script from its logs).
 
 .. list-table::
    :header-rows: 1
@@ -1696,8 +1698,9 @@ noise: its output noise over 4kTR is 1.000 at every corner, and the bench
 refuses the estimate when it is outside 0.5 to 2. The KLU solver refuses
 ``.noise``, so the deck sets the sparse solver.
 
-The estimate for the worst code (``model`` bench of the sign-off run) is
-given in the following table.
+The estimate for the worst code (``model`` bench of the sign-off run,
+transistor noise of the whole macro with the loads extracted, weighted by
+the model's slopes) is given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -2017,27 +2020,29 @@ are listed below.
 #. **A striped DC block plate did not pay.** Striping its met4 top plate cut
    the extracted A1 to PA wiring only from 85.5 to 70.5 fF, because the
    strip edges add fringe, so the full plate was kept.
-#. **The passive network's .sp did not finish.** ngspice's ``.sp`` took
-   0.65 s with eight ports, 3.4 s with nine and more than 30 s with ten on
-   the passive network, and a 13-port run had printed nothing after twelve
-   minutes. The model's passive bench drives each port in turn with a plain
+#. **The passive network's .sp did not finish.** In hand runs of the
+   passive deck at tt (extracted loads), ngspice's ``.sp`` took 0.65 s with
+   eight ports, 3.4 s with nine and more than 30 s with ten, and a 13-port
+   run had printed nothing after twelve minutes. The model's passive bench drives each port in turn with a plain
    ``.ac`` and reads the admittance from the port currents (936 analyses in
    6 s).
-#. **Twenty control copies in one deck were slow.** With twenty
-   mismatched copies of the DAC, buffer and VRET driver in one netlist an
-   operating point took 7 s, against 0.09 s for one copy. The mismatch
+#. **Twenty control copies in one deck were slow.** In a hand run at tt
+   (schematic) with twenty mismatched copies of the DAC, buffer and VRET
+   driver in one netlist, an operating point took 7 s, against 0.09 s for
+   one copy. The mismatch
    bench runs one copy per seed (5.5 s a seed).
 #. **Finger threshold sigma in grid steps.** The first cut of the finger
    shift fit divided by the C-V slope per grid step, not per volt, and
-   printed 53.8 mV for one 5 um x 0.5 um finger, which is far above the
+   printed 53.8 mV for one 5 um x 0.5 um finger (``model`` at tt), which is far above the
    kit's matching. The slope is now taken against VGS (2.7 mV), and the
    test checks a known shift in volts.
 #. **Per-code residuals did not help the model.** The first cut kept the
    part of each control voltage that its equation left, so that the
    nominal model repeated its bench exactly. Single-bit weights left up to
    3.3 mV on the DAC. With least-squares bit weights and no residual table
-   the agreement at tt went from 0.35 to 0.21 deg, so the model keeps its
-   equations alone.
+   the agreement at tt went from 0.35 deg (``signoff sim`` of ``model`` at
+   tt) to 0.21 deg (the sign-off run), so the model keeps its equations
+   alone.
 
 9 Open items
 ============

@@ -18,7 +18,7 @@ import matplotlib.pyplot as plt                     # noqa: E402
 import numpy as np                                  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from arrsteer import MeasurementError, read_csv, run   # noqa: E402
+from arrsteer import MeasurementError, noise, read_csv, run   # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 RUN = ROOT / "build/signoff/arrsteer/spec/model/tt"
@@ -74,15 +74,15 @@ def noise_table(path):
     return curves
 
 
-def worst_code(curves, offset_hz=1e5):
-    """Code with the highest phase noise at 100 kHz, as the model bench picks it."""
-    levels = {}
-    for code, (frequency, level) in curves.items():
-        hits = np.flatnonzero(np.isclose(frequency, offset_hz, rtol=1e-6))
-        if hits.size != 1:
-            raise MeasurementError(f"code {code}: no single point at {offset_hz:g} Hz")
-        levels[code] = level[hits[0]]
-    return max(levels, key=lambda code: (levels[code], -code))
+def worst_code(curves):
+    """Code with the highest phase noise at 100 kHz, by the model bench's own rule."""
+    spectra = {code: (frequency, 2 * 10 ** (level / 10))
+               for code, (frequency, level) in curves.items()}
+    try:
+        code, _ = noise.worst(spectra)
+    except ValueError as error:
+        raise MeasurementError(f"phase noise curves: {error}") from error
+    return code
 
 
 # ----------------------------------------------------------------------

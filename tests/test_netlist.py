@@ -93,3 +93,11 @@ def test_passive_top_drops_named_elements_and_adds_ports():
 def test_passive_top_refuses_a_prefix_that_matches_nothing():
     with pytest.raises(MeasurementError, match="Xbuf"):
         netlist.passive_top(read("top.spice"), ["A1"], ["Rest_", "Xbuf"])
+
+
+def test_dc_block_found_in_either_form():
+    assert netlist.dc_block(read("loads_schematic.spice")) == (
+        "sky130_fd_pr__cap_mim_m3_1", ("w=33.50", "l=33.50"))
+    assert netlist.dc_block(read("loads_extracted.spice"))[1] == ("l=33.5", "w=33.5")
+    with pytest.raises(MeasurementError, match="no MIM"):
+        netlist.dc_block(read("loads_not_varactor.spice"))
