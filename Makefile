@@ -5,7 +5,6 @@
 PYTHON  ?= python3
 CONFIG  := signoff/arrsteer.toml
 CORNER  ?= tt
-PIPPKGS := numpy scipy scikit-rf matplotlib pytest klayout
 
 .PHONY: setup test sparams signoff trim func settle idd stb startup model \
         cv hybrid dac buf bias blocks variant datasheet clean \
@@ -14,7 +13,7 @@ PIPPKGS := numpy scipy scikit-rf matplotlib pytest klayout
 #==== set-up ============================================================
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PIPPKGS)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@command -v ngspice >/dev/null || { echo "ngspice is not installed"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is not installed"; exit 1; }
 
