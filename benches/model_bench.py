@@ -37,6 +37,7 @@ BLOCKS      = 20
 DRAWS       = 200
 YIELD_SEED  = 1
 YIELD_LIMIT = 4.0
+SPEC_LIMIT  = 6.0
 DROPPED     = ("Rest_", "Xdac", "Xbuf", "Xbias", "Cwire_vdac", "Cwire_vmid")
 SPICEINIT   = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 INCLUDE     = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
@@ -267,6 +268,47 @@ def noise_block(folder, header, netlist_path, shifter, state, temp, vdd):
 
 
 # ----------------------------------------------------------------------
+# Yield figures
+# ----------------------------------------------------------------------
+
+def share_within(worst, limit):
+    """Share of draws whose worst-end RMS (deg) is at most `limit`."""
+    try:
+        worst = np.asarray(worst, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"garbled worst-end RMS ({error})") from error
+    if worst.ndim != 1 or worst.size == 0 or not np.all(np.isfinite(worst)):
+        raise MeasurementError("worst-end RMS must be a non-empty list of finite numbers")
+    return float(np.mean(worst <= limit))
+
+
+def drift_sigma(control, name):
+    """Largest sample sigma over the ends of a parameter's change from 27 C, 1.8 V.
+
+    `control` is Mismatch.control. Returns (sigma, (T, VDD) of that end).
+    """
+    def samples(key):
+        try:
+            values = np.asarray(control[key][name], dtype=float)
+        except (KeyError, TypeError, ValueError) as error:
+            raise MeasurementError(f"no usable '{name}' samples at {key}: {error}") from error
+        if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
+            raise MeasurementError(f"'{name}' at {key}: two or more finite samples needed")
+        return values
+
+    nominal = samples(m._key(*m.NOMINAL))
+    largest = None
+    for end in m.ENDS:
+        values = samples(m._key(*end))
+        if values.size != nominal.size:
+            raise MeasurementError(f"'{name}': {values.size} samples at {end}, {nominal.size} at 27 C")
+        sigma = float(np.std(values - nominal, ddof=1))
+        if largest is None or sigma > largest[0]:
+            largest = (sigma, end)
+    return largest
+
+
+# ----------------------------------------------------------------------
 # Model
 # ----------------------------------------------------------------------
 
@@ -373,11 +415,13 @@ def main():
         "model_state":          model_state,
         "model_trim_rms_deg":   nominal_rms,
         "trim_yield":           share,
+        "yield_6deg":           share_within(worst, SPEC_LIMIT),
         "trim_rms_p95_deg":     float(np.percentile(worst, 95)),
         **groups,
         "model_inl_max_lsb":    float(np.max(np.abs(fits[nominal].inl_lsb()))),
         "vos_sigma_mv":         1e3 * float(np.std(mismatch.control[nominal]["vos"], ddof=1)),
         "vret_sigma_mv":        1e3 * float(np.std(mismatch.control[nominal]["vr0"], ddof=1)),
+        "vret_drift_sigma_mv":  1e3 * drift_sigma(mismatch.control, "vr0")[0],
         "finger_vth_sigma_mv":  1e3 * mismatch.finger_sigma_v,
         "dc_block_sigma_pct":   100 * mismatch.block_sigma_f / float(np.mean(block_values)),
         "pn_code":              worst_code,

@@ -1,0 +1,95 @@
+# ----------------------------------------------------------------------
+# test_model_bench.py   yield figures of the model bench
+# ----------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import model_bench                                  # noqa: E402
+from arrsteer import MeasurementError               # noqa: E402
+from arrsteer import model as m                     # noqa: E402
+
+NOMINAL = m._key(*m.NOMINAL)
+ENDS    = [m._key(*end) for end in m.ENDS]
+
+
+# ----------------------------------------------------------------------
+# Share within a limit
+# ----------------------------------------------------------------------
+
+def test_share_within_known_answer():
+    worst = [2.0, 3.9, 4.0, 5.99, 6.0, 6.01, 7.5, 12.0]
+    assert model_bench.share_within(worst, 6.0) == pytest.approx(5 / 8)
+    assert model_bench.share_within(worst, 4.0) == pytest.approx(3 / 8)
+    assert model_bench.share_within(worst[::-1], 6.0) == pytest.approx(5 / 8)
+
+
+@pytest.mark.parametrize("worst", [[], [3.0, np.nan], [[3.0, 4.0]], ["abc"], None])
+def test_share_within_refuses_bad_input(worst):
+    with pytest.raises(MeasurementError):
+        model_bench.share_within(worst, 6.0)
+
+
+# ----------------------------------------------------------------------
+# Drift sigma
+# ----------------------------------------------------------------------
+
+def control(drifts, order=None):
+    """vr0 samples at 27 C and at each end, the end's change scaled by its drift."""
+    base = np.array([1e-3, -2e-3, 0.5e-3, 3e-3, -1e-3])
+    change = np.array([1.0, -1.0, 2.0, -2.0, 0.0])
+    data = {NOMINAL: {"vr0": list(base)}}
+    for key, drift in zip(ENDS, drifts):
+        data[key] = {"vr0": list(base + drift * change)}
+    if order is not None:
+        data = {key: data[key] for key in order}
+    return data
+
+
+def test_drift_sigma_known_answer_in_either_order():
+    unit = float(np.std([1.0, -1.0, 2.0, -2.0, 0.0], ddof=1))
+    sigma, end = model_bench.drift_sigma(control([1e-3, 4e-3, 2e-3, 0.0]), "vr0")
+    assert sigma == pytest.approx(4e-3 * unit, rel=1e-9)
+    assert end == m.ENDS[1]
+
+    sigma, end = model_bench.drift_sigma(control([4e-3, 1e-3, 0.0, 2e-3],
+                                                 order=ENDS[::-1] + [NOMINAL]), "vr0")
+    assert sigma == pytest.approx(4e-3 * unit, rel=1e-9)
+    assert end == m.ENDS[0]
+
+
+def test_drift_sigma_ignores_a_common_offset():
+    data = control([0.0, 0.0, 0.0, 0.0])
+    for key in ENDS:
+        data[key]["vr0"] = [value + 5e-3 for value in data[key]["vr0"]]
+    assert model_bench.drift_sigma(data, "vr0")[0] == pytest.approx(0.0, abs=1e-15)
+
+
+def test_drift_sigma_refuses_missing_or_garbled_samples():
+    data = control([1e-3, 2e-3, 3e-3, 4e-3])
+    del data[ENDS[2]]
+    with pytest.raises(MeasurementError):
+        model_bench.drift_sigma(data, "vr0")
+
+    data = control([1e-3, 2e-3, 3e-3, 4e-3])
+    data[ENDS[0]]["vr0"] = data[ENDS[0]]["vr0"][:-1]
+    with pytest.raises(MeasurementError):
+        model_bench.drift_sigma(data, "vr0")
+
+    data = control([1e-3, 2e-3, 3e-3, 4e-3])
+    data[NOMINAL]["vr0"][2] = np.nan
+    with pytest.raises(MeasurementError):
+        model_bench.drift_sigma(data, "vr0")
+
+    data = control([1e-3, 2e-3, 3e-3, 4e-3])
+    data[ENDS[3]]["vr0"][1] = "abc"
+    with pytest.raises(MeasurementError):
+        model_bench.drift_sigma(data, "vr0")
+
+    with pytest.raises(MeasurementError):
+        model_bench.drift_sigma(control([1e-3, 2e-3, 3e-3, 4e-3]), "g")
