@@ -19,6 +19,31 @@ CENTRING_STATES = 8
 BAND_EDGES_HZ   = (2.40e9, 2.50e9)
 TIE_DB          = 1e-3
 
+# What the 27 C measurement cannot see. The VRET centre may move by its
+# 3 mV tracking budget between 27 C and an end, which slides the curve
+# along the code axis by that much of the 11.1 mV LSB (0.10 to 0.80 V over
+# 63 codes). The span factor 1 - g may be off its formula by 3 %, and the
+# varactor's overdrive span moves by (1 - g) / (1 - g + h) of that
+# (h = 0.19), so the curve stretches by 2.5 % about the code where VCTL
+# equals VMID.
+LSB_MV              = 700.0 / (CODES - 1)
+CENTRE_DRIFT_MV     = 3.0
+SHIFT_CODES         = CENTRE_DRIFT_MV / LSB_MV
+STRETCH             = 0.025
+STRETCH_CENTRE      = (CODES - 1) / 2
+
+# A monotone cubic through the measured codes misses a logistic C-V by
+# about a tenth of its departure from the straight chord (0.16 of 1.4 deg
+# at the committed codes), so that tenth is the error between them.
+INTERPOLATION_SHARE = 0.1
+
+# Tables whose predicted 27 C RMS differ by less than the tester's phase
+# repeatability, taken as 0.1 deg at 2.45 GHz, cannot be told apart.
+NEAR_DEG            = 0.1
+
+# figures closer than this are rounding and count as equal
+TIE_DEG             = 1e-9
+
 
 @dataclass
 class TrimTable:
@@ -243,11 +268,72 @@ def fit(codes, phases):
     return PchipInterpolator(codes.astype(float), phases, extrapolate=False)
 
 
-def choose(fitted, states=STATES, step=STEP_DEG):
-    """State 0 and the codes of the states that minimise the predicted RMS.
+@dataclass
+class Candidate:
+    """A table with its predicted RMS at 27 C and its worst across the fit's uncertainty."""
+    table:     TrimTable
+    rms_deg:   float
+    worst_deg: float
 
-    Only codes inside the fitted span are used. Returns (TrimTable,
-    predicted RMS error in deg).
+
+def worst_rms(errors, codes, slopes, interpolation):
+    """Worst predicted RMS (deg) of a table across the fit's uncertainty.
+
+    Every argument holds one value per state, state 0 first: the
+    predicted error (deg), the code, the phase slope in the table's
+    direction (deg/code) and the interpolation error (deg). A state may
+    take these from its own curve. The curve is slid by SHIFT_CODES and
+    stretched by STRETCH about STRETCH_CENTRE, to first order and in all
+    four sign combinations, and the interpolation errors of each state
+    and of state 0 are added in quadrature.
+    """
+    errors, codes, slopes, interpolation = (_array(values, name) for values, name in
+                                            ((errors, "errors"), (codes, "codes"),
+                                             (slopes, "slopes"), (interpolation, "interpolation errors")))
+    if not errors.size == codes.size == slopes.size == interpolation.size or errors.size < 2:
+        raise MeasurementError("errors, codes, slopes and interpolation errors must be given "
+                               "for the same two or more states")
+    if np.any(interpolation < 0):
+        raise MeasurementError("interpolation errors must not be negative")
+
+    # first-order change of each state's error, relative to state 0
+    moved = slopes - slopes[0]
+    stretched = (codes - STRETCH_CENTRE) * slopes - (codes[0] - STRETCH_CENTRE) * slopes[0]
+    squares = max(float(np.mean((errors - shift * moved - stretch * stretched) ** 2))
+                  for shift in (SHIFT_CODES, -SHIFT_CODES) for stretch in (STRETCH, -STRETCH))
+
+    unseen = interpolation ** 2 + interpolation[0] ** 2
+    unseen[0] = 0.0
+    return float(np.sqrt(squares + np.mean(unseen)))
+
+
+def pick(candidates, near=NEAR_DEG):
+    """The chosen Candidate, the same in any order of `candidates`.
+
+    Among tables whose predicted 27 C RMS is within `near` of the best,
+    the smallest worst RMS wins, then the smaller 27 C RMS, then the
+    lower code of state 0 and the lower codes after it.
+    """
+    candidates = list(candidates)
+    if not candidates or not all(isinstance(candidate, Candidate) for candidate in candidates):
+        raise MeasurementError("candidates must be a non-empty list of Candidate")
+    figures = np.array([[candidate.rms_deg, candidate.worst_deg] for candidate in candidates], float)
+    if not np.all(np.isfinite(figures)) or not (np.isfinite(near) and near >= 0):
+        raise MeasurementError("non-finite or negative figure among the candidates")
+
+    best = figures[:, 0].min()
+    pool = [candidate for candidate in candidates if candidate.rms_deg <= best + near + TIE_DEG]
+    return min(pool, key=lambda candidate: (round(candidate.worst_deg / TIE_DEG),
+                                            round(candidate.rms_deg / TIE_DEG),
+                                            candidate.table.codes))
+
+
+def choose(fitted, states=STATES, step=STEP_DEG, near=NEAR_DEG):
+    """State 0 and the codes of the states, chosen by pick().
+
+    Each code inside the fitted span is tried as state 0, and each
+    other state takes the code nearest its target on the fitted curve.
+    Returns (TrimTable, predicted RMS error at 27 C in deg).
     """
     if not callable(fitted) or not hasattr(fitted, "x"):
         raise MeasurementError("fitted must be the curve returned by fit()")
@@ -257,23 +343,30 @@ def choose(fitted, states=STATES, step=STEP_DEG):
 
     low, high = int(np.ceil(fitted.x[0])), int(np.floor(fitted.x[-1]))
     candidates = np.arange(low, high + 1)
+    if candidates.size < 3:
+        raise MeasurementError(f"fitted span {low}..{high} holds fewer than three codes")
     predicted = fitted(candidates.astype(float))
     direction = _direction(predicted, "fitted phases")
+    slopes = direction * np.gradient(predicted)
+    measured = np.asarray(fitted.x, dtype=float)
+    chord = np.interp(candidates, measured, fitted(measured))
+    interpolation = INTERPOLATION_SHARE * np.abs(predicted - chord)
     targets = np.arange(states) * step
 
-    best = None
+    offered = []
     for start in range(candidates.size):
         relative = direction * (predicted - predicted[start])
         error = relative[None, :] - targets[:, None]
         picks = np.argmin(np.abs(error), axis=1)
-        rms = float(np.sqrt(np.mean(error[np.arange(states), picks] ** 2)))
-        if best is None or rms < best[0] - 1e-12:
-            best = (rms, candidates[picks])
+        errors = error[np.arange(states), picks]
+        table = TrimTable(codes=tuple(int(code) for code in candidates[picks]), direction=direction,
+                          targets_deg=tuple(float(target) for target in targets))
+        offered.append(Candidate(table=table, rms_deg=float(np.sqrt(np.mean(errors ** 2))),
+                                 worst_deg=worst_rms(errors, candidates[picks], slopes[picks],
+                                                     interpolation[picks])))
 
-    rms, picks = best
-    table = TrimTable(codes=tuple(int(code) for code in picks), direction=direction,
-                      targets_deg=tuple(float(target) for target in targets))
-    return table, rms
+    chosen = pick(offered, near)
+    return chosen.table, chosen.rms_deg
 
 
 def state_errors(table, phases_all_codes):

@@ -2,19 +2,24 @@
 # test_trim.py   tests of the trim fit and state choice
 # ----------------------------------------------------------------------
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 from scipy.interpolate import interp1d
 
 from arrsteer import MeasurementError
-from arrsteer.trim import choose, fit, measurement_codes, rms_error, state_errors
+from arrsteer import trim
+from arrsteer.trim import (Candidate, TrimTable, choose, fit, measurement_codes, pick, read_codes,
+                           rms_error, state_errors, worst_rms)
 
-CODES = np.arange(64)
+CODES   = np.arange(64)
+MEASURED = read_codes(Path(__file__).resolve().parents[1] / "benches" / "trim_codes.inc")
 
 
-def s_curve(width=7.0, span=270.0):
-    """Logistic phase against code, steepest at mid-scale."""
-    shape = 1 / (1 + np.exp(-(CODES - 31.5) / width))
+def s_curve(width=7.0, span=270.0, centre=31.5):
+    """Logistic phase against code, steepest at `centre`."""
+    shape = 1 / (1 + np.exp(-(CODES - centre) / width))
     return span * (shape - shape[0]) / (shape[-1] - shape[0])
 
 
@@ -157,6 +162,139 @@ def test_linear_curve_known_answer():
     # a 3 deg step from code 28 up misses the upper five states by 3 deg
     shifted = true + 3.0 * (CODES >= 28)
     assert rms_error(table, shifted) == pytest.approx(np.sqrt(5 * 9 / 11), abs=1e-9)
+
+
+# ----------------------------------------------------------------------
+# Worst RMS across the fit's uncertainty
+# ----------------------------------------------------------------------
+
+def test_uncertainty_in_product_terms():
+    assert trim.SHIFT_CODES == pytest.approx(3.0 / (700.0 / 63), rel=1e-9)
+    assert trim.STRETCH == pytest.approx(0.025)
+    assert trim.STRETCH_CENTRE == pytest.approx(31.5)
+
+
+def test_worst_rms_of_a_straight_curve_is_its_stretch():
+    # equal slopes see no slide, and a stretch moves state k by S k 5 codes
+    codes = np.arange(11) * 5.0
+    worst = worst_rms(np.zeros(11), codes, np.full(11, 4.5), np.zeros(11))
+    assert worst == pytest.approx(trim.STRETCH * 4.5 * 5 * np.sqrt(35), rel=1e-9)
+    assert worst_rms(np.zeros(11), codes + 13, np.full(11, 4.5), np.zeros(11)) == pytest.approx(worst)
+
+
+def test_worst_rms_slide_takes_the_worse_sign():
+    # states 1..10 are 4 deg/code steeper than state 0 and already 1 deg high
+    codes = np.full(11, trim.STRETCH_CENTRE)
+    slopes = np.r_[2.0, np.full(10, 6.0)]
+    errors = np.r_[0.0, np.ones(10)]
+    expected = np.sqrt(10 / 11) * (1 + 4 * trim.SHIFT_CODES)
+    assert worst_rms(errors, codes, slopes, np.zeros(11)) == pytest.approx(expected, rel=1e-9)
+    assert worst_rms(-errors, codes, slopes, np.zeros(11)) == pytest.approx(expected, rel=1e-9)
+    assert worst_rms(errors, codes, np.full(11, 6.0), np.zeros(11)) == pytest.approx(np.sqrt(10 / 11))
+
+
+def test_worst_rms_adds_interpolation_of_the_state_and_of_state_0():
+    codes = np.full(11, trim.STRETCH_CENTRE)
+    interpolation = np.r_[0.4, np.full(10, 0.3)]
+    expected = np.sqrt(10 / 11 * (0.3 ** 2 + 0.4 ** 2))
+    assert worst_rms(np.zeros(11), codes, np.ones(11), interpolation) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("kind", ["lengths", "one_state", "nan", "negative", "text"])
+def test_worst_rms_refuses_bad_input(kind):
+    errors, codes, slopes, interpolation = [np.zeros(11), np.arange(11.0), np.ones(11), np.zeros(11)]
+    if kind == "lengths":
+        slopes = slopes[:-1]
+    elif kind == "one_state":
+        errors, codes, slopes, interpolation = errors[:1], codes[:1], slopes[:1], interpolation[:1]
+    elif kind == "nan":
+        errors[3] = np.nan
+    elif kind == "negative":
+        interpolation[2] = -0.1
+    elif kind == "text":
+        codes = ["a"] * 11
+    with pytest.raises(MeasurementError):
+        worst_rms(errors, codes, slopes, interpolation)
+
+
+# ----------------------------------------------------------------------
+# Choice among near-equal tables
+# ----------------------------------------------------------------------
+
+def candidate(state0, rms, worst):
+    codes = tuple(range(state0, state0 + 11 * 5, 5))
+    table = TrimTable(codes=codes, direction=1, targets_deg=tuple(22.5 * np.arange(11)))
+    return Candidate(table=table, rms_deg=rms, worst_deg=worst)
+
+
+def test_pick_is_the_same_in_either_order():
+    steep = candidate(0, 1.00, 4.8)
+    robust = candidate(12, 1.01, 3.0)
+    assert pick([steep, robust]) is robust
+    assert pick([robust, steep]) is robust
+
+    # outside the window the better 27 C table wins whatever its ends
+    far = candidate(12, 1.00 + 2 * trim.NEAR_DEG, 3.0)
+    assert pick([steep, far]) is steep
+    assert pick([far, steep]) is steep
+
+
+def test_exact_tie_goes_to_the_lower_codes():
+    low, high = candidate(3, 1.0, 3.0), candidate(9, 1.0, 3.0)
+    assert pick([low, high]) is low
+    assert pick([high, low]) is low
+
+    # then the smaller 27 C error, before the codes
+    better = candidate(9, 0.99, 3.0)
+    assert pick([low, better]) is better
+    assert pick([better, low]) is better
+
+
+def test_pick_refuses_bad_input():
+    with pytest.raises(MeasurementError):
+        pick([])
+    with pytest.raises(MeasurementError):
+        pick([candidate(0, 1.0, 3.0), {"rms_deg": 1.0}])
+    with pytest.raises(MeasurementError):
+        pick([candidate(0, np.nan, 3.0), candidate(5, 1.0, 3.0)])
+    with pytest.raises(MeasurementError):
+        pick([candidate(0, 1.0, 3.0)], near=-0.1)
+
+
+def slid(true, shift, stretch):
+    """The curve moved along the code axis and stretched about mid-scale."""
+    return np.interp(trim.STRETCH_CENTRE + (CODES - shift - trim.STRETCH_CENTRE) / (1 + stretch),
+                     CODES, true)
+
+
+# A logistic C-V steepest at code 35: the table from code 5 predicts
+# 0.017 deg less at 27 C than the one from code 26, and its states sit
+# where the slope changes fastest.
+def test_steep_table_with_marginally_lower_rms_loses():
+    true = s_curve(width=5.66, span=270.0, centre=35.0)
+    fitted = fit(MEASURED, true[MEASURED])
+    smallest, smallest_rms = choose(fitted, near=0.0)
+    table, rms = choose(fitted)
+    assert smallest.state0 == 5 and table.state0 == 26
+    assert smallest_rms < rms < smallest_rms + 0.03
+
+    moved = [slid(true, shift, stretch) for shift in (trim.SHIFT_CODES, -trim.SHIFT_CODES)
+             for stretch in (trim.STRETCH, -trim.STRETCH)]
+    worst = max(rms_error(table, curve) for curve in moved)
+    assert worst < max(rms_error(smallest, curve) for curve in moved) - 0.5
+    assert worst < 3.0
+
+
+def test_choose_keeps_the_targets_and_state_count():
+    true = s_curve()
+    fitted = fit(MEASURED, true[MEASURED])
+    table, _ = choose(fitted, states=16, step=11.25)
+    assert len(table.codes) == 16
+    assert table.targets_deg == pytest.approx(11.25 * np.arange(16))
+    with pytest.raises(MeasurementError):
+        choose(fitted, states=1)
+    with pytest.raises(MeasurementError):
+        choose(fitted, step=-22.5)
 
 
 # ----------------------------------------------------------------------
