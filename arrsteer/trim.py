@@ -19,27 +19,29 @@ CENTRING_STATES = 8
 BAND_EDGES_HZ   = (2.40e9, 2.50e9)
 TIE_DB          = 1e-3
 
-# What the 27 C measurement cannot see. The VRET centre may move by its
-# 3 mV tracking budget between 27 C and an end, which slides the curve
-# along the code axis by that much of the 11.1 mV LSB (0.10 to 0.80 V over
-# 63 codes). The span factor 1 - g may be off its formula by 3 %, and the
-# varactor's overdrive span moves by (1 - g) / (1 - g + h) of that
-# (h = 0.19), so the curve stretches by 2.5 % about the code where VCTL
-# equals VMID.
-LSB_MV              = 700.0 / (CODES - 1)
-CENTRE_DRIFT_MV     = 3.0
-SHIFT_CODES         = CENTRE_DRIFT_MV / LSB_MV
+# What the 27 C measurement cannot see. The C-V slides along the code
+# axis as the VRET centre drifts against the varactor's threshold. The
+# model of the design slides it by 0.90 to 1.0 code between 27 C and
+# -40 C, 1.98 V at tt, ss_cold and ff_hot, less at the other ends, and
+# mismatch adds about half a code (sigma). The span factor's 3 % budget
+# on 1 - g stretches the varactor's overdrive span by up to 2.5 % (1 - g
+# of 0.99 against 1 - g + h of 1.18 at 105 C), about the code where VCTL
+# equals VMID. Mismatch of g alone stretches it by about 2 % (sigma).
+SHIFT_CODES         = 1.0
 STRETCH             = 0.025
 STRETCH_CENTRE      = (CODES - 1) / 2
 
-# A monotone cubic through the measured codes misses a logistic C-V by
-# about a tenth of its departure from the straight chord (0.16 of 1.4 deg
-# at the committed codes), so that tenth is the error between them.
+# Between the committed codes a monotone cubic misses a logistic C-V,
+# and the model's 27 C curve at tt, ss_cold and ff_hot, by about a tenth
+# of its departure from the straight chord (median 0.09 to 0.10), so that
+# tenth is the error between measured codes.
 INTERPOLATION_SHARE = 0.1
 
-# Tables whose predicted 27 C RMS differ by less than the tester's phase
-# repeatability, taken as 0.1 deg at 2.45 GHz, cannot be told apart.
-NEAR_DEG            = 0.1
+# The ends may cost at most this much RMS at 27 C over the best table.
+# In the model's mismatch draws at tt, ss_cold and ff_hot a wider window
+# gains at most 0.02 in the share within 6 deg and lets the 27 C error
+# of a draw grow past 3 deg.
+NEAR_DEG            = 1.0
 
 # figures closer than this are rounding and count as equal
 TIE_DEG             = 1e-9
@@ -311,15 +313,18 @@ def pick(candidates, near=NEAR_DEG):
     """The chosen Candidate, the same in any order of `candidates`.
 
     Among tables whose predicted 27 C RMS is within `near` of the best,
-    the smallest worst RMS wins, then the smaller 27 C RMS, then the
-    lower code of state 0 and the lower codes after it.
+    the smallest worst RMS across the fit's uncertainty wins, then the
+    smaller 27 C RMS, then the lower code of state 0 and the lower codes
+    after it.
     """
     candidates = list(candidates)
     if not candidates or not all(isinstance(candidate, Candidate) for candidate in candidates):
         raise MeasurementError("candidates must be a non-empty list of Candidate")
     figures = np.array([[candidate.rms_deg, candidate.worst_deg] for candidate in candidates], float)
-    if not np.all(np.isfinite(figures)) or not (np.isfinite(near) and near >= 0):
-        raise MeasurementError("non-finite or negative figure among the candidates")
+    if not np.all(np.isfinite(figures)):
+        raise MeasurementError("non-finite figure among the candidates")
+    if not (np.isfinite(near) and near >= 0):
+        raise MeasurementError(f"window {near} deg must be finite and not negative")
 
     best = figures[:, 0].min()
     pool = [candidate for candidate in candidates if candidate.rms_deg <= best + near + TIE_DEG]
@@ -328,12 +333,11 @@ def pick(candidates, near=NEAR_DEG):
                                             candidate.table.codes))
 
 
-def choose(fitted, states=STATES, step=STEP_DEG, near=NEAR_DEG):
-    """State 0 and the codes of the states, chosen by pick().
+def candidates(fitted, states=STATES, step=STEP_DEG):
+    """One Candidate for each code of the fitted span taken as state 0.
 
-    Each code inside the fitted span is tried as state 0, and each
-    other state takes the code nearest its target on the fitted curve.
-    Returns (TrimTable, predicted RMS error at 27 C in deg).
+    Each other state takes the code nearest its target on the fitted
+    curve.
     """
     if not callable(fitted) or not hasattr(fitted, "x"):
         raise MeasurementError("fitted must be the curve returned by fit()")
@@ -342,30 +346,37 @@ def choose(fitted, states=STATES, step=STEP_DEG, near=NEAR_DEG):
     states = int(states)
 
     low, high = int(np.ceil(fitted.x[0])), int(np.floor(fitted.x[-1]))
-    candidates = np.arange(low, high + 1)
-    if candidates.size < 3:
+    codes = np.arange(low, high + 1)
+    if codes.size < 3:
         raise MeasurementError(f"fitted span {low}..{high} holds fewer than three codes")
-    predicted = fitted(candidates.astype(float))
+    predicted = fitted(codes.astype(float))
     direction = _direction(predicted, "fitted phases")
     slopes = direction * np.gradient(predicted)
     measured = np.asarray(fitted.x, dtype=float)
-    chord = np.interp(candidates, measured, fitted(measured))
+    chord = np.interp(codes, measured, fitted(measured))
     interpolation = INTERPOLATION_SHARE * np.abs(predicted - chord)
     targets = np.arange(states) * step
 
     offered = []
-    for start in range(candidates.size):
+    for start in range(codes.size):
         relative = direction * (predicted - predicted[start])
         error = relative[None, :] - targets[:, None]
         picks = np.argmin(np.abs(error), axis=1)
         errors = error[np.arange(states), picks]
-        table = TrimTable(codes=tuple(int(code) for code in candidates[picks]), direction=direction,
+        table = TrimTable(codes=tuple(int(code) for code in codes[picks]), direction=direction,
                           targets_deg=tuple(float(target) for target in targets))
         offered.append(Candidate(table=table, rms_deg=float(np.sqrt(np.mean(errors ** 2))),
-                                 worst_deg=worst_rms(errors, candidates[picks], slopes[picks],
+                                 worst_deg=worst_rms(errors, codes[picks], slopes[picks],
                                                      interpolation[picks])))
+    return offered
 
-    chosen = pick(offered, near)
+
+def choose(fitted, states=STATES, step=STEP_DEG, near=NEAR_DEG):
+    """State 0 and the codes of the states, chosen by pick() from candidates().
+
+    Returns (TrimTable, predicted RMS error at 27 C in deg).
+    """
+    chosen = pick(candidates(fitted, states, step), near)
     return chosen.table, chosen.rms_deg
 
 

@@ -10,8 +10,8 @@ from scipy.interpolate import interp1d
 
 from arrsteer import MeasurementError
 from arrsteer import trim
-from arrsteer.trim import (Candidate, TrimTable, choose, fit, measurement_codes, pick, read_codes,
-                           rms_error, state_errors, worst_rms)
+from arrsteer.trim import (Candidate, TrimTable, candidates, choose, fit, measurement_codes, pick,
+                           read_codes, rms_error, state_errors, worst_rms)
 
 CODES   = np.arange(64)
 MEASURED = read_codes(Path(__file__).resolve().parents[1] / "benches" / "trim_codes.inc")
@@ -169,7 +169,8 @@ def test_linear_curve_known_answer():
 # ----------------------------------------------------------------------
 
 def test_uncertainty_in_product_terms():
-    assert trim.SHIFT_CODES == pytest.approx(3.0 / (700.0 / 63), rel=1e-9)
+    assert trim.NEAR_DEG == pytest.approx(1.0)
+    assert trim.SHIFT_CODES == pytest.approx(1.0)
     assert trim.STRETCH == pytest.approx(0.025)
     assert trim.STRETCH_CENTRE == pytest.approx(31.5)
 
@@ -233,10 +234,13 @@ def test_pick_is_the_same_in_either_order():
     assert pick([steep, robust]) is robust
     assert pick([robust, steep]) is robust
 
-    # outside the window the better 27 C table wins whatever its ends
-    far = candidate(12, 1.00 + 2 * trim.NEAR_DEG, 3.0)
-    assert pick([steep, far]) is steep
-    assert pick([far, steep]) is steep
+    # inside the window the worst RMS decides, outside it the 27 C RMS
+    inside = candidate(12, 1.00 + 0.9 * trim.NEAR_DEG, 3.0)
+    assert pick([steep, inside]) is inside
+    assert pick([inside, steep]) is inside
+    outside = candidate(12, 1.00 + 1.1 * trim.NEAR_DEG, 3.0)
+    assert pick([steep, outside]) is steep
+    assert pick([outside, steep]) is steep
 
 
 def test_exact_tie_goes_to_the_lower_codes():
@@ -258,6 +262,8 @@ def test_pick_refuses_bad_input():
     with pytest.raises(MeasurementError):
         pick([candidate(0, np.nan, 3.0), candidate(5, 1.0, 3.0)])
     with pytest.raises(MeasurementError):
+        pick([candidate(0, 1.0, np.inf)])
+    with pytest.raises(MeasurementError):
         pick([candidate(0, 1.0, 3.0)], near=-0.1)
 
 
@@ -269,20 +275,21 @@ def slid(true, shift, stretch):
 
 # A logistic C-V steepest at code 35: the table from code 5 predicts
 # 0.017 deg less at 27 C than the one from code 26, and its states sit
-# where the slope changes fastest.
+# where the slope changes fastest. On the curve slid by one code and
+# stretched by 2.5 % it misses by 10.0 deg RMS, the other by 5.3 deg.
 def test_steep_table_with_marginally_lower_rms_loses():
     true = s_curve(width=5.66, span=270.0, centre=35.0)
     fitted = fit(MEASURED, true[MEASURED])
-    smallest, smallest_rms = choose(fitted, near=0.0)
+    smallest = min(candidates(fitted), key=lambda offered: offered.rms_deg)
     table, rms = choose(fitted)
-    assert smallest.state0 == 5 and table.state0 == 26
-    assert smallest_rms < rms < smallest_rms + 0.03
+    assert smallest.table.state0 == 5 and table.state0 == 26
+    assert smallest.rms_deg < rms < smallest.rms_deg + 0.03
 
     moved = [slid(true, shift, stretch) for shift in (trim.SHIFT_CODES, -trim.SHIFT_CODES)
              for stretch in (trim.STRETCH, -trim.STRETCH)]
     worst = max(rms_error(table, curve) for curve in moved)
-    assert worst < max(rms_error(smallest, curve) for curve in moved) - 0.5
-    assert worst < 3.0
+    assert worst < max(rms_error(smallest.table, curve) for curve in moved) - 3.0
+    assert worst < 6.0
 
 
 def test_choose_keeps_the_targets_and_state_count():
