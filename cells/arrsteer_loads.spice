@@ -10,28 +10,38 @@
 *==== varactor =========================================================
 
 * One instance per gate finger, as the layout is extracted: the kit's
-* body resistance is a fixed value per instance, so a merged nf=50
+* body resistance is a fixed value per instance, so a merged nf=46
 * device would show half the Q of what is drawn.
 .subckt arrsteer_loads_fingers RF G B
-XF0 RF G RF B sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
-XF1 RF G RF B sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
-XF2 RF G RF B sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
-XF3 RF G RF B sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
-XF4 RF G RF B sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
-XF5 RF G RF B sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
-XF6 RF G RF B sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
-XF7 RF G RF B sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
-XF8 RF G RF B sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
-XF9 RF G RF B sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XF0  RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XF1  RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XF2  RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XF3  RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XF4  RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XF5  RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XF6  RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XF7  RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XF8  RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XF9  RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XF10 RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XF11 RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XF12 RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XF13 RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XF14 RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XF15 RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XF16 RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XF17 RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XF18 RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XF19 RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XF20 RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XF21 RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XF22 RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
 .ends arrsteer_loads_fingers
 
-* 50 fingers of 5 um, 1.45 pF inverted, 0.26 pF depleted
+* 46 fingers of 5 um, 1.44 pF inverted, 0.24 pF depleted
 .subckt arrsteer_loads_varactor RF G B
 XG0 RF G B arrsteer_loads_fingers
 XG1 RF G B arrsteer_loads_fingers
-XG2 RF G B arrsteer_loads_fingers
-XG3 RF G B arrsteer_loads_fingers
-XG4 RF G B arrsteer_loads_fingers
 .ends arrsteer_loads_varactor
 
 .subckt arrsteer_loads PA A1 A2 PB B1 B2 A1V A2V B1V B2V VCTL VRET VSS
@@ -42,7 +52,8 @@ XG4 RF G B arrsteer_loads_fingers
 * the arc off Gamma = +1; bottom plate on the hybrid side
 XCBA   A1 PA  sky130_fd_pr__cap_mim_m3_1 W=33.50 L=33.50
 
-* varactors, L = 0.5 um for Q >= 20 with r about 5.7
+* varactors, L = 0.55 um: the overlap, junction and wiring fixed per um
+* of W weigh 10 % less than at 0.5 um, which widens the range at ss_cold
 XVA1   A1V VRET VSS arrsteer_loads_varactor
 XVA2   A2V VRET VSS arrsteer_loads_varactor
 XVA3   A2V VRET VSS arrsteer_loads_varactor
@@ -52,7 +63,7 @@ XVA3   A2V VRET VSS arrsteer_loads_varactor
 XRA1   VCTL A1 VSS sky130_fd_pr__res_high_po W=0.35 L=42
 XRA2   VCTL A2 VSS sky130_fd_pr__res_high_po W=0.35 L=42
 
-* VRET bypass, 15.1 pF: over 10 x the 1.45 pF varactor unit
+* VRET bypass, 15.1 pF: over 10 x the 1.44 pF varactor unit
 XCRA1  VRET VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 XCRA2  VRET VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 XCRA3  VRET VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50

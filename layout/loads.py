@@ -16,8 +16,8 @@ BYPASS_L       = 50.0
 BYPASS_COUNT   = 3
 
 FINGER_W       = 5.0
-FINGER_L       = 0.5
-FINGERS        = 50
+FINGER_L       = 0.55
+FINGERS        = 46
 VARACTORS_A1   = 1
 VARACTORS_A2   = 2
 
@@ -103,9 +103,15 @@ class Canvas:
 
 #==== varactor array =====================================================
 
-STRIP   = 0.29     # source-drain diffusion between gates and at the ends
-TAP_GAP = 0.80     # diffusion edge to tap strip, room for the gate contacts
-TAP_H   = 0.41
+STRIP      = 0.29  # source-drain diffusion between gates and at the ends
+GATE_REACH = 0.19  # diffusion edge to the gate contact row
+TAP_GAP    = GATE_REACH + 0.61
+TAP_H      = 0.41
+
+# The source-drain metal stops short of both diffusion edges, where it
+# would face the gate bars, and li carries the last micron. This takes
+# about 57 fF of fixed capacitance to VRET off the six arrays.
+SD_TRIM    = 1.0
 SPINE_VRET = (-4.0, -3.0)
 SPINE_VSS  = (-6.0, -5.0)
 
@@ -138,28 +144,30 @@ def varactor(canvas, x0, y0, fingers, last=True):
     # gates and dummies
     gates = [x0 + STRIP + k * pitch for k in range(fingers)]
     dummies = [x0 - 0.08 - l, x0 + width + 0.08]
+    reach = GATE_REACH
     for gx in gates + dummies:
-        c.box("poly", gx, y0 - 0.44, gx + l, y0 + w + 0.44)
-        for yc in (y0 - 0.19 - 0.17, y0 + w + 0.19):
+        c.box("poly", gx, y0 - reach - 0.25, gx + l, y0 + w + reach + 0.25)
+        for yc in (y0 - reach - 0.17, y0 + w + reach):
             c.box("licon", gx + l / 2 - 0.085, yc, gx + l / 2 + 0.085, yc + 0.17)
             c.box("mcon", gx + l / 2 - 0.085, yc, gx + l / 2 + 0.085, yc + 0.17)
     left = dummies[0] + l / 2 - 0.085
     right = dummies[1] + l / 2 + 0.085
-    for yc in (y0 - 0.36, y0 + w + 0.19):
+    for yc in (y0 - reach - 0.17, y0 + w + reach):
         c.box("npc", left - 0.1, yc - 0.1, right + 0.1, yc + 0.27)
         c.box("li", left - 0.08, yc, right + 0.08, yc + 0.17)
-    c.box("met1", SPINE_VRET[0] + x0, y0 + w + 0.16, right + 0.08, y0 + w + 0.66)
-    c.box("met1", SPINE_VRET[0] + x0, y0 - 0.66, right + 0.08, y0 - 0.16)
+    c.box("met1", SPINE_VRET[0] + x0, y0 + w + reach - 0.03, right + 0.08, y0 + w + reach + 0.47)
+    c.box("met1", SPINE_VRET[0] + x0, y0 - reach - 0.47, right + 0.08, y0 - reach + 0.03)
 
     # source-drain strips
+    y1, y2 = y0 + SD_TRIM, y0 + w - SD_TRIM
     for k in range(fingers + 1):
         xc = x0 + STRIP / 2 + k * pitch
         c.box("li", xc - 0.085, y0, xc + 0.085, y0 + w)
         c.cuts("licon", xc - 0.085, y0, xc + 0.085, y0 + w, 0.17, 0.17, 0.0, 0.12)
-        c.cuts("mcon", xc - 0.085, y0, xc + 0.085, y0 + w, 0.17, 0.19, 0.0, 0.12)
-        c.box("met1", xc - 0.13, y0, xc + 0.13, y0 + w)
-        c.cuts("via", xc - 0.13, y0, xc + 0.13, y0 + w, 0.15, 0.17, 0.055, 0.2)
-    c.box("met2", x0 - 0.1, y0, x0 + width + 0.1, y0 + w)
+        c.cuts("mcon", xc - 0.085, y1, xc + 0.085, y2, 0.17, 0.19, 0.0, 0.12)
+        c.box("met1", xc - 0.13, y1, xc + 0.13, y2)
+        c.cuts("via", xc - 0.13, y1, xc + 0.13, y2, 0.15, 0.17, 0.055, 0.2)
+    c.box("met2", x0 - 0.1, y1, x0 + width + 0.1, y2)
 
     # tap ring
     ring_left = x0 - 1.2
@@ -194,7 +202,8 @@ def varactor_stack(canvas, x0, y0, count, fingers):
         canvas.box("met2", x0 + spine[0], bottom, x0 + spine[1], top)
     for k in range(count):
         ya = y0 + k * pitch
-        for y1, y2 in ((ya + FINGER_W + 0.16, ya + FINGER_W + 0.66), (ya - 0.66, ya - 0.16)):
+        for y1, y2 in ((ya + FINGER_W + GATE_REACH - 0.03, ya + FINGER_W + GATE_REACH + 0.47),
+                       (ya - GATE_REACH - 0.47, ya - GATE_REACH + 0.03)):
             canvas.cuts("via", x0 + SPINE_VRET[0], y1, x0 + SPINE_VRET[1], y2, 0.15, 0.17, 0.085)
         for ys in [ya - TAP_GAP - TAP_H] + ([ya + FINGER_W + TAP_GAP] if k == count - 1 else []):
             canvas.cuts("via", x0 + SPINE_VSS[0], ys + 0.04, x0 + SPINE_VSS[1], ys + TAP_H - 0.04,
