@@ -20,18 +20,19 @@ Xsec_b  B1 B2 arrsteer_coil lval=4.71n
 * Channel-resistance estimate, L / (12 W mu Cox Vov), following each
 * code's bias. The kit model is quasi-static and shows none. 2.26 ohm is
 * one W = 230 um, L = 0.55 um varactor at Vov = 0.35 V, scaled from the
-* 2.07 ohm that a copy of the cv bench with L = 0.55 um prints for
-* W = 250 um (tt, 27 C). The benched L = 0.5 um unit gives 1.94 ohm.
-* Vov is the charge-sheet form s ln(1 + exp(x)) with x = (VGS - Vth) / s,
-* Vth and s from the same copy (centre 0.495 V at VSB 0.45 V, h = 0.188
-* from VSB 0.3 and 0.6 V, -1.02 mV/K, s = 113 mV at 27 C in proportion to
-* T). Only the channel's share of the capacitance flows through the
-* channel, so the series-equivalent value is scaled by (Cch / C)^2, with
-* C ratio 4.91. The temperature factor is kept from L = 0.5 um, which the
-* copy matches within 1.2 % at -40 and 105 C.
-* Without that factor the estimate would grow without bound in depletion.
-* x is clamped to +-20 because the op's gmin steps pass through node
-* voltages where exp() overflows.
+* 2.07 ohm that a copy of the cv bench at L = 0.55 um prints for
+* W = 250 um (tt, 27 C). Vov is the charge-sheet form s ln(1 + exp(x))
+* with x = (VGS - Vth) / s, Vth and s from the same copy (centre 0.495 V
+* at VSB 0.45 V, h = 0.188 from VSB 0.3 and 0.6 V, s = 113 mV at 27 C in
+* proportion to T). The drift, -1.02 mV/K, is the L = 0.5 um figure
+* scaled by the copy's centre drift from -40 to 105 C (3.4 % more).
+* Only the channel's share of the capacitance flows through the channel,
+* so the series-equivalent value is scaled by (Cch / C)^2, with C ratio
+* 4.91. Without that factor the estimate would grow without bound in
+* depletion. The temperature factor is kept from L = 0.5 um, which the
+* copy matches within 1.2 % at -40 and 105 C. x is clamped to +-20
+* because the op's gmin steps pass through node voltages where exp()
+* overflows.
 .func vslope(tc) {0.113*(tc + 273.15)/300.15}
 .func xinv(vgs, vsb, tc) {max(-20, min(20, (vgs - 0.495 - 0.188*(vsb - 0.45) + 1.02e-3*(tc - 27))/vslope(tc)))}
 .func share(x) {3.91/(1 + exp(-x))/(1 + 3.91/(1 + exp(-x)))}
