@@ -1,7 +1,7 @@
 * nodesets.inc   first guess for the control loops (generated)
 * Written by benches/nodesets.py from the operating point of the sp
 * deck at tt, code 0; do not edit by hand.
-.nodeset v(xdut.vret) = 0.903887
+.nodeset v(xdut.vret) = 0.9039
 .nodeset v(xdut.vctl) = 0.100627
 .nodeset v(xdut.vdac) = 0.100291
 .nodeset v(xdut.vmid) = 0.449458
@@ -29,19 +29,23 @@
 .nodeset v(xdut.xbias.ft) = 0.930393
 .nodeset v(xdut.xbias.fd) = 0.610174
 .nodeset v(xdut.xbias.fo) = 0.61201
-.nodeset v(xdut.xbias.ga) = 1.07234
-.nodeset v(xdut.xbias.gb) = 0.831009
-.nodeset v(xdut.xbias.da) = 0.513972
-.nodeset v(xdut.xbias.db) = 0.553379
-.nodeset v(xdut.xbias.xrs.rb) = 1.07179
-.nodeset v(xdut.xbias.ca) = 0.221733
-.nodeset v(xdut.xbias.gt) = 0.0654313
-.nodeset v(xdut.xbias.cb) = 0.189481
-.nodeset v(xdut.xbias.x) = 0.991795
-.nodeset v(xdut.xbias.gm) = 0.800527
+.nodeset v(xdut.xbias.ga) = 0.977726
+.nodeset v(xdut.xbias.gb) = 0.734187
+.nodeset v(xdut.xbias.da) = 0.425776
+.nodeset v(xdut.xbias.db) = 0.467642
+.nodeset v(xdut.xbias.xrs.rb) = 0.977178
+.nodeset v(xdut.xbias.ca) = 0.224376
+.nodeset v(xdut.xbias.gt) = 0.0680851
+.nodeset v(xdut.xbias.cb) = 0.186743
+.nodeset v(xdut.xbias.x) = 0.991929
+.nodeset v(xdut.xbias.gm) = 0.614975
+.nodeset v(xdut.xbias.s9) = 1.64943
+.nodeset v(xdut.xbias.s10) = 1.64977
+.nodeset v(xdut.xbias.xrg9.rb) = 1.79975
+.nodeset v(xdut.xbias.xrg10.rb) = 1.79975
 .nodeset v(xdut.xbias.q) = 0.538717
 .nodeset v(xdut.xbias.dp) = 0.54432
 .nodeset v(xdut.xbias.xrp.rb) = 0.543202
-.nodeset v(xdut.xbias.dt) = 0.309484
-.nodeset v(xdut.xbias.dd) = 0.686218
-.nodeset v(xdut.xbias.xrf.rb) = 0.904038
+.nodeset v(xdut.xbias.dt) = 0.30954
+.nodeset v(xdut.xbias.dd) = 0.686316
+.nodeset v(xdut.xbias.xrf.rb) = 0.904068

@@ -64,24 +64,41 @@ XCC    VREP   VSS    sky130_fd_pr__cap_mim_m3_1  W=16 L=16                      
 *--------------------------------------------------------------------
 * Span scaling g(T)
 *--------------------------------------------------------------------
+* An input-referred offset Vos of this stage puts g x Vos on VRET. The trim takes
+* it out at 27 C, but g runs from 0.45 at -40 C to 0 at 105 C, so what is left
+* at the ends is the change of g times Vos. The translinear loop and the current
+* sources refer their mismatch to the input about ten times magnified (the V-to-I
+* full scale, I x RS, against n kT/q), so those devices carry the area: with the
+* first sizes the VRET drift between 27 C and the ends had a sigma of 3.8 to
+* 4.7 mV under the kit's mismatch, now 1.4 to 1.7 mV (budget 3 mV).
 * linear V-to-I, about 1 uA peak into the diodes
-XMG5   GA     PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=2    W=6     nf=3  ad=1.16 as=1.16 pd=9.16 ps=9.16   $ about 1.9 uA each side
-XMG6   GB     PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=2    W=6     nf=3  ad=1.16 as=1.16 pd=9.16 ps=9.16
-XMG1   DA     VMID   GA     VDD  sky130_fd_pr__pfet_01v8_lvt L=1    W=8     nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16  $ lvt for headroom at VCTL = 0.80 V
-XMG2   DB     VCTL   GB     VDD  sky130_fd_pr__pfet_01v8_lvt L=1    W=8     nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16
+XMG5   GA     PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=6    W=18    nf=9  ad=2.9 as=2.9 pd=22.9 ps=22.9     $ about 1.9 uA each side; their difference times RS is an input offset, so 9 x the first area at the same W/L
+XMG6   GB     PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=6    W=18    nf=9  ad=2.9 as=2.9 pd=22.9 ps=22.9
+XMG1   DA     VMID   GA     VDD  sky130_fd_pr__pfet_01v8_lvt L=1    W=48    nf=12 ad=6.96  as=8.12  pd=51.48 ps=60.06  $ lvt for headroom at VCTL = 0.80 V; W=48 for the offset
+XMG2   DB     VCTL   GB     VDD  sky130_fd_pr__pfet_01v8_lvt L=1    W=48    nf=12 ad=6.96  as=8.12  pd=51.48 ps=60.06
 XRS    GA     GB     VSS  sky130_fd_pr__res_high_po  W=0.35 L=320                                             $ about 300 kohm degeneration
 
 * gain cell, output difference = I2 x input difference / 1.9 uA
-XMG3   DA     DA     VSS    VSS  sky130_fd_pr__nfet_01v8     L=1    W=20    nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74  $ weak inversion for the translinear loop
-XMG4   DB     DB     VSS    VSS  sky130_fd_pr__nfet_01v8     L=1    W=20    nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74
-XMG7   CA     DA     GT     VSS  sky130_fd_pr__nfet_01v8     L=1    W=20    nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74
-XMG8   CB     DB     GT     VSS  sky130_fd_pr__nfet_01v8     L=1    W=20    nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74
+* XMG7, XMG8 are 1.45 times as wide as XMG3, XMG4. That ratio sets GT, the drain
+* of the tail XMG11, which sits at the edge of triode at -40 C and so trims the
+* cold end of g(T): the first cut (equal widths of 20) had the same GT, equal
+* widths of 160 lowered it and put the span error at 4.6 % at -40 C.
+XMG3   DA     DA     VSS    VSS  sky130_fd_pr__nfet_01v8     L=1    W=140   nf=28 ad=20.3  as=21.75 pd=148.1 ps=158.7  $ weak inversion for the translinear loop
+XMG4   DB     DB     VSS    VSS  sky130_fd_pr__nfet_01v8     L=1    W=140   nf=28 ad=20.3  as=21.75 pd=148.1 ps=158.7
+XMG7   CA     DA     GT     VSS  sky130_fd_pr__nfet_01v8     L=1    W=205   nf=41 ad=30.45 as=30.45 pd=222.2 ps=222.2
+XMG8   CB     DB     GT     VSS  sky130_fd_pr__nfet_01v8     L=1    W=205   nf=41 ad=30.45 as=30.45 pd=222.2 ps=222.2
 * Cascodes hold both output drains near 0.2 V. Without them the drain difference
 * (X against GM) unbalanced the pair by 7 % at -40 C and moved VRET by 8 mV.
 XMG12  X      NB2    CA     VSS  sky130_fd_pr__nfet_01v8     L=0.5  W=20    nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74
 XMG13  GM     NB2    CB     VSS  sky130_fd_pr__nfet_01v8     L=0.5  W=20    nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74
-XMG9   GM     GM     VDD    VDD  sky130_fd_pr__pfet_01v8     L=4    W=20    nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74  $ L=4 for output resistance against supply
-XMG10  X      GM     VDD    VDD  sky130_fd_pr__pfet_01v8     L=4    W=20    nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74
+* The mirror is degenerated: 430 kohm drops 0.10 V at 27 C and 0.15 V at -40 C,
+* against n kT/q of about 35 mV, so a threshold step of it moves VRET 3.5 times
+* less per mV at 27 C than in the first cut's L=4 W=20 mirror. A mirror of larger
+* devices (W=40 L=4) did less and slowed the VRET step by 0.25 us at ss_cold.
+XMG9   GM     GM     S9     VDD  sky130_fd_pr__pfet_01v8     L=2    W=10    nf=2  ad=1.45  as=2.9   pd=10.58 ps=21.16
+XMG10  X      GM     S10    VDD  sky130_fd_pr__pfet_01v8     L=2    W=10    nf=2  ad=1.45  as=2.9   pd=10.58 ps=21.16
+XRG9   VDD    S9     VSS  sky130_fd_pr__res_high_po  W=0.35 L=430                                             $ about 430 kohm
+XRG10  VDD    S10    VSS  sky130_fd_pr__res_high_po  W=0.35 L=430
 XMG11  GT     Q      VSS    VSS  sky130_fd_pr__nfet_01v8     L=2    W=8     nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16  $ tail I2
 
 * I2 = I(XMT3) - 1.5 x I(XMT2), falls to zero near 105 C
@@ -100,6 +117,6 @@ XMD1   DD     VREP   DT     VSS  sky130_fd_pr__nfet_01v8     L=1    W=20    nf=4
 XMD2   VRET   X      DT     VSS  sky130_fd_pr__nfet_01v8     L=1    W=20    nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74
 XMD3   DD     DD     VDD    VDD  sky130_fd_pr__pfet_01v8     L=2    W=40    nf=8  ad=5.8   as=7.25  pd=42.32 ps=52.9   $ wide loads keep DD up at 1.62 V, -40 C
 XMD4   VRET   DD     VDD    VDD  sky130_fd_pr__pfet_01v8     L=2    W=40    nf=8  ad=5.8   as=7.25  pd=42.32 ps=52.9
-XRF    VRETS  X      VSS  sky130_fd_pr__res_high_po  W=0.35 L=421                                              $ about 420 kohm, sets g = 0.24 at 27 C
+XRF    VRETS  X      VSS  sky130_fd_pr__res_high_po  W=0.35 L=377.7                                            $ about 377 kohm, sets g = 0.246 at 27 C as before
 
 .ends arrsteer_bias

@@ -1228,6 +1228,287 @@ The model takes the DAC from its own simulation of the patched cell, so it
 follows the fault and still agrees with the transistors, and its trim
 error matches the ``trim`` bench's 15.25 deg with the patch.
 
+4.5 VRET drift under mismatch
+-----------------------------
+
+The trim at 27 C, 1.8 V takes out each part's VRET centre, but not its
+change with temperature and supply. The ``bias`` bench prints that change
+as ``track_drift_<T>_<VDD>_mv``; over 20 mismatch samples at tt its sigma
+was 3.8 to 4.4 mV at the four ends, against the 3 mV tracking budget.
+
+4.5.1 Method
+~~~~~~~~~~~~
+
+The samples were run with a scratch configuration under ``build/work/``
+(not committed) that includes ``signoff/arrsteer.toml`` and adds one row
+on ``bias.track_drift_max_mv`` with ``samples = 20``, as
+``signoff sim build/work/bias_mc.toml bias --corner CORNER --samples 20 -j 3``;
+the sigma at each end was read from the 20 logs. In the kit's models that
+signoff includes, the mismatch of a MOS is a threshold shift alone
+(``delvto``, sigma A / sqrt(W L), with A = 3.36 mV um for nfet_01v8,
+5.86 for pfet_01v8 and 10.9 for pfet_01v8_lvt), and that of a
+res_high_po is its sheet resistance (2.06 % um). There is no current-factor
+mismatch.
+
+The devices that set the drift were found by a per-device sensitivity: in
+a one-instance copy of the bench's main instance (VCTL = VMID, the five
+conditions 27 C 1.8 V and the four ends), each MOS in turn got a gate
+source of plus and minus its own kit sigma, and each resistor its length
+changed by its sigma. The root sum of squares over the devices gave 3.84,
+3.86, 4.59 and 4.65 mV at -40 C 1.62 V, -40 C 1.98 V, 105 C 1.62 V and
+105 C 1.98 V, against 3.79, 3.80, 4.36 and 4.41 mV from the 20 samples.
+The same copy run with the kit's mismatch on and seeds 1 to 20 gives the
+bench's samples exactly (the bias instance draws first in both), so it
+was used for each step below. The groups are given in the following
+table (mV, tt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 14 14 14
+
+   * - Devices
+     - VRET at 27 C, sigma
+     - Drift to -40 C, 1.62 V
+     - Drift to 105 C, 1.98 V
+     - Same, final cell
+   * - XMG3, XMG4, XMG7, XMG8 (translinear loop)
+     - 3.63
+     - 2.67
+     - 3.46
+     - 1.14
+   * - XMG5, XMG6 (V-to-I current sources)
+     - 2.53
+     - 2.09
+     - 2.41
+     - 0.74
+   * - XMG9, XMG10 (output mirror)
+     - 1.52
+     - 1.25
+     - 1.44
+     - 0.73
+   * - XMG1, XMG2 (V-to-I inputs)
+     - 1.37
+     - 1.11
+     - 1.31
+     - 0.54
+   * - every other device (reference, replica, follower, driver)
+     - 14.80
+     - 0.68
+     - 0.24
+     - 0.29
+
+The replica, the follower and the driver set most of the 27 C offset, but
+their offsets hardly change with temperature, so the trim takes them out.
+The drift is the g(T) stage's: its input-referred offset Vos puts g x Vos
+on VRET, and g runs from 0.45 at -40 C to 0 at 105 C. The translinear
+loop, the current sources and the mirror refer their threshold mismatch to
+the input about ten times magnified, because the V-to-I stage's full
+scale, 1.9 uA x 300 kohm, is compared with n kT/q in the loop. Each
+device's drift at 105 C is very nearly minus its 27 C offset, as g x Vos
+with g going to zero predicts.
+
+4.5.2 Steps
+~~~~~~~~~~~
+
+Each step is given in the following table with the sigma of the drift at
+the four ends (tt, seeds 1 to 20, the one-instance copy, which equals
+the bench). XRF was set again at each step for g = 0.2463 at tt, 27 C,
+1.8 V, the first cut's value, and the span error is the bench's
+``span_err_max_pct`` at tt, ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 24 18 14
+
+   * - Step
+     - Drift sigma (mV), -40/1.62, -40/1.98, 105/1.62, 105/1.98
+     - Span error (%), tt, ss_cold, ff_hot
+     - VRET step, ss_cold, -40 C (us)
+   * - First cut
+     - 3.79, 3.80, 4.37, 4.42
+     - 1.20, 2.42, 2.83
+     - 1.29
+   * - Loop W 80, inputs W 32, sources L 4 W 12, mirror W 40
+     - 1.88, 1.77, 2.14, 2.17
+     - 3.94, 2.84, 5.02
+     -
+   * - Sources L 6 W 18, mirror back to W 20 L 4 with 430 kohm in each source
+     - 1.41, 1.50, 1.57, 1.58
+     - 4.09, 3.07, 5.13
+     -
+   * - Loop W 160, inputs W 48
+     - 1.14, 1.19, 1.27, 1.28
+     - 4.55, 3.50, 5.63
+     -
+   * - Loop W 140 : 205 (ratio 1.45)
+     - 1.29, 1.33, 1.27, 1.28
+     - 1.17, 2.35, 2.03
+     - 1.54
+   * - Mirror W 10 L 2 with its 430 kohm (final)
+     - 1.31, 1.33, 1.41, 1.42
+     - 1.17, 2.35, 2.03
+     - 1.35
+
+Larger loop devices moved the span error at -40 C. The tail XMG11 sits at
+the edge of triode at -40 C (its drain GT is 35 mV there), and that trims
+the cold end of g(T); wider loop devices in deeper weak inversion lowered
+GT and g at -40 C. Making XMG7, XMG8 wider than XMG3, XMG4 raises GT by
+n kT/q ln(ratio): a ratio of 2 gave -2.7 % at -40 C and a ratio of 4 gave
+-6.9 %, and 1.45 restores the first cut's shape. The larger devices then
+slowed the VRET step at ss_cold, -40 C by 0.25 us: 0.16 us of it came
+from the mirror of W 20 L 4 with its resistors (a plain W 40 L 4 mirror
+was as slow), 0.09 us from the loop. The mirror became a small W 10 L 2
+pair, whose mismatch the 430 kohm degeneration (0.10 V at 27 C, 0.15 V at
+-40 C) still holds down.
+
+Two other arrangements were tried and left. A smaller degeneration of the
+V-to-I stage (XRS 160 or 213 um, with XRF set again) would shrink every
+magnified term at once, but it changed the shape of g(T) and put the span
+error at 6 to 8 % at -40 C. A resistor of 600 um in the mirror put the span
+error at 3.1 to 3.5 % through headroom at -40 C, 1.62 V.
+
+4.5.3 Results
+~~~~~~~~~~~~~
+
+The final cell's drift over 20 mismatch samples of the ``bias`` bench
+(``signoff sim build/work/bias_mc.toml bias --corner CORNER --samples 20``,
+schematic) is given in the following table, in mV. The first cut's
+figures at ss_cold and ff_hot come from the one-instance copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Drift sigma (mV)
+     - -40 C, 1.62 V
+     - -40 C, 1.98 V
+     - 105 C, 1.62 V
+     - 105 C, 1.98 V
+   * - tt, first cut
+     - 3.79
+     - 3.80
+     - 4.36
+     - 4.41
+   * - tt, final
+     - 1.33
+     - 1.35
+     - 1.41
+     - 1.42
+   * - ss_cold, first cut
+     - 3.72
+     - 3.72
+     - 4.47
+     - 4.53
+   * - ss_cold, final
+     - 1.31
+     - 1.34
+     - 1.46
+     - 1.46
+   * - ff_hot, first cut
+     - 3.88
+     - 3.86
+     - 4.42
+     - 4.48
+   * - ff_hot, final
+     - 1.40
+     - 1.39
+     - 1.67
+     - 1.71
+
+The other figures of the block on the final cell, nominal (no mismatch),
+loads extracted for settle, are given in the following table, with the
+first cut's in brackets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - bias: span_err_max_pct (%)
+     - 1.17 (1.20)
+     - 2.35 (2.41)
+     - 2.03 (2.83)
+   * - bias: VRET - VMID less the C-V centre, 27 C, 1.8 V (mV)
+     - 28.53 (28.42)
+     - 23.10 (22.99)
+     - 35.71 (35.61)
+   * - bias: largest change of that centre at any of the 24 conditions (mV)
+     - 0.14
+     - 0.14
+     - 0.14
+   * - bias: VRET headroom, -40 C, 1.62 V (V)
+     - 0.41 (0.41)
+     - 0.40 (0.39)
+     - 0.43 (0.43)
+   * - bias: VRET step settling, worst of 27, -40, 105 C (us)
+     - 1.15 (1.09)
+     - 1.35 (1.29)
+     - 0.99 (0.95)
+   * - settle: t_settle_us
+     - 0.86 (0.89)
+     - 1.45 (1.38)
+     - 0.69 (0.73)
+   * - stb: pm_min_deg
+     - 79.5 (78.1)
+     - 80.5 (79.2)
+     - 79.1 (77.6)
+   * - startup: t_start_us
+     - 1.78 (2.01)
+     - 3.04 (3.22)
+     - 1.25 (1.47)
+   * - idd: total_ua (row at tt only)
+     - 162.1 (162.5)
+     -
+     -
+
+At the swapped passive corners of section 4.2 the span error is 3.07 %
+(ss, res and cap low) and 3.13 % (ff, res and cap high), against 3.20 and
+3.10 % before. The span factor's own spread under mismatch is set by the
+I2 cell (XMP2, XMT1, XMT3 first) and moved little: the same sensitivity
+gives a sigma of g at 27 C of 0.0400 before and 0.0415 now, and 60 paired
+seeds of the one-instance copy (the new resistors drawn last, so that
+every other device gets the same draw) gave 0.042 and 0.044, with the
+worst span error of a sample at 4.8 and 5.1 % on average. No row judges
+the span under mismatch; the 20 bench samples reach 15 % at worst.
+
+The ``trim`` bench at tt on the final cell (nominal, loads extracted)
+gives 1.19, 1.32, 1.92, 3.55 and 1.39 deg RMS at 27 C 1.8 V, -40 C 1.62 V,
+105 C 1.62 V, -40 C 1.98 V and 105 C 1.98 V, worst 3.55 deg against 4.61
+deg before, in centring state 3 as before.
+
+The ``model`` bench at tt on the final cell
+(``signoff sim signoff/arrsteer.toml model --corner tt -j 1``) gives the
+following, against the sign-off run of the first cut in brackets:
+trim_yield 0.440 (0.515), trim_yield_vret_only 0.440 (0.515),
+trim_yield_dac_only 0.855 (0.740), trim_yield_buffer_only 0.495 (0.575),
+trim_yield_varactors_only 0.925 (0.785), model_trim_rms_deg 3.26 (2.96)
+and agree_deg 0.36 (0.21). Its VR0 spread from ``control_mismatch.sp`` is
+13.1 mV at 27 C (13.3) and 1.1 to 1.5 mV for the change to an end (3.6 to
+4.5). The yield did not rise, for two reasons that a one-off replay of
+both finished runs (the product's trim on each model, 200 draws, with
+chosen parameters of the spread kept) shows:
+
+* The model's nominal trim error rose from 2.96 to 3.26 deg (the near-tie
+  of section 6.3), closer to the 4 deg of the yield, while the ``trim``
+  bench on the transistors fell from 4.61 to 3.55 deg.
+* With the VR0 spread alone, its drift to the ends alone gives a yield of
+  0.795 before and 0.970 now, but its 27 C offset alone (the same offset
+  at every condition) gives 0.610 and 0.535: the trim does not take out a
+  13 mV offset of the centre in the model, because it moves the C-V
+  transition against the codes and the curve's own change with
+  temperature differs there. The span factor g, in the same group, gave
+  0.695 and 0.420 alone; its spread is nearly the same by sensitivity
+  (above), and the model's 20 samples of it are a different draw.
+
+The next lever on the yield is therefore the 27 C offset of VR0, 14.8 mV
+sigma by sensitivity, set by the replica current source XMP4 (7.2 mV),
+the follower pair XMF1, XMF2 (6.3 mV each), its mirror XMF4 and the sink
+XMK (5.7 and 5.8 mV) and the tail XMP5, XMP5B (2.9 mV each), each of
+them 4 square micrometres of gate.
+
 5 Drawn loads
 =============
 
