@@ -49,18 +49,18 @@ vinj2   inj2    0       dc 0 ac 0
 *--------------------------------------------------------------------
 vcvs    cvs     0       dc 0.4495 ac 0
 vcvg    cvg     0       dc 1.0
-xcv     cvs cvg cvs 0 sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xcv     cvs cvg cvs 0 sky130_fd_pr__nfet_01v8 L=0.55 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 *--------------------------------------------------------------------
 * VRET load: six varactors and two bypass MIMs
 *--------------------------------------------------------------------
 .subckt varload g rf vss
-xv1 rf g rf vss sky130_fd_pr__nfet_01v8 L=0.5 W=250 nf=50 ad=36.25 as=37.7 pd=264.5 ps=275.1
-xv2 rf g rf vss sky130_fd_pr__nfet_01v8 L=0.5 W=250 nf=50 ad=36.25 as=37.7 pd=264.5 ps=275.1
-xv3 rf g rf vss sky130_fd_pr__nfet_01v8 L=0.5 W=250 nf=50 ad=36.25 as=37.7 pd=264.5 ps=275.1
-xv4 rf g rf vss sky130_fd_pr__nfet_01v8 L=0.5 W=250 nf=50 ad=36.25 as=37.7 pd=264.5 ps=275.1
-xv5 rf g rf vss sky130_fd_pr__nfet_01v8 L=0.5 W=250 nf=50 ad=36.25 as=37.7 pd=264.5 ps=275.1
-xv6 rf g rf vss sky130_fd_pr__nfet_01v8 L=0.5 W=250 nf=50 ad=36.25 as=37.7 pd=264.5 ps=275.1
+xv1 rf g rf vss sky130_fd_pr__nfet_01v8 L=0.55 W=230 nf=46 ad=33.35 as=34.68 pd=243.34 ps=253.09
+xv2 rf g rf vss sky130_fd_pr__nfet_01v8 L=0.55 W=230 nf=46 ad=33.35 as=34.68 pd=243.34 ps=253.09
+xv3 rf g rf vss sky130_fd_pr__nfet_01v8 L=0.55 W=230 nf=46 ad=33.35 as=34.68 pd=243.34 ps=253.09
+xv4 rf g rf vss sky130_fd_pr__nfet_01v8 L=0.55 W=230 nf=46 ad=33.35 as=34.68 pd=243.34 ps=253.09
+xv5 rf g rf vss sky130_fd_pr__nfet_01v8 L=0.55 W=230 nf=46 ad=33.35 as=34.68 pd=243.34 ps=253.09
+xv6 rf g rf vss sky130_fd_pr__nfet_01v8 L=0.55 W=230 nf=46 ad=33.35 as=34.68 pd=243.34 ps=253.09
 xc1 g vss sky130_fd_pr__cap_mim_m3_1 W=86 L=86
 xc2 g vss sky130_fd_pr__cap_mim_m3_1 W=86 L=86
 .ends varload

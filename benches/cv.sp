@@ -2,7 +2,7 @@ arrsteer cv: varactor C-V width, centre and Q at three temperatures
 *--------------------------------------------------------------------
 * cv.sp   varactor unit C-V and Q against temperature
 *--------------------------------------------------------------------
-* Two-finger slice of the load varactor (L = 0.5 um, W = 10 um, the
+* Two-finger slice of the load varactor (L = 0.55 um, W = 10 um, the
 * load's diffusion per finger), source and drain
 * on the RF node at VSB = 0.45 V, gate swept. C and Q come from a
 * 2.45 GHz small-signal run of the kit model, which is quasi-static,
@@ -18,13 +18,13 @@ Rsb  nsb nrf 1meg
 Vac  nac 0 dc 0 ac 1
 Cac  nac nrf 1
 Vg   ng 0 {vsb+vgs}
-XV1  nrf ng nrf 0 sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=2 ad=1.45 as=1.51 pd=0.58 ps=1.0
+XV1  nrf ng nrf 0 sky130_fd_pr__nfet_01v8 L=0.55 W=10 nf=2 ad=1.45 as=1.51 pd=0.58 ps=1.0
 
 * conductance twin
 Vgd  ngd 0 {vsb+vgs}
 Vsd  nsd 0 {vsb}
 Vds  ndd nsd 1m
-XV2  ndd ngd nsd 0 sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=2 ad=1.45 as=1.51 pd=0.58 ps=1.0
+XV2  ndd ngd nsd 0 sky130_fd_pr__nfet_01v8 L=0.55 W=10 nf=2 ad=1.45 as=1.51 pd=0.58 ps=1.0
 
 Vdd  nvdd 0 {vdd}
 

@@ -44,21 +44,24 @@ XMP3   IBUF   PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=2    W=16    nf=8  
 *--------------------------------------------------------------------
 * Threshold replica and VMID follower
 *--------------------------------------------------------------------
-XMP4   VREP   PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=2    W=2     nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58   $ about 0.6 uA replica current, one unit
+XMP4   VREP   PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=4    W=4     nf=2  ad=0.58 as=1.16 pd=4.58 ps=9.16   $ about 0.6 uA replica current, one unit; L=4 W=4 for its share of the 27 C VRET offset
 * Replica at about 0.013 uA/um. With the beta current's own drift this density follows
 * the varactor C-V centre's temperature slope (within 1 mV at tt and 1.8 V, -40 to 105 C).
-XMR    VREP   VREP   VREPL  VSS  sky130_fd_pr__nfet_01v8   L=0.5  W=60    nf=12 ad=8.7 as=10.1 pd=63.48 ps=74.06
+XMR    VREP   VREP   VREPL  VSS  sky130_fd_pr__nfet_01v8   L=0.55 W=66    nf=12 ad=9.57 as=11.1 pd=69.48 ps=81.06  $ the varactor's L
 
-XMP5   FT     PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=2    W=2     nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58   $ tail of two units, each half matches the replica
-XMP5B  FT     PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=2    W=2     nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMF1   FD     VREPLS FT     FT   sky130_fd_pr__pfet_01v8_lvt L=1    W=4     nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
-XMF2   FO     VMID   FT     FT   sky130_fd_pr__pfet_01v8_lvt L=1    W=4     nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58   $ VMID sensed at this gate only
-XMF3   FD     FD     VSS    VSS  sky130_fd_pr__nfet_01v8     L=2    W=2     nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMF4   FO     FO     VSS    VSS  sky130_fd_pr__nfet_01v8     L=2    W=2     nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMP5   FT     PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=4    W=4     nf=2  ad=0.58 as=1.16 pd=4.58 ps=9.16   $ tail of two units, each half matches the replica
+XMP5B  FT     PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=4    W=4     nf=2  ad=0.58 as=1.16 pd=4.58 ps=9.16
+* The follower's pair, tail and diodes set most of the 27 C VRET offset. At L=2
+* W=2 (pair W=4) it was 13 mV sigma and left the trim a C-V centre that moves
+* against the codes; these sizes halve it.
+XMF1   FD     VREPLS FT     FT   sky130_fd_pr__pfet_01v8_lvt L=1    W=16    nf=4  ad=2.32  as=3.48  pd=18.32 ps=27.48
+XMF2   FO     VMID   FT     FT   sky130_fd_pr__pfet_01v8_lvt L=1    W=16    nf=4  ad=2.32  as=3.48  pd=18.32 ps=27.48   $ VMID sensed at this gate only
+XMF3   FD     FD     VSS    VSS  sky130_fd_pr__nfet_01v8     L=4    W=4     nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMF4   FO     FO     VSS    VSS  sky130_fd_pr__nfet_01v8     L=4    W=4     nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
 * The replica's gate node already integrates the sink's error current, so the pair
 * works into diodes and the sink is a plain mirror. A high-gain load here made a
 * second integrator and left the loop with 5 deg of margin.
-XMK    VREPL  FO     VSS    VSS  sky130_fd_pr__nfet_01v8   L=2    W=2     nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58   $ equal to XMF4, sinks the replica current at balance
+XMK    VREPL  FO     VSS    VSS  sky130_fd_pr__nfet_01v8   L=4    W=4     nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58   $ equal to XMF4, sinks the replica current at balance
 XCC    VREP   VSS    sky130_fd_pr__cap_mim_m3_1  W=16 L=16                                                    $ 0.5 pF, follower crossover under 1 MHz
 
 *--------------------------------------------------------------------
