@@ -1509,6 +1509,48 @@ the follower pair XMF1, XMF2 (6.3 mV each), its mirror XMF4 and the sink
 XMK (5.7 and 5.8 mV) and the tail XMP5, XMP5B (2.9 mV each), each of
 them 4 square micrometres of gate.
 
+4.5.4 Follower and replica
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two changes followed. The replica XMR was still at the first varactor's
+L of 0.5 um when the loads moved to 0.55 um (section 5.5), and at
+L = 0.55 um the varactor's C-V centre sits 11.7 mV lower at 27 C and
+7.2 mV lower at -40 C (``cv`` copy at tt). XMR is now L = 0.55 um at the
+same W/L (W = 66 um), and the ``bias``, ``cv`` and ``startup`` benches
+use the new unit. Then the five small devices that set the 27 C offset
+were enlarged: the follower pair XMF1, XMF2 from W = 4 to 16 um (L = 1),
+and the replica source XMP4, the tail XMP5, XMP5B, the diodes XMF3,
+XMF4 and the sink XMK from L = 2, W = 2 to L = 4, W = 4. The ``model``
+bench at tt (``signoff sim signoff/arrsteer.toml model --corner tt``,
+loads extracted, after the trim rule of section 6.7) gives the
+following for each step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Cell
+     - VR0 sigma, 27 C
+     - VR0 drift sigma, worst end
+     - trim_yield
+     - yield_6deg
+   * - g(T) stage of 4.5.2, XMR at L = 0.55 um
+     - 13.1 mV
+     - 1.54 mV
+     - 0.575
+     - 0.935
+   * - and the larger follower, replica source and sink
+     - 6.2 mV
+     - 1.55 mV
+     - 0.670
+     - 0.980
+
+The larger follower moved the nominal VRET centre by 4.5 mV (``bias`` at
+tt, track_err_27c_1v80_mv 31.97 against 36.44 mV), which is well inside
+the part-to-part spread that the trim already takes. Its loop margin is
+96 to 98 deg at tt and the start-up at ss_cold is 2.99 us (``stb`` and
+``startup`` at ss_cold before the sign-off run).
+
 5 Drawn loads
 =============
 
@@ -1542,11 +1584,12 @@ Each load is placed as follows, from the axis outwards.
      - cap_mim_m3_1, 33.5 x 33.5 um. The bottom plate (met3) is PA and the
        top plate (met4) is joined to the A1 resistor head by a met1 to met4 stack.
    * - Varactors
-     - Three arrays of 50 fingers (W = 5 um, L = 0.5 um) stacked on shared
+     - Three arrays of 46 fingers (W = 5 um, L = 0.55 um) stacked on shared
        tap strips: two at A2V below, one at A1V on top. Every gate is
        contacted at both ends, a dummy poly finger tied to VRET is placed at
        each end of every array, and each array sits in its own p+ tap ring.
-       Source-drain strips are joined by a met2 sheet over the array.
+       Source-drain strips are joined by a met2 sheet over the array, and
+       their met1 stops 1 um short of each diffusion end (section 5.5).
    * - VRET bypass
      - Three 50 x 50 um cap_mim_m3_1 in a row above the load, on one met3
        sheet (VSS) shared by both loads, top plates bridged in met4 (VRET).
@@ -1739,6 +1782,94 @@ B1V and B2V agree with A1V and A2V within 0.2. The capacitance at A1V at
 27 C is 351.9 fF (dep) and 1281.3 fF (inv) extracted, against 315.8 fF and
 1245.2 fF for the schematic varactor, the difference being the wiring.
 
+5.5 Range at ss_cold
+--------------------
+
+The first drawn loads gave 242.1 deg at ss_cold, 2.1 deg clear of the
+specification's 240 deg and 13 deg under the 255 deg budget, and the 20
+mismatch samples of the return-loss row at ss_cold gave 237.8 to
+246.0 deg (sigma 2.3 deg), 4 of them under 240 deg. The range was raised
+in the steps of the following table. Unless a run folder is named, a
+figure comes from a reduced copy of the ``sp`` deck (each corner's trim
+state held, 17 codes, 3 frequencies, in ``build/work/fast/``), which
+reproduced the full bench's baseline within 0.02 deg. Those are design
+sweeps, and the kept design was run on the full bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 14 18 18
+
+   * - #
+     - Attempt
+     - View
+     - Range at ss_cold
+     - Loss at ff_hot
+   * - 0
+     - First drawn loads (``sp`` at ss_cold, full bench)
+     - extracted
+     - 242.1 deg
+     - 6.51 dB
+   * - 1
+     - Diagnostic: the varactor nets' wiring to VRET removed from the
+       netlist; the DC block's PA to A1 wiring removed; schematic loads
+     - extracted, schematic
+     - 251.8, 244.0, 254.2 deg
+     -
+   * - 2
+     - Source-drain met1 held 1 um back from each diffusion end (li carries
+       the last micron); met2 sheet moved to met3 tried and dropped
+     - extracted caps
+     - about +3 deg (204 to 147 fF off the six arrays)
+     - no change
+   * - 3
+     - Varactor L of 0.55, 0.6 and 0.7 um
+     - schematic
+     - 261.2, 267.9, 276.6 deg
+     - 6.81, 7.07 dB, not run
+   * - 4
+     - L = 0.55 um with 46 fingers and attempt 2 (kept)
+     - extracted
+     - 253.3 deg
+     - 6.77 dB
+   * - 5
+     - Attempt 4 with a 4.90 nH section coil
+     - extracted
+     - 255.6 deg
+     - 6.87 dB
+   * - 6
+     - Attempt 4 with a 32.5 um DC block
+     - extracted
+     - 255.9 deg
+     - 6.86 dB
+   * - 7
+     - Finger width 2.5, 5 and 10 um at L = 0.55 um
+     - schematic
+     -
+     - 6.84 to 6.87 dB
+   * - 8
+     - A1 at L = 0.5 um, A2 at L = 0.55 um
+     - schematic
+     - 261.8 deg
+     - 6.84 dB
+
+The wiring beside the varactors (32 and 64 fF) was worth 9.7 deg and the
+DC block's wiring 1.9 deg. Past the layout's own gain, every lever (the
+varactor's L, the section coil, the DC block) trades range at ss_cold for
+loss at ff_hot at about 24 to 33 deg per dB, because the ff_hot loss
+peaks at code 41 and 2.40 GHz, where the channel resistance of A2 is
+highest. Reaching 255 deg would cost about 0.07 dB at ff_hot, and 6.7 dB at
+ff_hot about 2 deg of range, so the design stays between the two at
+L = 0.55 um (attempt 4). The 255 deg budget is therefore missed by
+1.8 deg on the nominal part, and the range holds in every mismatch sample
+(section 2). The channel-resistance estimate of the top cell was derived
+again for the new unit from a copy of the ``cv`` bench at tt (2.26 ohm
+for A1, centre 0.495 V, h 0.188, -1.02 mV/K, ratio 4.91), and the trim's
+measurement codes were remade (``make trim-codes``).
+
+Magic counts 96.7 fF of met4 to met3 coupling inside each DC block, where
+the MIM's own plate lies between them. That term costs about 1.9 deg at
+ss_cold and is kept in the signed-off netlist.
+
 6 Model
 =======
 
@@ -1875,7 +2006,9 @@ with a predicted 27 C error within 0.01 deg of the other table. The table
 that starts at code 0 gives 4.78 deg at -40 C, 1.98 V on the model and
 4.61 deg on the transistors; the one that starts at code 12 gives 2.96 and
 3.19 deg. The error at the ends therefore depends on a near-tie that the
-27 C measurement cannot settle.
+27 C measurement cannot settle. These are figures of the first cut under
+the old rule. The rule of section 6.7 settles the tie, and the final
+design's agreement is in section 2.
 
 6.4 Trim yield
 --------------
@@ -1918,9 +2051,9 @@ extracted varactor fingers, read by a one-off script from its logs).
 
 Each of 200 draws (seed 1) is trimmed with the product's trim on the
 model's 27 C, 1.8 V measurement in all eight states, and its worst RMS
-error at the four ends is compared with 4 deg. The results are given in the
-following table, with the yield of each group of mismatch alone (same
-sign-off run).
+error at the four ends is compared with 4 deg. The results of the first
+cut, under the trim rule of that time, are given in the following table,
+with the yield of each group of mismatch alone (its sign-off run).
 
 .. list-table::
    :header-rows: 1
@@ -1962,7 +2095,8 @@ one half at every corner. At tt a second effect adds to it: even the DAC's
 0.3 mV of weight spread moves a quarter of the draws from the 3.0 deg table
 to the 4.8 deg one of section 6.3. A replica whose offset does not drift,
 and a trim that chooses between near-equal tables by a rule that holds at
-the ends, are the two remedies. Neither was tried.
+the ends, are the two remedies. They are sections 4.5 and 6.7, and the
+yield of the final design is in section 6.8.
 
 6.5 Phase noise
 ---------------
@@ -2114,6 +2248,122 @@ the VRET noise couples into A1 through the varactor against the 42.75 kohm
 bias resistor. Summing separate PSDs would understate S_phi by 25 % there.
 At code 0, A1 is noisier at 1 MHz (91 nV/sqrt(Hz)) than VCTL itself
 (42 nV/sqrt(Hz)) for the same reason.
+
+6.7 Trim rule between near-equal tables
+---------------------------------------
+
+The trim first fits the part's 27 C phases and gives every code of the
+fitted span a table, with state 0 at that code and every other state at
+the code nearest its target. Before this rule it kept the table of the
+smallest predicted 27 C error, and near-equal tables could differ by
+almost 2 deg at the ends (section 6.3). ``arrsteer.trim.choose`` now also
+scores each table by its worst predicted RMS over what the 27 C
+measurement cannot see:
+
+* the curve slid by one code either way, which is the C-V centre's
+  movement between 27 C and -40 C, 1.98 V in the model of the design
+  (0.90 to 1.0 code at tt, ss_cold and ff_hot);
+* the curve stretched by 2.5 % either way about code 31.5, where VCTL
+  equals VMID, which is what the span factor's 3 % budget allows;
+* the interpolation error between measured codes, a tenth of the fitted
+  curve's departure from the chord between its measured neighbours (the
+  median found for a logistic C-V and for the model's curves).
+
+Slide and stretch are taken to first order from the fitted slopes, in all
+four sign combinations, and the interpolation errors are added in
+quadrature. Among the tables whose 27 C error is within 1 deg of the best,
+the smallest worst score wins, then the smaller 27 C error, then the
+lower codes, so the choice does not depend on the order in which the
+tables are offered. The tester's phase resolution adds the same amount to
+every table, so it does not enter the choice. The same functions take
+any list of targets, so the sixteen-state table can use them.
+
+The constants were chosen on the model's first set of draws (seed 1) of
+the first cut, so the figures below flatter the rule, and a second set
+(seed 2) was run as a check. The figures come from the ``model`` runs of
+the first cut at each corner, replayed with each rule by a one-off script
+(``python3 benches/model_bench.py --from`` folders, model, loads
+extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure, old rule and new rule
+     - tt
+     - ss_cold
+     - ff_hot
+   * - trim_yield (4 deg), seed 1
+     - 0.515, 0.660
+     - 0.520, 0.620
+     - 0.465, 0.655
+   * - share within 6 deg, seed 1
+     - 0.805, 0.945
+     - 0.825, 0.910
+     - 0.760, 0.935
+   * - share within 6 deg, seed 2
+     - 0.855, 0.945
+     - 0.895, 0.955
+     - 0.835, 0.965
+   * - 95th percentile of the worst-end RMS, seed 1
+     - 7.95, 6.05 deg
+     - 7.36, 6.38 deg
+     - 8.54, 6.11 deg
+   * - mean 27 C error of the draws, seed 1
+     - 1.25, 1.60 deg
+     - 1.07, 1.43 deg
+     - 1.08, 1.48 deg
+
+The rule costs 0.3 to 0.4 deg of 27 C error on average, and it makes the
+DAC, buffer and varactor groups harmless on their own (yield 1.000 at
+every corner). On the transistors of the first cut (``trim`` at each
+corner, the post script replayed with each rule on the same run) the worst
+end went from 4.61 to 3.40 deg at tt, from 3.14 to 3.35 deg at ss_cold
+and from 3.41 to 3.31 deg at ff_hot. The model and the transistors then
+pick the same table at tt. A wider window than 1 deg gained at most 0.02
+in the share within 6 deg and let a draw's 27 C error pass 3 deg. A first
+cut of the rule that slid the curve by the 3 mV tracking budget alone
+(0.27 code) did no better than the old rule.
+
+6.8 Yield of the final design
+-----------------------------
+
+The ``model`` bench of the last ``.ci/run`` on a clean clone (loads
+extracted, other blocks schematic, 200 draws, seed 1) gives the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - yield_6deg (own row, aim 0.99)
+     - 0.980
+     - 0.985
+     - 0.960
+   * - trim_yield (stretch, 0.95)
+     - 0.670
+     - 0.735
+     - 0.620
+   * - 95th percentile of the worst-end RMS
+     - 5.24 deg
+     - 5.01 deg
+     - 5.70 deg
+   * - VR0 sigma at 27 C, and its drift sigma to the worst end
+     - 6.15, 1.55 mV
+     - 6.17, 1.57 mV
+     - 6.17, 1.57 mV
+
+The ``trim`` bench with 4 seeded mismatch samples at tt, run once outside
+CI (a scratch configuration with one sample row on ``trim``, loads
+extracted), gave a worst-end RMS of 2.38 to 4.70 deg, all 4 within 6 deg,
+against the model's median and 95th percentile of about 3.4 and 5.2 deg.
+Four samples check the spread's size only, not its tail. The share within
+6 deg misses its 0.99 aim by 0.005 to 0.03 and stands in
+``signoff/pending``. What is left is the VR0 offset at 27 C and the span
+factor's spread under mismatch.
 
 7 Recorded variant runs
 =======================
@@ -2324,6 +2574,29 @@ are listed below.
    the agreement at tt went from 0.35 deg (``signoff sim`` of ``model`` at
    tt) to 0.21 deg (the sign-off run), so the model keeps its equations
    alone.
+#. **Lower drift, lower yield.** The g(T) stage of section 4.5 cut the
+   VRET drift to the ends from 3.6 to 4.5 mV to 1.1 to 1.5 mV (model),
+   yet the model's trim yield at tt fell from 0.515 to 0.440. The 13 mV
+   offset of the VRET centre at 27 C moves the C-V transition against the
+   codes, and the trim cannot take that out. The follower, replica source
+   and sink were enlarged to halve it (section 4.5.4).
+#. **Span error from wider loop devices.** Equal translinear devices of
+   W = 160 um lowered the drain of the g(T) tail, which sits at the edge
+   of triode at -40 C, and put the span error at 4.6 % there. XMG7, XMG8
+   are 1.45 times as wide as XMG3, XMG4, which restores that drain.
+#. **Replica left at the old L.** The loads moved to L = 0.55 um while the
+   replica stayed at 0.5 um, which put the varactor's C-V centre 11.7 mV
+   under the replica's at 27 C and 4.5 mV of drift between 27 C and
+   -40 C. The replica is at L = 0.55 um, as are the benches' varactor
+   units.
+#. **A slide of the tracking budget alone did not steer the trim.** The
+   first cut of the rule of section 6.7 slid the curve by 0.27 code (the
+   3 mV budget) and left the yield at tt unchanged (0.525), because the
+   model's real slide is about one code. The rule slides by one code.
+#. **Model bench refused a stale extraction.** After the loads changed,
+   a run without ``make extract`` stopped with "not an extraction of this
+   cell", which is signoff's comparison of the extracted devices with the
+   schematic. The extraction was made again.
 
 9 Open items
 ============

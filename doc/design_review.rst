@@ -258,3 +258,55 @@ following table. The figures named here are in the design notes, sections
      - minor
      - Every fact is stated in the project's own terms.
      - Reading of ``doc/design_notes.rst``.
+
+5 Review of the signed-off macro
+================================
+
+The signed-off macro was read again as netlists, and its sign-off run was
+read sample by sample: the model's trimmed error per draw, the range that
+each mismatch sample of ``sp`` prints, and ``sp`` at six more conditions
+inside the specification's ranges with the loads extracted. The cases and
+their status are given in the following table. The figures named here are
+in the design notes, sections 2, 4.5, 5.5 and 6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - E1
+     - In the model's 200 mismatch draws only 0.805 (tt), 0.825
+       (ss_cold) and 0.760 (ff_hot) of the parts held the eleven states
+       within 6 deg at every end, and the ``trim`` bench with 12 seeded
+       samples at tt had 3 of 12 over 6 deg. The VRET centre drifted 3.6
+       to 4.5 mV sigma against the 3 mV budget, and near-equal trim tables
+       split at the ends.
+     - serious, trim_rms for the population
+     - A g(T) stage with a fifth of the drift (1.1 to 1.5 mV), a follower
+       with half the 27 C offset, and a trim that prefers the table whose
+       error changes least when the curve slides and stretches. The share
+       within 6 deg is now 0.980 at tt, 0.985 at ss_cold and 0.960 at ff_hot (model), short of the 0.99 aim, and it
+       stands in ``signoff/pending``.
+     - Own row ``yield_6deg`` of the ``model`` bench at every corner;
+       ``tests/test_trim.py`` (two tables in both orders, a tie, the
+       robust pick); ``trim`` with 4 seeded samples at tt outside CI
+       (design notes, section 6.8).
+   * - E2
+     - The 20 mismatch samples of ``sp`` at ss_cold gave a range of 237.8
+       to 246.0 deg, and 4 of them were under 240 deg.
+     - serious, phase_range for the population
+     - Varactors at L = 0.55 um with 46 fingers and less source-drain
+       metal over the gates: 253.2 deg nominal at ss_cold, 1.8 deg under
+       the 255 deg budget at the price of 0.24 dB at ff_hot.
+     - Own row ``phase_range_mismatch`` on the return-loss row's 20
+       samples at every corner (248.2 deg at worst, ss_cold).
+   * - E3
+     - ``.ci/run`` wrote its sign-off logs at the project's root and
+       installed unpinned Python packages.
+     - minor
+     - Logs in ``build/``, packages pinned in ``requirements.txt``.
+     - ``.ci/run`` on a clean clone.

@@ -36,45 +36,45 @@ The worst figure of each row over the corners tt, ss_cold and ff_hot is given
 below, each corner in the centring state that the trim chose from its own
 27 C measurement (3, 0 and 7). The loads are drawn and every whole-path
 figure is simulated with their extraction; the hybrid, coils and control
-blocks are schematics. The figures come from one run of
-`signoff run signoff/arrsteer.toml` after `make extract` (18 min 46 s for both
-configurations, SIGNOFF PASS for each); return loss includes 20 mismatch
+blocks are schematics. The figures come from the last `.ci/run` on a clean clone (48 min, SIGNOFF OPEN for the main configuration with only pending rows open, SIGNOFF PASS for the loads); return loss includes 20 mismatch
 samples at every corner. The model rows compare the Python model, fitted at
 each corner from its own block simulations, with the transistor path. signoff's own table words every row "on the
 schematic", because the configuration keeps the other blocks as schematics;
 the loads in these runs are the extracted netlist. The loads' own configuration,
 `signoff run signoff/arrsteer_loads.toml`, ends SIGNOFF PASS (DRC, LVS,
-phase range extracted, layout fault). What is still open, the span factor
-at the passive crossings, stands in `signoff/pending`. The datasheet (`doc/datasheet.rst`) gives every figure as
+phase range extracted, layout fault). What is still open stands in `signoff/pending`: the span factor
+at the passive crossings, the share of parts within 6 deg (yield_6deg), and the 180 deg bit, the chain and the trim-table register, which are not built yet. The datasheet's tables and curves were not redrawn from this run (see doc/design_notes.rst, section 6.8, for the yield). The datasheet (`doc/datasheet.rst`) gives every figure as
 min, typ and max over the corners with its curves; the design notes give
 the corner-by-corner figures (section 2) and the model (section 6).
 
 | row | limit | worst | corner | status | from | run |
 |---|---|---|---|---|---|---|
-| phase_range | >= 240 deg | 242.1 deg | ss_cold | met | extracted | signoff run |
-| insertion_loss | <= 7 dB | 6.51 dB | ff_hot | met | extracted | signoff run |
-| loss_variation | <= 3 dB | 1.40 dB | ss_cold | met | extracted | signoff run |
-| return_loss | >= 10 dB | 16.96 dB | ss_cold, sample | met | extracted | signoff run, 60 samples |
-| trim_rms | <= 6 deg | 4.61 deg | tt | met | extracted | signoff run |
-| settling | <= 2 us | 1.38 us | ss_cold | met | extracted | signoff run |
-| supply_current | <= 210 uA | 162.5 uA | tt | met | extracted | signoff run |
-| function_tt | >= 240 deg | 252.5 deg | tt | met | extracted | signoff run |
-| function | >= 240 deg | 242.7 deg | ss_cold | met | extracted | signoff run |
-| stability | >= 45 deg | 77.6 deg | ff_hot | met | extracted | signoff run |
-| startup | <= 5 us | 3.22 us | ss_cold | met | schematic (bias block) | signoff run |
-| model_agreement | <= 4 deg | 0.21 deg | tt | met | model against extracted | signoff run |
-| phase_range_360 (stretch) | >= 360 deg | 242.1 deg | ss_cold | missed, gates nothing | extracted | signoff run |
-| trim_yield (stretch) | >= 0.95 | 0.465 | ff_hot | missed, gates nothing | model | signoff run, 200 draws |
-| hybrid_return_loss (own) | >= 10 dB | 14.87 dB | ss_cold | met | schematic | signoff run |
-| span_scaling (own) | <= 3 % | 2.83 % | ff_hot | met | schematic | signoff run |
-| dac_inl (own) | <= 0.5 LSB | 0.106 LSB | ff_hot | met | schematic | signoff run |
+| phase_range | >= 240 deg | 253.7 deg | ss_cold | met | extracted | CI run |
+| insertion_loss | <= 7 dB | 6.75 dB | ff_hot | met | extracted | CI run |
+| loss_variation | <= 3 dB | 1.44 dB | ff_hot | met | extracted | CI run |
+| return_loss | >= 10 dB | 17.06 dB | ss_cold, sample | met | extracted | CI run, 60 samples |
+| trim_rms | <= 6 deg | 3.76 deg | tt | met | extracted | CI run |
+| settling | <= 2 us | 1.45 us | ss_cold | met | extracted | CI run |
+| supply_current | <= 210 uA | 162.0 uA | tt | met | extracted | CI run |
+| function_tt | >= 240 deg | 262.6 deg | tt | met | extracted | CI run |
+| function | >= 240 deg | 254.1 deg | ss_cold | met | extracted | CI run |
+| stability | >= 45 deg | 79.0 deg | ff_hot | met | extracted | CI run |
+| startup | <= 5 us | 2.99 us | ss_cold | met | schematic (bias block) | CI run |
+| model_agreement | <= 4 deg | 0.36 deg | tt | met | model against extracted | CI run |
+| phase_range_360 (stretch) | >= 360 deg | not measured | | the chain is not built | | CI run |
+| trim_yield (stretch) | >= 0.95 | 0.620 | ff_hot | missed, gates nothing | model | CI run, 200 draws |
+| hybrid_return_loss (own) | >= 10 dB | 14.87 dB | ss_cold | met | schematic | CI run |
+| span_scaling (own) | <= 3 % | 2.31 % | ff_hot | met | schematic | CI run |
+| dac_inl (own) | <= 0.5 LSB | 0.106 LSB | ff_hot | met | schematic | CI run |
+| phase_range_mismatch (own) | >= 240 deg | 248.2 deg | ss_cold, sample | met | extracted | CI run, 60 samples |
+| yield_6deg (own) | >= 0.99 | 0.960 | ff_hot | missed, pending | model | CI run, 200 draws |
 
 ![S21 phase against code at 2.45 GHz, loads extracted](doc/phase_vs_code.png)
 
 ## Use
 
 Two commands set up a fresh machine and run the work (they install the Python
-packages with pip):
+packages pinned in `requirements.txt` with pip):
 
     make sparams     # the main job: S-parameters of the whole path at typical
     make test        # the measurement, trim and model tests
@@ -118,3 +118,4 @@ at that temperature (C) and supply (V).
 | `tests/` | pytest tests; self-made inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design notes, design review, and the scripts that draw the datasheet's curves |
+| `requirements.txt` | the pinned Python packages that `make setup` installs |
