@@ -216,11 +216,20 @@ def s21_at(networks, frequency_hz=2.45e9):
     return np.array([network.s[column, 1, 0] for _, network in networks])
 
 
+def write_vector(path, name, values):
+    """ngspice raw file of one real vector of whole numbers, for `load`."""
+    values = [int(value) for value in values]
+    if not values:
+        raise MeasurementError(f"no values to write for {name}")
+    rows = "".join(f" {index}\t{value}\n" for index, value in enumerate(values))
+    Path(path).write_text(f"Title: {name}\nDate: -\nPlotname: trim\nFlags: real\n"
+                          f"No. Variables: 1\nNo. Points: {len(values)}\nVariables:\n"
+                          f"\t0\t{name}\tnotype\nValues:\n{rows}")
+
+
 def write_state(path, state):
     """One-point ngspice raw file holding the chosen state, for `load`."""
-    Path(path).write_text("Title: centring state\nDate: -\nPlotname: trim\nFlags: real\n"
-                          "No. Variables: 1\nNo. Points: 1\nVariables:\n\t0\tstate\tnotype\n"
-                          f"Values:\n 0\t{int(state)}\n")
+    write_vector(path, "state", [state])
 
 
 def _print_table(networks, result):

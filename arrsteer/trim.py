@@ -380,20 +380,155 @@ def choose(fitted, states=STATES, step=STEP_DEG, near=NEAR_DEG):
     return chosen.table, chosen.rms_deg
 
 
-def state_errors(table, phases_all_codes):
-    """Error (deg) of each of the table's states against measured phases at all codes."""
-    phases = _array(phases_all_codes, "phases at all codes")
-    if phases.size != CODES:
-        raise MeasurementError(f"{phases.size} phases given, {CODES} are needed")
+def _by_code(phases, codes):
+    """{code: phase} from phases at all 64 codes, or at the listed codes."""
+    phases = _array(phases, "phases")
+    if codes is None:
+        if phases.size != CODES:
+            raise MeasurementError(f"{phases.size} phases given, {CODES} are needed")
+        codes = np.arange(CODES)
+    else:
+        codes = _codes(codes, "phase codes")
+        if codes.size != phases.size:
+            raise MeasurementError(f"{codes.size} codes but {phases.size} phases")
+        if np.unique(codes).size != codes.size:
+            raise MeasurementError("duplicate phase codes")
+    return dict(zip(codes.tolist(), phases.tolist()))
+
+
+def state_errors(table, phases, codes=None):
+    """Error (deg) of each of the table's states against measured phases.
+
+    `phases` holds all 64 codes, or the codes listed in `codes`, which
+    must hold every code of the table. Errors are wrapped, so the phases
+    may be wrapped too.
+    """
     if not isinstance(table, TrimTable) or len(table.codes) != len(table.targets_deg):
         raise MeasurementError("table must be the TrimTable of choose()")
-    codes = _codes(table.codes, "table codes")
+    lookup = _by_code(phases, codes)
+    wanted = _codes(table.codes, "table codes").tolist()
+    missing = sorted(set(wanted) - set(lookup))
+    if missing:
+        raise MeasurementError(f"no phase at the table's codes {missing}")
 
-    phases = np.degrees(np.unwrap(np.radians(phases)))
-    relative = table.direction * (phases[codes] - phases[codes[0]])
+    picked = np.array([lookup[code] for code in wanted])
+    relative = table.direction * (picked - picked[0])
     return _wrap(relative - np.asarray(table.targets_deg))
 
 
-def rms_error(table, phases_all_codes):
-    """RMS error (deg) of the table's states against measured phases at all codes."""
-    return float(np.sqrt(np.mean(state_errors(table, phases_all_codes) ** 2)))
+def rms_error(table, phases, codes=None):
+    """RMS error (deg) of the table's states against measured phases."""
+    return float(np.sqrt(np.mean(state_errors(table, phases, codes) ** 2)))
+
+
+# ----------------------------------------------------------------------
+# Sixteen states over both arcs of the chain
+# ----------------------------------------------------------------------
+
+CHAIN_STATES   = 16
+MIN_STEP_CODES = 3
+
+
+@dataclass
+class ChainTable:
+    """Code and bit state of each state, and the direction of phase with code."""
+    codes:       tuple
+    bits:        tuple
+    direction:   int
+    targets_deg: tuple
+
+    @property
+    def entries(self):
+        return tuple(zip(self.bits, self.codes))
+
+
+def _steps(step_codes, step_deg):
+    codes = _codes(step_codes, "step codes")
+    steps = _array(step_deg, "measured steps")
+    if codes.size != steps.size:
+        raise MeasurementError(f"{codes.size} step codes but {steps.size} steps")
+    if np.unique(codes).size < MIN_STEP_CODES:
+        raise MeasurementError(f"the bit step is measured at {np.unique(codes).size} codes, "
+                               f"at least {MIN_STEP_CODES} distinct ones are needed")
+    if np.any(steps < 0) or np.any(steps >= 360):
+        raise MeasurementError("measured steps must lie in [0, 360) deg")
+    order = np.argsort(codes)
+    return codes[order], steps[order]
+
+
+def _inside(phase, start, end):
+    return (phase - start) % 360.0 <= (end - start) + 1e-9
+
+
+def chain_candidates(fitted, step_codes, step_deg, states=CHAIN_STATES, step=STEP_DEG):
+    """One Candidate for each code and bit state taken as state 0.
+
+    The curve with F180 = 1 is the fitted curve plus the bit step,
+    interpolated between the codes where it was measured. Each other
+    state takes the code and bit nearest its target. A table with a
+    state outside both arcs is not offered.
+    """
+    if not callable(fitted) or not hasattr(fitted, "x"):
+        raise MeasurementError("fitted must be the curve returned by fit()")
+    step_codes, step_deg = _steps(step_codes, step_deg)
+    low, high = int(np.ceil(fitted.x[0])), int(np.floor(fitted.x[-1]))
+    codes = np.arange(low, high + 1)
+    if codes.size < 3:
+        raise MeasurementError(f"fitted span {low}..{high} holds fewer than three codes")
+
+    clear = fitted(codes.astype(float))
+    direction = _direction(clear, "fitted phases")
+    set_ = clear + np.interp(codes, step_codes, step_deg)
+    arcs = [(clear.min(), clear.max()), (set_.min(), set_.max())]
+
+    phases = np.concatenate([clear, set_])
+    every_code = np.concatenate([codes, codes])
+    bits = np.repeat([0, 1], codes.size)
+    slopes = np.concatenate([direction * np.gradient(clear), direction * np.gradient(set_)])
+    measured = np.asarray(fitted.x, dtype=float)
+    chord = np.interp(codes, measured, fitted(measured))
+    interpolation = np.tile(INTERPOLATION_SHARE * np.abs(clear - chord), 2)
+    targets = np.arange(int(states)) * step
+
+    offered = []
+    for start in range(phases.size):
+        wanted = phases[start] + direction * targets
+        if not all(any(_inside(target, *span) for span in arcs) for target in wanted):
+            continue
+        error = _wrap(direction * (phases[None, :] - phases[start]) - targets[:, None])
+        picks = np.argmin(np.abs(error), axis=1)
+        errors = error[np.arange(targets.size), picks]
+        table = ChainTable(codes=tuple(int(code) for code in every_code[picks]),
+                           bits=tuple(int(bit) for bit in bits[picks]), direction=direction,
+                           targets_deg=tuple(float(target) for target in targets))
+        offered.append(Candidate(table=table, rms_deg=float(np.sqrt(np.mean(errors ** 2))),
+                                 worst_deg=worst_rms(errors, every_code[picks], slopes[picks],
+                                                     interpolation[picks])))
+    if not offered:
+        raise MeasurementError(f"a bit step of {step_deg.min():.1f} to {step_deg.max():.1f} deg "
+                               f"leaves one of the {int(states)} states outside both arcs "
+                               f"({np.ptp(clear):.1f} deg each) whatever state 0 is")
+    return offered
+
+
+def choose_chain(fitted, step_codes, step_deg, near=NEAR_DEG):
+    """Sixteen-state table chosen by pick() from chain_candidates().
+
+    Returns (ChainTable, predicted RMS error at 27 C in deg).
+    """
+    chosen = pick(chain_candidates(fitted, step_codes, step_deg), near)
+    return chosen.table, chosen.rms_deg
+
+
+def chain_errors(table, measured):
+    """Error (deg) of each state of a ChainTable against {(bit, code): phase}."""
+    if not isinstance(table, ChainTable) or len(table.codes) != len(table.targets_deg):
+        raise MeasurementError("table must be the ChainTable of choose_chain()")
+    if not hasattr(measured, "get"):
+        raise MeasurementError("measured phases must map (bit, code) to a phase")
+    missing = sorted(set(table.entries) - set(measured))
+    if missing:
+        raise MeasurementError(f"no phase at the table's entries (bit, code) {missing}")
+    picked = _array([measured[entry] for entry in table.entries], "measured phases")
+    relative = table.direction * (picked - picked[0])
+    return _wrap(relative - np.asarray(table.targets_deg))

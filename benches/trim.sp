@@ -1,11 +1,12 @@
 arrsteer trim: one trim at 27 C and 1.8 V, checked at the four ends
 *--------------------------------------------------------------------
-* trim.sp   S21 at 2.45 GHz, every code, five conditions
+* trim.sp   S21 at 2.45 GHz, table codes, five conditions
 *--------------------------------------------------------------------
-* The tester's measurement sets the centring state; then S21 at every
-* code is simulated in that state at 27 C, 1.8 V and at the four ends.
-* The post script replays the trim on the measured codes alone and
-* checks the eleven states against the full curves.
+* The tester's measurement sets the centring state and the product's
+* trim chooses the table from it during the run; S21 at the table's
+* codes is then simulated in that state at 27 C, 1.8 V and at the four
+* ends. The post script chooses the table again from the same
+* measurement and refuses a run that simulated other codes.
 
 .include cells/arrsteer_coil.spice
 .include cells/arrsteer_loads.spice
@@ -55,7 +56,13 @@ Vp2 RFOUT 0 dc 0 ac 1 portnum 2 z0 50
 .control
 set num_threads=1
 
-*==== every code at 27 C, 1.8 V and the four ends ======================
+*==== table chosen from the measurement =================================
+shell PYTHONPATH=$ROOT python3 $ROOT/benches/trim_post.py --table .
+load table.raw
+set table = ( $&code )
+destroy all
+
+*==== table codes at 27 C, 1.8 V and the four ends ======================
 * The loops also pass 27 C at the end supplies and the end temperatures
 * at 1.8 V; only the nominal point and the four ends are simulated.
 foreach vcond 1.8 1.62 1.98
@@ -70,7 +77,7 @@ foreach vcond 1.8 1.62 1.98
   alter vcen2 dc = $&c2
   alter vcen1 dc = $&c1
   alter vcen0 dc = $&c0
-  foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
+  foreach code $table
     let b5 = $vcond*(floor($code/32) % 2)
     let b4 = $vcond*(floor($code/16) % 2)
     let b3 = $vcond*(floor($code/8) % 2)

@@ -381,3 +381,89 @@ def test_state_errors_known_answer_and_sign():
     assert errors == pytest.approx([0.0] * 6 + [3.0] * 5, abs=1e-9)
     assert state_errors(table, true - 3.0 * (CODES >= 28)) == pytest.approx(-errors, abs=1e-9)
     assert rms_error(table, shifted) == pytest.approx(np.sqrt(np.mean(errors ** 2)))
+
+
+# ----------------------------------------------------------------------
+# Table codes alone
+# ----------------------------------------------------------------------
+
+def test_state_errors_from_the_table_codes_alone():
+    true = s_curve()
+    table, _ = choose(fit(MEASURED, true[MEASURED]))
+    moved = true + 0.05 * np.clip(CODES - 20, 0, None) ** 1.5
+    codes = sorted(set(table.codes))
+    assert state_errors(table, moved[codes], codes) == pytest.approx(state_errors(table, moved))
+    assert rms_error(table, moved[codes], codes) == pytest.approx(rms_error(table, moved))
+
+
+def test_state_errors_refuse_a_missing_table_code():
+    true = s_curve()
+    table, _ = choose(fit(MEASURED, true[MEASURED]))
+    codes = sorted(set(table.codes))[1:]
+    with pytest.raises(MeasurementError, match="table's codes"):
+        state_errors(table, true[codes], codes)
+    with pytest.raises(MeasurementError):
+        state_errors(table, true[codes][:-1], codes)
+
+
+# ----------------------------------------------------------------------
+# Sixteen states over both arcs
+# ----------------------------------------------------------------------
+
+STEP_CODES = [0, 21, 41, 63]
+
+
+def chain_phases(true, step):
+    return {(bit, int(code)): true[code] + bit * step for bit in (0, 1) for code in CODES}
+
+
+def test_chain_known_answer_with_a_chosen_step():
+    true = 250.0 * CODES / 63
+    for step in (170.0, 180.0, 193.0):
+        table, predicted = trim.choose_chain(fit(MEASURED, true[MEASURED]), STEP_CODES, [step] * 4)
+        assert len(table.codes) == 16 and set(table.bits) == {0, 1}
+        errors = trim.chain_errors(table, chain_phases(true, step))
+        assert np.sqrt(np.mean(errors ** 2)) == pytest.approx(predicted, abs=0.05)
+        assert np.abs(errors).max() <= 250.0 / 63
+
+
+def test_chain_step_error_of_the_bit_shows():
+    true = 250.0 * CODES / 63
+    table, _ = trim.choose_chain(fit(MEASURED, true[MEASURED]), STEP_CODES, [180.0] * 4)
+    errors = trim.chain_errors(table, chain_phases(true, 190.0))
+    assert np.abs(errors[np.array(table.bits) != table.bits[0]]).min() > 7.0
+
+
+@pytest.mark.parametrize("better", [0, 1])
+def test_chain_takes_the_nearer_arc_whichever_it_is(better):
+    # both arcs reach every state; the arc whose codes land nearer the
+    # targets must win, in either order
+    true = 4.0 * CODES
+    step = 180.0 + (2.0 if better == 0 else -2.0)
+    table, _ = trim.choose_chain(fit(MEASURED, true[MEASURED]), STEP_CODES, [step] * 4)
+    errors = trim.chain_errors(table, chain_phases(true, step))
+    assert np.abs(errors).max() <= 2.0 + 1e-9
+
+
+def test_chain_refuses_a_state_outside_both_arcs():
+    true = 150.0 * CODES / 63
+    with pytest.raises(MeasurementError, match="outside both arcs"):
+        trim.choose_chain(fit(MEASURED, true[MEASURED]), STEP_CODES, [180.0] * 4)
+
+
+def test_chain_refuses_garbled_or_missing_steps():
+    true = 250.0 * CODES / 63
+    fitted = fit(MEASURED, true[MEASURED])
+    with pytest.raises(MeasurementError, match="at least 3"):
+        trim.choose_chain(fitted, [0, 63], [180.0, 180.0])
+    with pytest.raises(MeasurementError):
+        trim.choose_chain(fitted, STEP_CODES, [180.0, -180.0, 180.0, 180.0])
+    with pytest.raises(MeasurementError):
+        trim.choose_chain(fitted, STEP_CODES, ["a"] * 4)
+    with pytest.raises(MeasurementError):
+        trim.choose_chain(true, STEP_CODES, [180.0] * 4)
+    table, _ = trim.choose_chain(fitted, STEP_CODES, [180.0] * 4)
+    partial = chain_phases(true, 180.0)
+    partial.pop(table.entries[3])
+    with pytest.raises(MeasurementError, match="table's entries"):
+        trim.chain_errors(table, partial)
