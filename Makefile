@@ -92,3 +92,4 @@ datasheet: setup
 	$(PYTHON) doc/plot_sp.py
 	$(PYTHON) doc/plot_trim.py
 	$(PYTHON) doc/plot_model.py
+	$(PYTHON) doc/plot_chain.py

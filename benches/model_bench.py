@@ -26,7 +26,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from arrsteer import MeasurementError, report, run                       # noqa: E402
 from arrsteer import model as m                                          # noqa: E402
-from arrsteer import netlist, noise                                      # noqa: E402
+from arrsteer import netlist, noise, oplog                               # noqa: E402
 from arrsteer.sparams import load_states, s21_at                         # noqa: E402
 from arrsteer.trim import read_codes                                     # noqa: E402
 
@@ -64,7 +64,8 @@ def deck_text(deck, header, netlist_path):
     return "\n".join(out) + "\n"
 
 
-REPLAY = False
+REPLAY    = False
+FALLBACKS = {}
 
 
 def simulate(folder, name, text):
@@ -77,6 +78,7 @@ def simulate(folder, name, text):
         log = folder / f"{name}.log"
         if not log.is_file():
             raise MeasurementError(f"{log}: not found; is this a model bench run folder?")
+        FALLBACKS[log] = oplog.count_file(log)
         return log.read_text().splitlines()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -92,6 +94,7 @@ def simulate(folder, name, text):
     fatal = [line for line in log.splitlines() if re.match(r"^\s*(error|fatal)", line, re.IGNORECASE)]
     if fatal:
         raise MeasurementError(f"{name}: {fatal[0].strip()}")
+    FALLBACKS[folder / f"{name}.log"] = oplog.count_fallbacks(log, str(folder / f"{name}.log"))
     return log.splitlines()
 
 
@@ -429,6 +432,7 @@ def main():
         "pn_100k_dbc_hz":       levels[1e5],
         "pn_1m_dbc_hz":         levels[1e6],
         "resistor_noise_ratio": ratio,
+        "gmin_fallbacks":       sum(FALLBACKS.values()),
     })
 
 

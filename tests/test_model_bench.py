@@ -93,3 +93,31 @@ def test_drift_sigma_refuses_missing_or_garbled_samples():
 
     with pytest.raises(MeasurementError):
         model_bench.drift_sigma(control([1e-3, 2e-3, 3e-3, 4e-3]), "g")
+
+
+# ----------------------------------------------------------------------
+# Fallback count over the bench's runs
+# ----------------------------------------------------------------------
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_fallbacks_summed_over_runs(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_bench, "REPLAY", True)
+    monkeypatch.setattr(model_bench, "FALLBACKS", {})
+    (tmp_path / "control").mkdir()
+    (tmp_path / "path").mkdir()
+    (tmp_path / "control" / "control.log").write_text((CASES / "oplog" / "three" / "run.log").read_text())
+    (tmp_path / "path" / "sp.log").write_text((CASES / "oplog" / "none" / "run.log").read_text())
+    model_bench.simulate(tmp_path / "control", "control", "")
+    model_bench.simulate(tmp_path / "path", "sp", "")
+    model_bench.simulate(tmp_path / "control", "control", "")
+    assert sum(model_bench.FALLBACKS.values()) == 3
+
+
+def test_fallbacks_refuse_a_garbled_log(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_bench, "REPLAY", True)
+    monkeypatch.setattr(model_bench, "FALLBACKS", {})
+    (tmp_path / "control.log").write_text((CASES / "oplog" / "garbled" / "run.log").read_text())
+    with pytest.raises(MeasurementError, match="not an ngspice log"):
+        model_bench.simulate(tmp_path, "control", "")

@@ -20,6 +20,18 @@ values_table = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(values_table)
 
 CONFIG = """
+[[bench]]
+name = "sp"
+deck = "benches/sp.sp"
+
+[[bench]]
+name = "idd"
+deck = "benches/idd.sp"
+
+[[bench]]
+name = "func"
+deck = "benches/func.sp"
+
 [[spec]]
 name = "phase_range"
 figure = "sp.range_deg"
@@ -37,6 +49,46 @@ name = "function"
 figure = "func.steer_deg"
 min = 240
 unit = "deg"
+
+[[spec]]
+name = "chain_loss"
+figure = "chain.il_max_db"
+max = 8.2
+unit = "dB"
+
+[[spec]]
+name = "logic_bench"
+figure = "logic.failures"
+max = 0
+"""
+
+FALLBACK_CONFIG = """
+[[bench]]
+name = "sp"
+deck = "benches/sp.sp"
+
+[[bench]]
+name = "chain"
+deck = "benches/chain.sp"
+
+[[bench]]
+name = "idd"
+deck = "benches/idd.sp"
+
+[[spec]]
+name = "op_fallbacks_sp"
+figure = "sp.gmin_fallbacks"
+max = 0
+
+[[spec]]
+name = "op_fallbacks_chain"
+figure = "chain.gmin_fallbacks"
+max = 0
+
+[[spec]]
+name = "op_fallbacks_idd"
+figure = "idd.gmin_fallbacks"
+max = 0
 """
 
 
@@ -48,6 +100,17 @@ def write(tmp_path, lines, name="values.csv"):
     path = tmp_path / name
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def rendered_rows(tmp_path, values, config):
+    """Rendered text and its rows, {wording: stripped cells}."""
+    config_path = tmp_path / "config.toml"
+    config_path.write_text(config)
+    output = tmp_path / "values.rst"
+    values_table.main([str(values), str(output), str(config_path)])
+    text = output.read_text()
+    return text, {row.splitlines()[0]: [line.strip() for line in row.splitlines()[1:7]]
+                  for row in text.split("   * - ")[2:]}
 
 
 # ----------------------------------------------------------------------
@@ -102,6 +165,52 @@ def test_rendered_table(tmp_path):
     assert "not measured" in function
 
 
+def test_chain_row_wording_and_not_built_row(tmp_path):
+    values = write(tmp_path, [HEADER, "chain_loss,tt,7.82,dB,schematic",
+                              "chain_loss,ss_cold,8.05,dB,schematic",
+                              "chain_loss,ff_hot,7.61,dB,schematic"])
+    _, rows = rendered_rows(tmp_path, values, CONFIG)
+    assert rows["Insertion loss of the chain, worst code, bit state and frequency"] == \
+        ["- 7.61", "- 7.82", "- 8.05", "- dB", "- <= 8.2",
+         "- loads extracted, bit schematic, ``chain``"]
+
+    # the configuration has no logic bench, the run has no func figures
+    logic = rows["Mismatches of the trim-table register against its reference model"]
+    assert logic[:3] == ["-", "- not built", "-"]
+    assert rows["Carrier phase change from code 0 to 63, transient of the whole circuit"][1] == \
+        "- not measured"
+
+
+def test_row_of_a_defined_bench_is_not_measured_rather_than_not_built(tmp_path):
+    config = CONFIG + '\n[[bench]]\nname = "logic"\ncommand = "true"\n'
+    _, rows = rendered_rows(tmp_path, SMALL, config)
+    assert rows["Mismatches of the trim-table register against its reference model"][1] == \
+        "- not measured"
+
+
+def test_every_row_of_the_configuration_is_worded():
+    limits = values_table.read_limits(values_table.CONFIG)
+    assert {"bit_loss", "chain_overlap", "trim16_rms", "logic_route", "phase_range_360"} <= set(limits)
+    values_table.check_rows({}, limits)
+    assert not limits["logic_bench"].built and not limits["logic_setup_slow"].built
+    assert limits["chain_loss"].built and limits["chain_loss"].bench == "chain"
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_fallbacks_share_one_line_of_the_worst_bench(tmp_path, reverse):
+    lines = ["op_fallbacks_sp,tt,0,,schematic", "op_fallbacks_sp,ss_cold,3,,schematic",
+             "op_fallbacks_sp,ff_hot,0,,schematic", "op_fallbacks_chain,tt,1,,schematic",
+             "op_fallbacks_chain,ss_cold,0,,schematic", "op_fallbacks_chain,ff_hot,0,,schematic"]
+    if reverse:
+        lines.reverse()
+    text, rows = rendered_rows(tmp_path, write(tmp_path, [HEADER] + lines), FALLBACK_CONFIG)
+    line = rows["Operating points that fell back to true gmin stepping, worst bench"]
+    assert line == ["- 0", "- 1", "- 3", "-", "- <= 0",
+                    "- 3 benches, each in its own view; not measured: ``idd``"]
+    assert not any(row.startswith("op_fallbacks") for row in rows)
+    assert text.count("true gmin stepping") == 1
+
+
 # ----------------------------------------------------------------------
 # Refusals
 # ----------------------------------------------------------------------
@@ -134,6 +243,32 @@ def test_row_without_wording_is_refused(tmp_path):
     path = write(tmp_path, [HEADER, "new_row,tt,1.0,dB,schematic"])
     with pytest.raises(MeasurementError, match="new_row"):
         values_table.render(summaries_of(path), {}, path)
+
+
+def test_configured_row_without_wording_fails_the_command(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text(CONFIG + '\n[[spec]]\nname = "new_row"\nfigure = "sp.new_db"\nmax = 1\n')
+    result = subprocess.run([sys.executable, str(ROOT / "doc/values_table.py"), str(SMALL),
+                             str(tmp_path / "out.rst"), str(config)],
+                            capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "new_row" in result.stderr and "PARAMETERS" in result.stderr
+    assert not (tmp_path / "out.rst").exists()
+
+
+def test_row_from_another_bench_is_refused(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[[spec]]\nname = "chain_loss"\nfigure = "sp.il_max_db"\nmax = 8.2\n')
+    with pytest.raises(MeasurementError, match="chain_loss"):
+        values_table.render({}, values_table.read_limits(config), "values.csv")
+
+
+def test_fallbacks_with_different_limits_are_refused(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text(FALLBACK_CONFIG.replace("max = 0", "max = 2", 1))
+    path = write(tmp_path, [HEADER, "op_fallbacks_sp,tt,0,,schematic"])
+    with pytest.raises(MeasurementError, match="different limits"):
+        values_table.render(summaries_of(path), values_table.read_limits(config), path)
 
 
 def test_command_fails_on_a_missing_run(tmp_path):
