@@ -8,6 +8,7 @@ arrsteer idd: supply plus reference current at four codes
 
 .include cells/arrsteer_hybrid.spice
 .include cells/arrsteer.spice
+.include benches/nodesets.inc
 
 Vdd    vdd 0 {vdd}
 Vrefh  refh 0 {vrefh}

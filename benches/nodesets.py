@@ -2,13 +2,20 @@
 # ----------------------------------------------------------------------
 # nodesets.py   control-block nodesets for the RF benches
 # ----------------------------------------------------------------------
-"""Writes benches/nodesets.inc from the operating point at tt.
+"""Writes benches/nodesets.inc from the operating point at tt, -40 C, 1.62 V.
 
 The RF benches solve one operating point per code and state. Without a
 first guess for the bias and buffer loops ngspice falls back to gmin or
 source stepping at every point, which takes two to three times as long.
 The nodesets are only a first guess: every point is still solved to
 convergence, and the startup bench shows that the loops start alone.
+
+The guess is taken at the cold, low-supply end. At -40 C and 1.62 V the
+span cell's mirror node sits 0.4 V below its 27 C value, and from the
+27 C guess every point there failed dynamic gmin stepping and fell back
+to true gmin stepping, at every process corner. From this guess the
+points at 27 C and at the other ends still converge directly or by
+dynamic gmin stepping.
 
     make nodesets        (op of the sp deck at tt, then this script)
 """
@@ -23,10 +30,12 @@ ROOT    = Path(__file__).resolve().parents[1]
 OUTPUT  = ROOT / "benches" / "nodesets.inc"
 KEEP    = re.compile(r"^v\(xdut\.(xbias\.|xbuf\.|vctl\)|vret\)|vmid\)|vdac\)|ib\))")
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+GUESS_TEMP = -40
+GUESS_VDD  = 1.62
 
-HEADER = """* nodesets.inc   first guess for the control loops (generated)
+HEADER = f"""* nodesets.inc   first guess for the control loops (generated)
 * Written by benches/nodesets.py from the operating point of the sp
-* deck at tt, code 0; do not edit by hand.
+* deck at tt, {GUESS_TEMP} C, {GUESS_VDD} V, code 0; do not edit by hand.
 """
 
 
@@ -54,7 +63,8 @@ def main(argv=None):
     work.mkdir(exist_ok=True)
     (work / ".spiceinit").write_text(SPICEINIT)
     (work / "op.sp").write_text(netlist.replace(".include cells.spice", f".include {deck.parent}/cells.spice")
-                                + "\n.control\nset num_threads=1\nop\nwrnodev op.ns\n.endc\n.end\n")
+                                + f"\n.control\nset num_threads=1\noption temp={GUESS_TEMP}\nalter vdd dc = {GUESS_VDD}\n"
+                                + "op\nwrnodev op.ns\n.endc\n.end\n")
     result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=work, capture_output=True, text=True, timeout=600)
     found = work / "op.ns"
     if result.returncode != 0 or not found.is_file():

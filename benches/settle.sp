@@ -9,6 +9,7 @@ arrsteer settle: control settling after full-scale code steps
 
 .include cells/arrsteer_hybrid.spice
 .include cells/arrsteer.spice
+.include benches/nodesets.inc
 
 Vdd    vdd 0 {vdd}
 Vrefh  refh 0 {vrefh}
