@@ -10,6 +10,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 
 from arrsteer import MeasurementError, report, run
+from arrsteer.chain import covered_deg
 
 CARRIER_HZ        = 2.45e9
 SAMPLES_PER_CYCLE = 64
@@ -27,6 +28,7 @@ class Plateau:
     periods:       int
     ratio:         float
     period_phases: np.ndarray
+    density:       float = 0.0
 
 
 def _wrap(degrees):
@@ -77,11 +79,12 @@ def _numeric(word):
 # Phase of one plateau
 # ----------------------------------------------------------------------
 
-def plateau_phase(t, ref, out, t0, t1, f0=CARRIER_HZ, settled_deg=SETTLED_DEG):
+def plateau_phase(t, ref, out, t0, t1, f0=CARRIER_HZ, settled_deg=SETTLED_DEG, min_density=0.0):
     """Phase of `out` against `ref` in the window t0..t1, period by period.
 
     Returns a Plateau with the circular mean, the spread (max - min) across
-    whole periods, and the output-to-reference amplitude ratio.
+    whole periods, the output-to-reference amplitude ratio and the
+    simulator's own time points per period in the periods read.
     """
     try:
         t, ref, out = (np.asarray(values, dtype=float) for values in (t, ref, out))
@@ -114,6 +117,14 @@ def plateau_phase(t, ref, out, t0, t1, f0=CARRIER_HZ, settled_deg=SETTLED_DEG):
     time, index = np.unique(t[keep], return_index=True)
     if time.size < 4:
         raise MeasurementError(f"too few samples in window {t0:g}..{t1:g} s")
+
+    # The trapezoidal steps themselves shift the carrier phase, by about
+    # 4 deg at 27 points per period, so a window stepped coarser than the
+    # bench asks for is refused rather than read.
+    density = np.count_nonzero((time >= start) & (time <= t1)) / periods
+    if density < min_density:
+        raise MeasurementError(f"window {t0:g}..{t1:g} s has {density:.1f} time points per period, "
+                               f"at least {min_density:g} are needed")
     ref_grid = CubicSpline(time, ref[keep][index])(grid)
     out_grid = CubicSpline(time, out[keep][index])(grid)
 
@@ -140,7 +151,7 @@ def plateau_phase(t, ref, out, t0, t1, f0=CARRIER_HZ, settled_deg=SETTLED_DEG):
                                f"{spread:.2f} deg (limit {settled_deg:g} deg)")
 
     return Plateau(phase_deg=mean, spread_deg=spread, periods=periods, ratio=ratio,
-                   period_phases=period_phases)
+                   period_phases=period_phases, density=float(density))
 
 
 # ----------------------------------------------------------------------
@@ -169,6 +180,28 @@ def steer(phases):
     return float(abs(steps.sum()))
 
 
+def cover(clear, set_):
+    """Phase covered on the circle by the arcs of both bit states (deg).
+
+    Each arc comes from its own plateaus, in code order, because the step
+    between the two bit states is near 180 deg and cannot be unwrapped.
+    """
+    arcs = []
+    for name, phases in (("F180 = 0", clear), ("F180 = 1", set_)):
+        phases = [item.phase_deg if isinstance(item, Plateau) else item for item in phases]
+        try:
+            values = np.asarray(phases, dtype=float)
+        except (TypeError, ValueError) as error:
+            raise MeasurementError(f"garbled plateau phases with {name} ({error})") from error
+        if values.ndim != 1 or values.size < MIN_PLATEAUS:
+            raise MeasurementError(f"at least {MIN_PLATEAUS} plateau phases with {name} are needed")
+        arcs.append(values)
+    if arcs[0].size != arcs[1].size:
+        raise MeasurementError(f"{arcs[0].size} plateaus with F180 = 0 and {arcs[1].size} "
+                               f"with F180 = 1; every code needs both")
+    return covered_deg(arcs)
+
+
 # ----------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------
@@ -192,19 +225,35 @@ def main(argv=None):
                                      description="carrier steering of the func bench")
     parser.add_argument("file", help="wrdata file with time, v(ref), v(out)")
     parser.add_argument("--windows", required=True, help="t0:t1,t0:t1,... in seconds")
+    parser.add_argument("--bit-windows", help="t0:t1,... with F180 = 1, one per code; adds cover_deg")
+    parser.add_argument("--min-density", type=float, default=0.0,
+                        help="time points per carrier period that every window must hold")
     parser.add_argument("--f0", type=float, default=CARRIER_HZ)
     arguments = parser.parse_args(argv)
 
     windows = parse_windows(arguments.windows)
+    bit_windows = parse_windows(arguments.bit_windows) if arguments.bit_windows else []
     time, ref, out = read_wrdata(arguments.file)
-    plateaus = [plateau_phase(time, ref, out, t0, t1, arguments.f0) for t0, t1 in windows]
-    result = steer(plateaus)
 
-    for number, ((t0, t1), plateau) in enumerate(zip(windows, plateaus)):
-        print(f"# plateau {number:2d}  {t0 * 1e9:9.3f} .. {t1 * 1e9:9.3f} ns  "
-              f"phase {plateau.phase_deg:8.2f} deg  spread {plateau.spread_deg:5.2f} deg  "
-              f"gain {plateau.ratio:6.4f}  periods {plateau.periods}")
-    report({"steer_deg": result})
+    def read(spans):
+        return [plateau_phase(time, ref, out, t0, t1, arguments.f0, min_density=arguments.min_density)
+                for t0, t1 in spans]
+
+    plateaus = read(windows)
+    bit_plateaus = read(bit_windows)
+    figures = {"steer_deg": steer(plateaus)}
+    if bit_windows:
+        figures["cover_deg"] = cover(plateaus, bit_plateaus)
+
+    for label, spans, items in (("plateau", windows, plateaus), ("bit set", bit_windows, bit_plateaus)):
+        for number, ((t0, t1), plateau) in enumerate(zip(spans, items)):
+            print(f"# {label} {number:2d}  {t0 * 1e9:9.3f} .. {t1 * 1e9:9.3f} ns  "
+                  f"phase {plateau.phase_deg:8.2f} deg  spread {plateau.spread_deg:5.2f} deg  "
+                  f"gain {plateau.ratio:6.4f}  periods {plateau.periods}  "
+                  f"points/period {plateau.density:5.1f}")
+    for number, (clear, set_) in enumerate(zip(plateaus, bit_plateaus)):
+        print(f"# bit step {number:2d}  {(set_.phase_deg - clear.phase_deg) % 360.0:7.2f} deg")
+    report(figures)
 
 
 if __name__ == "__main__":

@@ -16,7 +16,7 @@ arrsteer chain: S-parameters of the shifter and 180 deg bit, both bit states
 .include cells/arrsteer_bit180.spice
 .include cells/arrsteer360.spice
 .include benches/trim_codes.inc
-.include benches/nodesets.inc
+.include benches/nodesets_chain.inc
 
 * supplies and references through their source impedance
 Vdd    vdd 0 {vdd}

@@ -28,6 +28,7 @@ from pathlib import Path
 
 ROOT    = Path(__file__).resolve().parents[1]
 OUTPUT  = ROOT / "benches" / "nodesets.inc"
+CHAIN   = ROOT / "benches" / "nodesets_chain.inc"
 KEEP    = re.compile(r"^v\(xdut\.(xbias\.|xbuf\.|vctl\)|vret\)|vmid\)|vdac\)|ib\))")
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 GUESS_TEMP = -40
@@ -37,12 +38,19 @@ HEADER = f"""* nodesets.inc   first guess for the control loops (generated)
 * Written by benches/nodesets.py from the operating point of the sp
 * deck at tt, {GUESS_TEMP} C, {GUESS_VDD} V, code 0; do not edit by hand.
 """
+CHAIN_HEADER = f"""* nodesets_chain.inc   first guess for the chain's control loops (generated)
+* Written by benches/nodesets.py from the operating point of the sp
+* deck at tt, {GUESS_TEMP} C, {GUESS_VDD} V, code 0, with the shifter
+* at xdut.xshift; do not edit by hand.
+"""
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="nodesets from the sp deck's operating point")
     parser.add_argument("run_deck", help="run.sp of an sp run at tt (signoff sim ... sp --corner tt)")
     parser.add_argument("--output", default=str(OUTPUT))
+    parser.add_argument("--chain-output", default=str(CHAIN),
+                        help="the same guess for decks of the chain, whose shifter is xdut.xshift")
     arguments = parser.parse_args(argv)
 
     deck = Path(arguments.run_deck).resolve()
@@ -82,6 +90,12 @@ def main(argv=None):
         sys.exit(f"only {len(lines)} control nodes found in {found}")
     Path(arguments.output).write_text(HEADER + "\n".join(lines) + "\n")
     print(f"{len(lines)} nodesets written to {arguments.output}")
+
+    # ngspice ignores a nodeset on a node that the deck does not have, with
+    # no more than a warning, so the chain's decks need their own names
+    chained = [line.replace("v(xdut.", "v(xdut.xshift.", 1) for line in lines]
+    Path(arguments.chain_output).write_text(CHAIN_HEADER + "\n".join(chained) + "\n")
+    print(f"{len(chained)} nodesets written to {arguments.chain_output}")
 
 
 if __name__ == "__main__":

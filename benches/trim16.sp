@@ -19,7 +19,7 @@ arrsteer trim16: sixteen-state trim of the chain, checked at the four ends
 .include cells/arrsteer_bit180.spice
 .include cells/arrsteer360.spice
 .include benches/trim_codes.inc
-.include benches/nodesets.inc
+.include benches/nodesets_chain.inc
 
 * supplies and references through their source impedance
 Vdd    vdd 0 {vdd}

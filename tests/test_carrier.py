@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from arrsteer import MeasurementError
-from arrsteer.carrier import plateau_phase, read_wrdata, steer
+from arrsteer.carrier import cover, plateau_phase, read_wrdata, steer
 
 ROOT     = Path(__file__).resolve().parents[1]
 F0       = 2.45e9
@@ -149,6 +149,52 @@ def test_steer_refuses_bad_phases(phases):
         steer(phases)
 
 
+def test_sparse_window_is_refused():
+    # the synthetic steps give 15 to 60 points per period, about 24 on average
+    t, ref, out, windows = transient([0.0] * 5)
+    plateau = plateau_phase(t, ref, out, *windows[0], min_density=15)
+    assert 15 < plateau.density < 40
+    with pytest.raises(MeasurementError, match="time points per period"):
+        plateau_phase(t, ref, out, *windows[0], min_density=60)
+    with pytest.raises(MeasurementError, match="time points per period"):
+        plateau_phase(t[::4], ref[::4], out[::4], *windows[0], min_density=15)
+
+
+# ----------------------------------------------------------------------
+# Both bit states
+# ----------------------------------------------------------------------
+
+def arcs(span, step, count=7, start=-100.0):
+    clear = start - span * np.linspace(0, 1, count)
+    return measured(list(clear)), measured(list(clear + step))
+
+
+@pytest.mark.parametrize("span, step, covered", [(100.0, 180.0, 200.0), (100.0, 90.0, 190.0),
+                                                 (100.0, 60.0, 160.0), (255.0, 181.0, 360.0),
+                                                 (150.0, 179.0, 300.0)])
+def test_cover_known_answer(span, step, covered):
+    clear, set_ = arcs(span, step)
+    assert cover(clear, set_) == pytest.approx(covered, abs=0.3)
+    assert cover(set_, clear) == pytest.approx(covered, abs=0.3)
+
+
+def test_cover_across_the_seam():
+    # both arcs start near +180 deg, so each crosses the wrap of the phase
+    clear, set_ = arcs(240.0, 60.0, start=170.0)
+    assert cover(clear, set_) == pytest.approx(300.0, abs=0.3)
+    clear, set_ = arcs(100.0, 180.0, start=170.0)
+    assert cover(clear, set_) == pytest.approx(200.0, abs=0.3)
+
+
+@pytest.mark.parametrize("clear, set_", [([0, 10, 20, 30, 40], [180, 190, 200, 210]),
+                                         ([0, 10, 20, 30], [180, 190, 200, 210]),
+                                         ([0, 10, 20, 30, 40], [180, 190, "x", 210, 220]),
+                                         ([0, 10, 20, 30, 40], [[180, 190], [200, 210]])])
+def test_cover_refuses_bad_phases(clear, set_):
+    with pytest.raises(MeasurementError):
+        cover(clear, set_)
+
+
 # ----------------------------------------------------------------------
 # File and command line
 # ----------------------------------------------------------------------
@@ -208,6 +254,45 @@ def test_command_prints_steer(tmp_path):
     assert [match.group(1) for match in figures] == ["steer_deg"]
     assert float(figures[0].group(2)) == pytest.approx(255.0, abs=0.3)
     assert len(result.stdout.splitlines()) == 6
+
+
+def test_command_prints_steer_and_cover(tmp_path):
+    clear = 10.0 - 250.0 * np.linspace(0, 1, 5)
+    phases = [value for pair in zip(clear, clear + 180.0) for value in pair]
+    t, ref, out, windows = transient(phases)
+    write_wrdata(tmp_path / "func.txt", t, ref, out)
+    text = ",".join(f"{t0:.6e}:{t1:.6e}" for t0, t1 in windows[0::2])
+    bits = ",".join(f"{t0:.6e}:{t1:.6e}" for t0, t1 in windows[1::2])
+    result = command(tmp_path / "func.txt", "--windows", text, "--bit-windows", bits,
+                     "--min-density", 10)
+    assert result.returncode == 0, result.stderr
+
+    figures = dict(match.groups() for match in map(FIGURE.match, result.stdout.splitlines()) if match)
+    assert list(figures) == ["steer_deg", "cover_deg"]
+    assert float(figures["steer_deg"]) == pytest.approx(250.0, abs=0.3)
+    assert float(figures["cover_deg"]) == pytest.approx(360.0, abs=0.01)
+    steps = [float(line.split()[4]) for line in result.stdout.splitlines() if line.startswith("# bit step")]
+    assert steps == pytest.approx([180.0] * 5, abs=0.1)
+
+
+def test_command_fails_on_unpaired_bit_windows(tmp_path):
+    t, ref, out, windows = transient([0.0] * 12)
+    write_wrdata(tmp_path / "func.txt", t, ref, out)
+    text = ",".join(f"{t0:.6e}:{t1:.6e}" for t0, t1 in windows[0::2])
+    bits = ",".join(f"{t0:.6e}:{t1:.6e}" for t0, t1 in windows[1:10:2])
+    result = command(tmp_path / "func.txt", "--windows", text, "--bit-windows", bits)
+    assert result.returncode != 0
+    assert "every code needs both" in result.stderr
+    assert not FIGURE.search(result.stdout)
+
+
+def test_command_fails_on_a_coarse_transient(tmp_path):
+    t, ref, out, windows = transient([0.0] * 5)
+    write_wrdata(tmp_path / "func.txt", t, ref, out)
+    text = ",".join(f"{t0:.6e}:{t1:.6e}" for t0, t1 in windows)
+    result = command(tmp_path / "func.txt", "--windows", text, "--min-density", 100)
+    assert result.returncode != 0
+    assert "time points per period" in result.stderr
 
 
 def test_command_fails_on_a_missing_file(tmp_path):
