@@ -26,8 +26,13 @@ A 6-bit R-2R DAC between VREFL and VREFH, a unity-gain buffer and a
 threshold-tracking bias set the varactors' control voltage (VCTL, 0.10 to
 0.80 V) and their return node (VRET). VRET follows the varactor threshold
 and scales the span that the varactors see with absolute temperature, so
-that the C-V transition covers the same codes from -40 to 105 C. The block
-diagram is shown below.
+that the C-V transition covers the same codes from -40 to 105 C.
+
+The chain ``arrsteer360`` follows the shifter with a switched 180 deg bit.
+Series switches route the signal through a low-pass pi (F180 = 0) or a
+high-pass pi (F180 = 1), so that the shifter's arc and its copy one step
+away cover the whole circle. The chain is trimmed for sixteen states over
+both arcs. The block diagram of the shifter is shown below.
 
 .. code-block:: text
 
@@ -101,6 +106,29 @@ The ports of the top cell ``arrsteer`` are given in the following table.
 
 The code and centring inputs drive kit inverters only and draw no DC
 current. The bank itself draws no DC current in any state.
+
+The chain ``arrsteer360`` has the same pins and F180, as given in the
+following table. Its RFOUT is the bit's output, and the shifter's RFOUT
+becomes an internal node.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 26 50
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - F180
+     - in
+     - CMOS, VSS or VDD
+     - Bit state. F180 = 1 routes the signal through the high-pass pi and
+       adds about 173 deg (the trim takes the step as measured). The pin
+       drives one inverter, and the bit draws no current at rest.
+   * - RFOUT
+     - out
+     - RF, 50 ohm, 0 V DC
+     - Output of the 180 deg bit.
 
 3 Recommended operating conditions
 ==================================
@@ -299,9 +327,12 @@ the curve is steep.
    shape-preserving curve (PCHIP, ``fit``). No further measurement is
    needed.
 #. **Choose the codes.** For every code of the fitted span as a candidate
-   state 0, take the code nearest to each of 0, 22.5, ..., 225 deg from it,
-   and keep the candidate with the smallest predicted RMS error
-   (``choose``). State 0 is therefore not code 0 in general.
+   state 0, take the code nearest to each of 0, 22.5, ..., 225 deg from it.
+   Among the candidates within 1 deg of the smallest predicted RMS error,
+   keep the one whose error grows least when the fitted curve slides by one
+   code and stretches by 2.5 % (``choose``), because that is what the
+   27 C measurement cannot see of the ends. State 0 is therefore not code 0
+   in general.
 #. **Store.** The system keeps the centring state on CEN2..CEN0 and the
    eleven codes in its own table. The macro holds no trim register.
 
@@ -360,6 +391,27 @@ The chosen state is in bold. ss_cold chooses the lowest state and ff_hot
 the highest, so the bank has no spare state at either end of the MIM
 density. The MIM has no temperature coefficient in the kit, so the state
 chosen at 27 C holds from -40 to 105 C.
+
+5.1 Sixteen states of the chain
+-------------------------------
+
+The chain ``arrsteer360`` is trimmed in the same pass for sixteen states,
+0 to 337.5 deg in 22.5 deg steps, over both states of the 180 deg bit
+(``choose_chain``). The eleven-state table above is kept unchanged.
+
+#. **Measure.** Steps 1 to 3 above are taken on the chain with F180 = 0.
+   In the chosen centring state, S21 at 2.45 GHz is also measured with
+   F180 = 1 at codes 0, 21, 41 and 63. The bit's step D at each of those
+   codes is the phase of S21 with F180 = 1 over S21 with F180 = 0, taken
+   modulo 360 in [0, 360), and is interpolated between them.
+#. **Choose the entries.** Each code in either bit state is a candidate
+   for state 0. Every other state takes the code and bit state whose
+   predicted phase is nearest its target, and the table is picked with the
+   rule of step 4. A candidate that leaves a state outside both arcs is not
+   offered, and a part whose step leaves no candidate is refused with an
+   error.
+#. **Store.** The system keeps, for each of the sixteen states, its code
+   and its F180 level with the centring state.
 
 6 Model
 =======
@@ -451,8 +503,9 @@ operating range.
 
 The curves are drawn by ``make datasheet`` from the run folders of the
 sign-off run of section 4 (``doc/plot_sp.py`` from the ``sp`` runs,
-``doc/plot_trim.py`` from the ``trim`` runs and ``doc/plot_model.py`` from
-the ``model`` run at tt, loads extracted). Each corner is in its trim state.
+``doc/plot_trim.py`` from the ``trim`` runs, ``doc/plot_model.py`` from
+the ``model`` run at tt and ``doc/plot_chain.py`` from the ``chain`` and
+``trim16`` runs, loads extracted). Each corner is in its trim state.
 
 .. figure:: phase_vs_code.png
 
@@ -486,6 +539,21 @@ the ``model`` run at tt, loads extracted). Each corner is in its trim state.
    Additive phase noise from control-voltage noise at the worst code at tt,
    an estimate from ``.noise`` weighted by the model's phase slopes
    (``model``).
+
+.. figure:: chain_phase_vs_code.png
+
+   Chain S21 phase at 2.45 GHz against code with F180 = 0 (solid) and
+   F180 = 1 (dashed), from code 0 with F180 = 0 (``chain``, loads
+   extracted, bit schematic). The two arcs cover the circle where the
+   dashed curve starts below the end of the solid one and ends above
+   360 deg. The smaller overlap is the chain_overlap row.
+
+.. figure:: trim16_error.png
+
+   Error of the sixteen trimmed states of the chain at 2.45 GHz at 27 C,
+   1.8 V and the four supply-temperature ends of each corner, trimmed once
+   at 27 C and 1.8 V over both bit states (``trim16``, loads extracted,
+   bit schematic).
 
 8 Layout
 ========

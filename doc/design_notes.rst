@@ -30,7 +30,7 @@ coils stay fixed. The main sizes are given in the following table.
      - Value
      - Reason
    * - Varactor unit
-     - nfet_01v8, L = 0.5 um, 50 fingers of 5 um, one instance per finger
+     - nfet_01v8, L = 0.55 um, 46 fingers of 5 um, one instance per finger
      - L sets Q against ratio. The kit's body resistance is a fixed value
        per instance, so the schematic is split the way Magic extracts the
        drawn fingers. Three units per load, one at A1 and two at A2.
@@ -110,12 +110,21 @@ The trim's sixteen measurement codes are fixed before any part is measured,
 in ``benches/trim_codes.inc``, written by ``benches/trim_codes.py`` from the
 typical design table (``make trim-codes``): 0 6 11 16 21 25 28 31 34 38 41
 44 48 52 57 63, taken at equal steps along the typical curve in state 3.
-The trim bench fits the part's phases at those codes alone.
+The trim bench fits the part's phases at those codes alone. The table is
+chosen during the run, as the centring state is: the deck calls the post
+script with ``--table``, which fits the measurement and writes the table's
+codes to a raw file, and the four ends then simulate only those codes. The
+post script chooses the table again from the same files and refuses a run
+that simulated other codes. The sixteen-state trim of the chain does the
+same in its own bench, ``trim16`` (section 10.4).
 
 The RF benches include ``benches/nodesets.inc``, a first guess for the bias
 and buffer nodes written by ``benches/nodesets.py`` from the operating point
-at tt (``make nodesets``). It halves the time of each operating point at tt
-and changes no converged value (0.1 deg and 0.002 dB at most).
+at tt, -40 C and 1.62 V (``make nodesets``). The chain's decks include
+``benches/nodesets_chain.inc``, the same guess on the chain's node names,
+because ngspice drops a nodeset on a node that the deck does not have with
+no more than a warning. Section 11.2 gives why the guess is taken at the
+cold end and what it changes.
 
 2 Results
 =========
@@ -2597,6 +2606,32 @@ are listed below.
    a run without ``make extract`` stopped with "not an extraction of this
    cell", which is signoff's comparison of the extracted devices with the
    schematic. The extraction was made again.
+#. **A stop condition kept firing.** ``stop when time > T`` stays true
+   after it fires, so each ``resume`` advanced one step and stopped again.
+   ``func`` deletes the stop after each one and sets the next.
+#. **Options given to a paused transient were ignored.** A run started
+   with the ``tran`` command keeps the options it started with, so a 30 ns
+   window took 591 points instead of 18,786 in a small test. ``func``
+   starts the deck's own ``.tran`` with ``run``.
+#. **Gear integration did not help the carrier windows.** ngspice never
+   raises the order above 2, so ``maxord=4`` gave the same result, and
+   Gear-2 at 94 points a period was 1.65 deg off against 0.75 deg for
+   trapezoidal at 64. Trapezoidal is kept.
+#. **A read window one sample short.** Windows printed with four digits
+   made a five-period read 4.998 periods long, and the post script refused
+   it. They are printed with seven digits and a 0.03 ns margin.
+#. **A looser read tolerance moved a plateau.** At reltol 6e-5 one plateau
+   moved 0.94 deg from the previous deck. 3e-5 keeps every plateau within
+   0.44 deg.
+#. **The chain's decks ran without their nodesets.** ``nodesets.inc``
+   names the shifter's nodes ``xdut.*``, while in the chain they are
+   ``xdut.xshift.*``, and ngspice only warned ("Please check line
+   .nodeset"). Every operating point of ``func`` then needed gmin stepping
+   and the tester's part took 80 s instead of 17 s. ``nodesets.py`` also
+   writes ``nodesets_chain.inc`` with the chain's names.
+#. **S21 follows the operating point's first guess.** Two guesses that give
+   every node voltage within 1 uV moved S21 by 0.25 deg (section 11.2).
+   The cause was not found, and the ``sp`` figures carry that spread.
 
 9 Open items
 ============

@@ -310,3 +310,88 @@ in the design notes, sections 2, 4.5, 5.5 and 6.
      - minor
      - Logs in ``build/``, packages pinned in ``requirements.txt``.
      - ``.ci/run`` on a clean clone.
+
+6 Review of the 180 deg bit, the chain and the sign-off time
+=============================================================
+
+The plan for the switched 180 deg bit, the chain and the trim-table
+register was given, with the specification, the locked limits and the
+built project's figures, to one reviewer who had no part in it. The
+sign-off time budget was reviewed in the same way against the run folders
+of a clean-clone sign-off. The cases that bear on the bit, the chain and
+the sign-off time, and their status, are given in the following table.
+The register's cases are taken up with the register. Figures named here
+are in the design notes, sections 10 and 11.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - D1
+     - With F180 = 1 at ff_hot a high-pass tee lost 1.36 to 1.67 dB
+       against a 1.3 dB bit budget, with 0.48 to 0.54 dB of imbalance,
+       because each Q-15 coil costs 2/Q and the tee has no shunt element
+       to absorb the switches' capacitance.
+     - serious, bit loss and chain loss
+     - Low-pass and high-pass pi, coil loss counted as 2/Q, the bit
+       budget at 1.5 dB and the chain at 8.2 dB. The pi pair is detuned
+       (section 10.2) and the switches are split in 76 um groups: worst
+       bit loss 1.42 dB, imbalance 0.18 dB (schematic).
+     - ``bit`` at every corner with own rows bit_loss, bit_imbalance,
+       bit_return_loss_in and _out, bit_step_drift; ``chain`` with
+       chain_loss and chain_loss_variation; ``bit`` once at the four
+       crossings outside CI.
+   * - F1
+     - ``func`` was set by its transient, 862 s at tt, with 70 % of its
+       time points in the nine carrier windows, so a second arc of nine
+       plateaus would have taken a run to 28 to 30 minutes.
+     - serious, run budget and function rows
+     - Both bit states inside each code plateau, sharing one settling of
+       the DAC, and tolerances switched around each window, tight only
+       where the phase is read. Every plateau within 0.44 deg of the old
+       deck at tt.
+     - ``func`` before and after at tt (section 11.1); run times of the
+       clean-clone sign-off (section 11.3).
+   * - F2
+     - At -40 C and 1.62 V the operating points fell back from dynamic to
+       true gmin stepping at every corner, in ``sp``, ``trim``, ``bias``
+       and the model's control decks.
+     - serious, sign-off time
+     - Nodesets taken at -40 C and 1.62 V, and nodesets on the chain's own
+       node names. ``sp``, ``chain``, ``func`` and the other block
+       benches no longer fall back. ``trim``, ``trim16`` at ff_hot,
+       ``model``, ``bias`` and ``stb`` at ss_cold still do, after the
+       attempts of section 11.2, and stand in ``signoff/pending``.
+     - Own rows op_fallbacks_BENCH, one for each bench, each at most 0.
+   * - F3
+     - With the chain, the second arc, the sixteen-state ends over 64
+       codes and the flow, the sign-off would take 218 to 260
+       CPU-minutes against 200.
+     - serious, sign-off time
+     - The trim table is chosen during the run, so the ends simulate only
+       the table's codes, and the post script chooses it again from the
+       same measurement and refuses other codes. The sixteen-state trim
+       has its own bench, ``trim16``, and is kept out of ``chain``.
+     - ``tests/test_trim_post.py`` (a run with an extra code refused);
+       CPU-minutes per bench in section 11.3.
+   * - F4
+     - Nothing enforced the 15-minute run budget, and two runs over it
+       passed unnoticed.
+     - minor
+     - None as a gate, because a run's wall time on a shared machine
+       moves with its load. The run times are read from the clean-clone
+       run folders and recorded.
+     - Section 11.3.
+   * - F5
+     - The bit step sits at the wrap of a phase in [-180, 180): 180.3 deg
+       read as -179.7 deg, which fails the step budget and opens a false
+       gap of -297.7 deg in the overlap.
+     - serious, chain figures and bit step budget
+     - The step is taken modulo 360 in [0, 360) (``arrsteer.chain.step_deg``).
+     - ``tests/test_chain.py``: steps of 179 and 181 deg, the overlap in
+       both orders of the arcs, a gap, garbled input.

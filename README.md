@@ -8,23 +8,27 @@ three-varactor reflection load. A 3-bit bank of switched MIM units on the
 hybrid's port nodes (CEN2..CEN0) centres the hybrid on the band against the
 die's MIM density; the trim sets it once with the phase codes. A 6-bit R-2R DAC, a unity-gain buffer and a
 threshold-tracking bias set the varactors' control voltage (VCTL) and their
-return node (VRET).
+return node (VRET). The continuous shifter, `arrsteer`, covers about 255 to
+270 deg. The chain `arrsteer360` follows it with a switched 180 deg bit
+(low-pass and high-pass pi, F180), so that the two arcs cover the whole
+circle, and its trim sets sixteen states over both arcs.
 
 ```
- RFIN (50 ohm) ---+----------- arrsteer_hybrid ------------+--- RFOUT (50 ohm)
-                  |  Q-15 coils, cap_mim_m3_1 port caps,    |
-                  |  3-bit centring bank on every port  <---+--- CEN2..CEN0
-                  +--- P2 ----------------------- P3 -------+
-                        |                          |
-                  +-----+--- arrsteer_loads (drawn) +-----+
-                  | Cblk, C at A1, section coil,  2C at A2 |  (same for B)
-                  | nfet_01v8 gate varactors, gates on VRET|
-                  +-------+------------------------+-------+
-                          | VCTL 0.10..0.80 V      | VRET
-                  +-------+-------+        +-------+-------+
-                  | arrsteer_buf  |<- IB --| arrsteer_bias |
-                  +-------+-------+        +-------+-------+
-                          | VDAC                   | VMID
+                         arrsteer360 (chain)
+ RFIN (50 ohm) ---+----------- arrsteer_hybrid ------------+--- JOIN ---+
+                  |  Q-15 coils, cap_mim_m3_1 port caps,    |            |
+                  |  3-bit centring bank on every port  <---+- CEN2..0   |
+                  +--- P2 ----------------------- P3 -------+            |
+                        |                          |                     |
+                  +-----+--- arrsteer_loads (drawn) +-----+    +--------+---------+
+                  | Cblk, C at A1, section coil,  2C at A2 |    | arrsteer_bit180  |
+                  | nfet_01v8 gate varactors, gates on VRET|    | low-pass pi  /   |
+                  +-------+------------------------+-------+    | high-pass pi,    |
+                          | VCTL 0.10..0.80 V      | VRET       | series switches  |<- F180
+                  +-------+-------+        +-------+-------+    | Q-15 coils       |
+                  | arrsteer_buf  |<- IB --| arrsteer_bias |    +--------+---------+
+                  +-------+-------+        +-------+-------+             |
+                          | VDAC                   | VMID        RFOUT (50 ohm)
                   +-------+------------------------+
                   | arrsteer_dac  <- D[5:0], VREFH 0.81 V, VREFL 0.10 V
                   +-------------------------------
