@@ -6,8 +6,8 @@ PYTHON  ?= python3
 CONFIG  := signoff/arrsteer.toml
 CORNER  ?= tt
 
-.PHONY: setup test sparams signoff trim func settle idd stb startup model \
-        cv hybrid dac buf bias blocks variant datasheet clean \
+.PHONY: setup test sparams signoff trim trim16 chain func settle idd stb startup model \
+        cv hybrid dac buf bias bit blocks variant datasheet run-times clean \
         layout extract trim-codes nodesets
 
 #==== set-up ============================================================
@@ -54,15 +54,15 @@ nodesets: setup extract
 
 #==== row benches, one corner ===========================================
 
-trim func settle idd stb startup model: setup extract
+trim trim16 chain func settle idd stb startup model: setup extract
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 #==== block benches, every corner =======================================
 
-cv hybrid dac buf bias: setup extract
+cv hybrid dac buf bias bit: setup extract
 	for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) $@ --corner $$corner || exit 1; done
 
-blocks: cv hybrid dac buf bias
+blocks: cv hybrid dac buf bias bit
 
 clean:
 	rm -rf build
@@ -86,6 +86,9 @@ variant: setup
 #==== datasheet table and curves ========================================
 # Made from the run folders of the last `make signoff` in
 # build/signoff/arrsteer/spec/; a missing folder stops the target.
+
+run-times: setup
+	$(PYTHON) doc/run_times.py
 
 datasheet: setup
 	$(PYTHON) doc/values_table.py

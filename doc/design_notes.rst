@@ -108,7 +108,7 @@ at. The ``hybrid`` bench shows every state at every density.
 
 The trim's sixteen measurement codes are fixed before any part is measured,
 in ``benches/trim_codes.inc``, written by ``benches/trim_codes.py`` from the
-typical design table (``make trim-codes``): 0 6 11 16 21 25 28 31 34 38 41
+typical design table (``make trim-codes``): 0 6 11 16 21 25 28 32 35 38 41
 44 48 52 57 63, taken at equal steps along the typical curve in state 3.
 The trim bench fits the part's phases at those codes alone. The table is
 chosen during the run, as the centring state is: the deck calls the post
@@ -133,15 +133,18 @@ cold end and what it changes.
 -----------------
 
 The rows of the specification and the project's own rows are given in the
-following table. They come from ``signoff run signoff/arrsteer.toml`` with
-the loads extracted (``make extract``) and every other block as its
-schematic, in one sign-off run of this design (18 min 46 s for both
-configurations, SIGNOFF PASS for each). signoff's table words every row
-"on the schematic" because the other blocks stay schematics. Every block is
-transistors in these runs, the code reaches the loads through the DAC, the
-buffer and the bias, and each corner runs in the centring state that the
-trim chose from its own 27 C measurement (state 3 at tt, 0 at ss_cold and 7
-at ff_hot, in every mismatch sample too).
+following table. They come from the clean-clone run of ``.ci/run``
+(``signoff run`` of both configurations after ``make extract``, 924 s of
+wall time on 8 cores) with the loads extracted and every other block as
+its schematic. The main configuration ends SIGNOFF OPEN with only the rows
+of ``signoff/pending`` open, and the loads' configuration SIGNOFF PASS.
+signoff's table words every row "on the schematic" because the other blocks
+stay schematics. Every block is transistors in these runs, the code reaches
+the loads through the DAC, the buffer and the bias, and each corner runs in
+the centring state that the trim chose from its own 27 C measurement
+(state 3 at tt, 0 at ss_cold and 7 at ff_hot for the shifter, in every
+mismatch sample too). The chain's rows are in section 10 and the
+operating-point rows in section 11.
 
 .. list-table::
    :header-rows: 1
@@ -154,54 +157,54 @@ at ff_hot, in every mismatch sample too).
      - ff_hot
    * - phase_range (deg)
      - >= 240
-     - 252.4
-     - 242.1
-     - 262.9
+     - 262.6
+     - 253.8
+     - 271.8
    * - insertion_loss (dB)
      - <= 7
-     - 6.27
-     - 6.20
-     - 6.51
+     - 6.40
+     - 6.31
+     - 6.75
    * - loss_variation (dB)
      - <= 3
-     - 1.31
-     - 1.40
      - 1.33
-   * - return_loss (dB), nominal / worst of 20 samples
+     - 1.37
+     - 1.44
+   * - return_loss (dB), worst of 20 samples
      - >= 10
-     - 17.93 / 17.86
-     - 17.04 / 16.96
-     - 17.69 / 17.62
+     - 17.92
+     - 17.06
+     - 17.73
    * - trim_rms (deg)
      - <= 6
-     - 4.61
-     - 3.14
-     - 3.41
+     - 3.79
+     - 3.22
+     - 2.93
    * - settling (us)
      - <= 2
-     - 0.89
-     - 1.38
-     - 0.73
+     - 0.86
+     - 1.45
+     - 0.69
    * - supply_current (uA)
      - <= 210
-     - 162.5
+     - 162.0
      - n/a
      - n/a
    * - function_tt, function (deg)
      - >= 240
-     - 252.5
-     - 242.7
-     - 262.9
+     - 262.6
+     - 254.5
+     - 272.0
    * - stability (deg)
      - >= 45
-     - 78.1
-     - 79.2
-     - 77.6
+     - 79.4
+     - 80.4
+     - 79.0
    * - startup (us)
      - <= 5
-     - 2.01
-     - 3.22
-     - 1.47
+     - 1.79
+     - 2.99
+     - 1.49
    * - hybrid_return_loss (dB, own row, schematic)
      - >= 10
      - 15.45
@@ -209,36 +212,46 @@ at ff_hot, in every mismatch sample too).
      - 15.11
    * - span_scaling (%, own row, schematic)
      - <= 3
-     - 1.20
-     - 2.41
-     - 2.83
+     - 1.17
+     - 2.26
+     - 2.31
    * - dac_inl (LSB, own row, schematic)
      - <= 0.5
      - 0.095
      - 0.080
      - 0.106
+   * - phase_range_mismatch (deg, own row, worst of 20 samples)
+     - >= 240
+     - 258.1
+     - 248.2
+     - 268.5
    * - model_agreement (deg, model against transistors)
      - <= 4 at tt
-     - 0.21
-     - 0.43
      - 0.38
-   * - phase_range_360 (deg, stretch)
+     - n/a
+     - n/a
+   * - yield_6deg (own row, model)
+     - >= 0.99
+     - 0.980 (missed)
+     - 0.985 (missed)
+     - 0.960 (missed)
+   * - phase_range_360 (deg, stretch, chain)
      - >= 360
-     - 252.4
-     - 242.1 (missed)
-     - 262.9
+     - 360
+     - 360
+     - 360
    * - trim_yield (stretch, model)
      - >= 0.95
-     - 0.515 (missed)
-     - 0.520 (missed)
-     - 0.465 (missed)
+     - 0.670 (missed)
+     - 0.735 (missed)
+     - 0.620 (missed)
 
-The same ``sp`` runs are the one row of ``signoff run
-signoff/arrsteer_loads.toml``, which passes with DRC, LVS and the layout
+The loads' configuration, ``signoff run signoff/arrsteer_loads.toml``,
+runs its own ``sp`` and ``cv`` and passes with DRC, LVS and the layout
 fault (section 5). The model and its figures are in section 6. Both
-planted circuit faults are caught (sections 4.3 and 4.4). The range at ss_cold is
-2.1 deg over its limit and under the 255 deg budget, and section 9 says
-where it goes. The curves of S21 phase and insertion loss against code at
+planted circuit faults are caught (sections 4.3 and 4.4). The range at
+ss_cold is 13.8 deg over its limit and 1.2 deg under the 255 deg budget
+(section 5.5). The curves of S21 phase and insertion loss against code at
 2.45 GHz (``doc/phase_vs_code.png``, ``doc/loss_vs_code.png``) are drawn by
 ``doc/plot_sp.py`` from the same run's Touchstone files.
 
@@ -2636,32 +2649,547 @@ are listed below.
 9 Open items
 ============
 
-The trim yield of the model, a stretch row, is about 0.5 against 0.95
-(section 6.4). It is limited by a near-tie between trim tables that the
-27 C measurement cannot settle and by the VRET centre's drift under
-mismatch, 3.6 to 4.5 mV (sigma) between 27 C and the ends against the 3 mV
-budget. The additive phase noise estimate is set by the VRET noise
-(section 6.5).
+The share of the model's 200 mismatch draws whose eleven states hold 6 deg
+at every end is 0.980 at tt, 0.985 at ss_cold and 0.960 at ff_hot against
+the 0.99 of the own row yield_6deg, and the stretch trim yield is 0.62 to
+0.735 against 0.95 (clean-clone run, model). The VRET centre's 27 C offset
+(6.2 mV sigma) and the span factor's spread under mismatch are what is
+left, since the drift to the ends is now 1.4 to 1.7 mV sigma (section
+6.8). The additive phase noise estimate is set by the VRET noise (section
+6.5).
 
-The span factor misses its own 3 % at the two passive crossings (3.20 % and
-3.10 %). The remaining error is the nfet threshold spread, which moves the
-zero of the g(T) tail current, and a temperature term with a smaller
-process spread than a gate voltage would be needed to close it. It stands
-in the pending list. The VRET tracking drift after trim is 3.5 mV at tt and
-4.4 mV at ff_hot against a 3 mV budget, and 7.5 mV at ss with res low. The
-trim row holds at every corner with it (4.61 deg worst).
+The span factor misses its own 3 % at the two passive crossings (3.07 %
+and 3.13 %, section 4.5). The remaining error is the nfet threshold
+spread, which moves the zero of the g(T) tail current. It stands in the
+pending list.
 
-The phase range at ss_cold is 242.1 deg with the loads extracted, 2.1 deg
-over the limit and under the 255 deg budget. At -40 C the span scaling
-leaves the varactors 57 % of the control span, so the C-V is not fully
-traversed, and the drawn wiring adds 32 and 64 fF beside the varactors.
-A longer section coil gains little there (243.7 deg at 5.01 nH). Less
-source-drain metal over the gates and a larger varactor ratio are the
-levers left.
+The phase range at ss_cold is 253.8 deg with the loads extracted, 1.2 deg
+under the 255 deg budget, and 248.2 deg in the worst of its 20 mismatch
+samples (section 5.5).
 
-The bank's ratio and step budgets hold at nominal density and not both at
-every density (ratio 1.234 at density 0.89, step 3.79 % at 1.115), and the
-switch Q is 47 at ss, 105 C, 1.62 V, which is no sign-off corner. The
-varactor Q with the bias-following estimate is near 20 at mid codes at
-27 C and lower at 105 C, under its budget of 20, and the loss rows hold
-with it.
+Operating points at -40 C and 1.62 V still fall back to true gmin
+stepping in ``trim`` (tt, ff_hot), ``trim16`` (ff_hot), ``model``,
+``bias`` and ``stb`` (ss_cold) after the attempts of section 11.2, and the
+``sp`` figures carry about 0.5 deg of spread with the operating point's
+first guess, whose cause was not found. Both stand in the pending list or
+here.
+
+The 180 deg bit is a schematic with estimated wire loads. Its drawn core,
+its own configuration and its layout fault come after the trim-table
+register. The bank's ratio and step budgets hold at nominal density and
+not both at every density (ratio 1.234 at density 0.89, step 3.79 % at
+1.115), and the switch Q is 47 at ss, 105 C, 1.62 V, which is no sign-off
+corner. The varactor Q with the bias-following estimate is near 20 at mid
+codes at 27 C and lower at 105 C, under its budget of 20, and the loss rows
+hold with it.
+
+10 The 180 deg bit and the chain
+================================
+
+10.1 Design
+-----------
+
+The continuous shifter covers about two thirds of the circle. A switched
+180 deg bit after it, ``arrsteer_bit180``, gives the chain ``arrsteer360``
+the whole circle: with the continuous range R and the bit's step D, the two
+arcs [0, R] and [D, D + R] cover every phase when 360 - R <= D <= R. The
+bit is a pair of single-pole double-throw switches that route the signal
+through a low-pass pi (F180 = 0) or a high-pass pi (F180 = 1). The coils
+are Q-15 lumped models placed in the chain, as the loads' section coils
+are: a series coil between LPA and LPB, and a shunt coil from each of HPA
+and HPB to VSS. The bit is a schematic, with junction areas on every device
+and estimated wire loads of 30 fF on each RF net and 10 fF on each gate
+net. The main sizes are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 26 46
+
+   * - Item
+     - Value
+     - Reason
+   * - Series switch
+     - nfet_01v8, L = 0.15 um, 380 um as five instances of 76 um in 4 um
+       fingers
+     - About 2 ohm on and 150 to 180 fF at each terminal. The kit's body
+       resistance is a fixed value per instance, so one 300 um instance
+       put a shunt Q near 10 on every terminal (0.25 dB in the bit). The
+       layout must draw the groups with their own substrate taps.
+   * - Gate resistor
+     - res_high_po, about 20 kohm
+     - Floats the gate at RF. The gates settle to 1 mV 100 ns after the
+       driver's edge.
+   * - Low-pass pi
+     - 3.2 nH series coil, 0.89 pF MIM at each end
+     - The end capacitors are 1.30 pF less the switches' capacitance and
+       the wire load.
+   * - High-pass pi
+     - 1.47 pF MIM in series, 2.5 nH shunt coil at each end
+     - Detuned from X = B = 1 (section 10.2).
+   * - DC paths
+     - res_high_po, about 20 kohm at each switch node
+     - No node floats with the switches off.
+   * - Driver
+     - two inverters from F180
+     - The pin sees one small gate. The bit draws no current at rest.
+
+10.2 Bit attempts
+-----------------
+
+The bit was simulated alone with its coils in both states by the ``bit``
+bench (``signoff sim`` at each corner, schematic). The attempts that failed
+are listed below.
+
+#. **One 300 um instance per switch.** At tt the low-pass state lost
+   1.42 dB and the high-pass state 1.69 dB. The body resistance of one
+   instance gave each switch terminal a shunt Q near 10. Five instances of
+   76 um saved about 0.25 dB.
+#. **5 um fingers.** The ff model bin gives 3.27 ohm on at ff_hot against
+   2.67 ohm for 2 to 4 um fingers. The fingers are 4 um.
+#. **Both pi networks at X = B = 1.** With 2.27 nH shunt coils resonating
+   the switches, the high-pass state at ff_hot lost 1.59 to 1.76 dB with
+   0.47 to 0.54 dB of imbalance. A larger high-pass series capacitor with
+   2.5 nH shunt coils lowers the shunt coils' current, and a 3.2 nH
+   low-pass coil gives back most of the phase. The step sits near 173 deg,
+   7 deg inside the 180 +- 15 deg budget, and the trim takes its static
+   part.
+#. **304 um switches.** The worst loss over the three corners and the
+   crossings was 1.473 dB. At 380 um it is 1.416 dB.
+
+The bit's figures are given in the following table (``bit`` bench, bit
+schematic, runs at each corner and once at the crossings of the
+specification's ranges outside CI). The step drift is the largest change
+of the step between 27 C, 1.8 V and the four supply-temperature ends at
+the same process.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 16 18 14
+
+   * - Condition
+     - Loss (dB)
+     - Imbalance (dB)
+     - RL in / out (dB)
+     - Step (deg)
+     - Drift (deg)
+   * - tt
+     - 1.297
+     - 0.063
+     - 18.8 / 19.3
+     - 172.7 to 172.8
+     - 0.83
+   * - ss_cold
+     - 1.416
+     - 0.137
+     - 16.8 / 16.9
+     - 173.2 to 174.2
+     - 0.60
+   * - ff_hot
+     - 1.345
+     - 0.178
+     - 19.3 / 21.7
+     - 172.8 to 174.0
+     - 0.31
+   * - sf, 27 C, 1.8 V
+     - 1.241
+     - 0.113
+     - 20.1 / 20.9
+     - 172.1 to 172.4
+     - 1.23
+   * - fs, 27 C, 1.8 V
+     - 1.415
+     - 0.092
+     - 17.4 / 17.7
+     - 172.8 to 173.0
+     - 0.61
+   * - ff, 1.62 V, 105 C, res and cap low
+     - 1.408
+     - 0.177
+     - 19.1 / 21.4
+     - 172.9 to 174.0
+     - 0.31
+   * - ss, 1.98 V, -40 C, res and cap high
+     - 1.354
+     - 0.150
+     - 16.9 / 17.0
+     - 173.2 to 174.2
+     - 0.60
+
+Every budget holds at the crossings. The drift runs visit one point outside
+the budget's corners, ss with res and cap high at 105 C, where the bit loses
+1.645 dB at 1.62 V and 1.558 dB at 1.98 V. That point is no sign-off
+corner and no crossing, and it is recorded here because it is the bit's
+worst loss seen.
+
+10.3 Chain
+----------
+
+The ``chain`` bench simulates the tester's 27 C, 1.8 V measurement with
+F180 = 0 in every centring state, chooses the state by the product's rule,
+and sweeps the 64 codes in both bit states at 2.40 to 2.50 GHz, in one run.
+Its post script (``python3 -m arrsteer.chain``) takes the step D as the
+phase of S21 with F180 = 1 over S21 with F180 = 0, modulo 360 in
+[0, 360), because a step near 180 deg sits at the wrap of a phase in
+[-180, 180) and would read as -179.7 deg there. The covered phase is the
+union of the two arcs on the circle, each arc the interval that its 64
+codes sweep, and the overlap is the smaller of the two seams, which for two
+arcs of range R and a step D is min(R - D, R + D - 360). The chain's figures in the clean-clone sign-off run
+(``.ci/run``, loads extracted, bit schematic, every other block a
+schematic) are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Figure
+     - tt (state 2)
+     - ss_cold (state 0)
+     - ff_hot (state 7)
+     - Budget
+   * - range_deg
+     - 360
+     - 360
+     - 360
+     - 360 (stretch row)
+   * - overlap_deg
+     - 75.1
+     - 66.8
+     - 85.1
+     - >= 15
+   * - delta_min_deg, delta_max_deg
+     - 172.1, 172.9
+     - 172.3, 175.1
+     - 172.2, 174.3
+     - 165 to 195
+   * - il_max_db
+     - 7.83
+     - 7.84
+     - 8.08
+     - <= 8.2
+   * - il_pp_db
+     - 1.46
+     - 1.68
+     - 1.47
+     - <= 3
+   * - rl_min_db
+     - 16.97
+     - 15.63
+     - 17.62
+     - (the shifter's row, >= 10)
+
+The chain chooses centring state 2 at tt where the shifter alone chooses
+3, because the bit's loss and match enter the tester's edge loss. The
+chain's loss at ff_hot, 8.08 dB, is the shifter's 6.75 dB plus the bit,
+0.12 dB inside the chain's budget.
+
+10.4 Sixteen-state trim
+-----------------------
+
+The chain's trim sets sixteen states, 0 to 337.5 deg in 22.5 deg steps,
+over both arcs (``arrsteer.trim.choose_chain``). From the tester's 27 C,
+1.8 V measurement it takes the fitted curve of the sixteen measurement
+codes with F180 = 0, and the step D at codes 0, 21, 41 and 63 with
+F180 = 1, interpolated between them. Each candidate for state 0 (every
+code in either bit state) gives each other state the code and bit state of
+the smallest predicted error, and the table is chosen among the candidates
+with the rule of section 6.7 (the robust pick within 1 deg of the best
+RMS at 27 C). A candidate with a state outside both arcs is not offered,
+and a step that leaves no candidate is refused with an error. The
+eleven-state table of the specification is unchanged.
+
+The ``trim16`` bench chooses the table during the run and simulates its
+entries at 27 C, 1.8 V and at the four ends. Its figures in the same run are given in
+the following table (RMS error of the sixteen states in deg, against the
+simulated phases at the table's entries).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Step at 27 C (deg)
+     - 27 C, 1.8 V
+     - -40 C, 1.62 V
+     - 105 C, 1.62 V
+     - -40 C, 1.98 V
+     - 105 C, 1.98 V
+   * - tt
+     - 172.3
+     - 1.00
+     - 1.20
+     - 1.43
+     - 2.54
+     - 1.04
+   * - ss_cold
+     - 173.5
+     - 1.19
+     - 1.24
+     - 1.65
+     - 2.11
+     - 1.37
+   * - ff_hot
+     - 173.1
+     - 0.94
+     - 1.47
+     - 1.42
+     - 2.65
+     - 1.10
+
+The worst end, -40 C at 1.98 V, is the same as the eleven-state table's.
+At tt the table takes codes 9 to 37 and 62 with F180 = 0 and codes 0 to
+55 with F180 = 1.
+
+10.5 Whole circuit
+------------------
+
+``func`` runs the chain in one transient. Each of the nine code plateaus
+holds both bit states: after the code settles, a carrier window with
+F180 = 0, then F180 rises and, 160 ns later, a window with F180 = 1.
+``steer_deg`` stays the phase from code 0 to code 63 with F180 = 0, tracked
+plateau by plateau. ``cover_deg`` is the union on the circle of the two
+arcs, each taken from its own windows, because a step near 180 deg cannot
+be unwrapped from one period to the next. In the clean-clone sign-off run ``steer_deg`` is 262.6 deg at tt,
+254.5 deg at ss_cold and 272.0 deg at ff_hot, and ``cover_deg`` is 360 deg
+at every corner. Each read window holds 102 to 116 time points a period,
+and the periods of a window agree within 0.16 deg.
+
+11 Sign-off time
+================
+
+The sign-off of every configuration is held to 200 CPU-minutes, the sum of
+every run's time, with no run over 15 minutes, so that CI ends in under
+30 minutes on 8 cores and inside 120 on 2. At the accuracy work's
+clean-clone run it took about 338 CPU-minutes, most of it in ``sp`` at
+ss_cold, ``func``, ``model`` and ``trim``.
+
+11.1 Carrier windows
+--------------------
+
+``func`` was set by its transient, with about 5,000 time points in each
+carrier window. A better phase estimate does not help: the spline estimate
+and a least-squares sine fit agree within 0.01 deg down to 7 points a
+period, and the error is the trapezoidal integration's, which grows with
+the square of the step (4.3 deg at 27 points a period, 0.75 deg at 64 and
+0.13 deg at 150, code 0 at tt). The deck now stops the transient at each
+window's edges, changes the options and resumes:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Stretch
+     - Options
+   * - Between windows
+     - trtol = 7, reltol = 1e-3, largest step 10 ns
+   * - From the carrier's gate edge
+     - trtol = 7, reltol = 1e-4
+   * - 4.0 to 7.6 ns after the gate edge, where the phase is read
+     - trtol = 1, reltol = 3e-5 (about 100 points a period)
+
+The post script counts the time points a period in each read window and
+refuses one under 80, so a tolerance that did not take effect fails the
+run. Five periods are read from 5.5 to 7.6 ns after the gate edge, where
+the phase has settled within 0.16 deg. The same scheme on the shifter
+alone at tt (``signoff sim`` of a copy of the deck without the bit) gave
+every plateau within 0.44 deg of the previous deck and ``steer_deg``
+262.69 deg against 262.62 deg, in 13,132 time points against 69,023 and
+77 s against 274 s on the same machine. The attempts that failed are in
+section 8.
+
+11.2 Operating points at -40 C
+------------------------------
+
+Every operating point of ``sp`` and ``trim`` at -40 C and 1.62 V fell back
+from dynamic to true gmin stepping, at every process corner, and none at
+their other conditions did. At -40 C and 1.62 V the span cell's mirror
+node sits 0.4 V below its 27 C value (0.20 V at ff), with its cascode
+near triode. True gmin
+stepping cost about 100 s of the 133 s of an ``sp`` run at ss_cold (run
+alone on this machine). The own rows op_fallbacks_BENCH count the lines
+"Dynamic gmin stepping failed" in each run's log (``arrsteer.oplog``) and
+hold every bench to 0. The attempts are listed below.
+
+#. **Nodesets at the cold end.** ``benches/nodesets.py`` takes its guess at
+   tt, -40 C and 1.62 V. ``sp`` at ss_cold went from 65 fallbacks and
+   133 s to none and 27 s, with none in three mismatch samples, and the
+   27 C points of every run still converge. ``chain``, ``func`` and
+   ``trim16`` at tt and ss_cold have none once their nodesets carry the
+   chain's node names. ``trim`` at tt and ff_hot (11 each) and ``trim16``
+   at ff_hot (15) still fall back at the cold end. Which points fall back
+   is erratic: at tt, -40 C, 1.62 V and code 0 the centring states 2 and
+   7 converge and the other six do not, so the point is marginal for
+   Newton's method rather than far from the guess.
+#. **Solver options.** gminfactor, itl1 and itl2 up to 5,000, KLU, pivrel,
+   noopiter, gshunt, gmin of 1e-10 and 1e-11 and reltol of 1e-5 clear no
+   corner fully. gminsteps of 0 or 10 removes the log line and saves no
+   time, so it would only hide the count, and it is not used.
+#. **A guess per condition.** ``alterparam`` with ``reset`` does
+   re-evaluate nodesets written as parameters, but ``reset`` also drops
+   every ``alter`` and ``option temp``. A guess of every node from the
+   exact solution at code 0 still fails at code 63 at ff.
+#. **The g(T) stage's cascode bias.** The bias block alone at ff, -40 C,
+   1.62 V converges directly with its cascodes' gates at VDD and by
+   dynamic gmin stepping with them at NC, but the whole path still falls
+   back, and in the control blocks alone the buffer and the DAC's VMID tap
+   each bring it back. The cascodes were left at NB2.
+
+The guess does not change the converged node voltages: at 27 C the two
+guesses give every node within 1 uV at reltol 1e-6. S21 still moves with
+the guess, by up to 0.25 deg (27 C, ss, code 38) even where the node
+voltages agree, and by up to 0.55 deg at the default reltol. Symmetric
+junction areas on the bank switches did not remove it, and its cause was
+not found. Every ``sp`` figure therefore carries about 0.5 deg of this
+numerical spread, and the guess at the cold end moved the ``sp`` files of
+one run at ss_cold by up to 0.45 deg and 0.012 dB.
+
+11.3 Run times of the sign-off
+------------------------------
+
+The run times of the clean-clone sign-off run (``.ci/run`` with an empty
+HOME, 8 cores, 924 s of wall time for both configurations and the tests)
+are given in the following table, from ``python3 doc/run_times.py``, which
+takes each run's time from its folder's first and last file. A run's
+time is its wall time with the other runs beside it, so it is larger than
+the same run alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 10 14 16 16
+
+   * - Configuration
+     - Bench
+     - Runs
+     - CPU-minutes
+     - Longest run (min)
+     - Budget (CPU-min)
+   * - arrsteer:buf_no_miller
+     - stb
+     - 3
+     - 0.5
+     - 0.2
+     - 
+   * - arrsteer:dac_unit_length
+     - dac
+     - 3
+     - 0.3
+     - 0.1
+     - 
+   * - arrsteer
+     - bias
+     - 3
+     - 4.4
+     - 1.6
+     - 
+   * - arrsteer
+     - bit
+     - 3
+     - 0.1
+     - 0.0
+     - 
+   * - arrsteer
+     - buf
+     - 3
+     - 1.4
+     - 1.3
+     - 
+   * - arrsteer
+     - chain
+     - 3
+     - 5.6
+     - 3.8
+     - <= 6
+   * - arrsteer
+     - cv
+     - 3
+     - 2.3
+     - 0.8
+     - 
+   * - arrsteer
+     - dac
+     - 3
+     - 0.4
+     - 0.1
+     - 
+   * - arrsteer
+     - func
+     - 3
+     - 11.4
+     - 5.9
+     - <= 30
+   * - arrsteer
+     - hybrid
+     - 3
+     - 0.8
+     - 0.3
+     - 
+   * - arrsteer
+     - idd
+     - 3
+     - 0.2
+     - 0.1
+     - 
+   * - arrsteer
+     - model
+     - 3
+     - 15.4
+     - 5.5
+     - <= 27
+   * - arrsteer
+     - settle
+     - 3
+     - 0.3
+     - 0.1
+     - 
+   * - arrsteer
+     - sp
+     - 63
+     - 36.8
+     - 1.0
+     - <= 75
+   * - arrsteer
+     - startup
+     - 3
+     - 0.1
+     - 0.0
+     - 
+   * - arrsteer
+     - stb
+     - 3
+     - 0.5
+     - 0.2
+     - 
+   * - arrsteer
+     - trim
+     - 3
+     - 2.9
+     - 1.3
+     - <= 25 with trim16
+   * - arrsteer
+     - trim16
+     - 3
+     - 6.8
+     - 4.6
+     - 
+   * - arrsteer_loads
+     - cv
+     - 3
+     - 2.3
+     - 0.8
+     - 
+   * - arrsteer_loads
+     - sp
+     - 3
+     - 2.0
+     - 0.9
+     - <= 4 with cv
+   * - total
+     -
+     - 120
+     - 94.6
+     - 5.9 (func, ff_hot)
+     - <= 200
+
+The sign-off takes 94.6 CPU-minutes against 338 before, and no run takes
+over 6 minutes. On 2 cores that is about 50 minutes of sign-off. The
+remaining gmin fallbacks cost about 1.5 s each (``trim``, ``trim16`` at
+ff_hot, ``model``, ``bias``, ``stb``).

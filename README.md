@@ -38,42 +38,64 @@ circle, and its trim sets sixteen states over both arcs.
 
 The worst figure of each row over the corners tt, ss_cold and ff_hot is given
 below, each corner in the centring state that the trim chose from its own
-27 C measurement (3, 0 and 7). The loads are drawn and every whole-path
-figure is simulated with their extraction; the hybrid, coils and control
-blocks are schematics. The figures come from the last `.ci/run` on a clean clone (48 min, SIGNOFF OPEN for the main configuration with only pending rows open, SIGNOFF PASS for the loads); return loss includes 20 mismatch
-samples at every corner. The model rows compare the Python model, fitted at
-each corner from its own block simulations, with the transistor path. signoff's own table words every row "on the
-schematic", because the configuration keeps the other blocks as schematics;
-the loads in these runs are the extracted netlist. The loads' own configuration,
+27 C measurement (3, 0 and 7 for the shifter, 2, 0 and 7 for the chain). The
+loads are drawn and every whole-path figure is simulated with their
+extraction; the hybrid, coils, the 180 deg bit and the control blocks are
+schematics. The figures come from the last `.ci/run` on a clean clone with an
+empty HOME (924 s on 8 cores, 94.6 CPU-minutes of sign-off, longest run
+5.9 minutes). The main configuration ends SIGNOFF OPEN with only the rows of
+`signoff/pending` open, and the loads' configuration,
 `signoff run signoff/arrsteer_loads.toml`, ends SIGNOFF PASS (DRC, LVS,
-phase range extracted, layout fault). What is still open stands in `signoff/pending`: the span factor
-at the passive crossings, the share of parts within 6 deg (yield_6deg), and the 180 deg bit, the chain and the trim-table register, which are not built yet. The datasheet's tables and curves were not redrawn from this run (see doc/design_notes.rst, section 6.8, for the yield). The datasheet (`doc/datasheet.rst`) gives every figure as
-min, typ and max over the corners with its curves; the design notes give
-the corner-by-corner figures (section 2) and the model (section 6).
+phase range extracted, layout fault). Return loss includes 20 mismatch
+samples at every corner. The model rows compare the Python model, fitted at
+each corner from its own block simulations, with the transistor path.
+signoff's own table words every row "on the schematic", because the
+configuration keeps the other blocks as schematics. What is still open stands
+in `signoff/pending`: the span factor at the passive crossings, the share of
+parts within 6 deg (yield_6deg), operating points that still fall back to
+true gmin stepping in five benches, the drawn core of the 180 deg bit and the
+trim-table register, which are not built yet. The datasheet
+(`doc/datasheet.rst`) gives every figure as min, typ and max over the corners
+with its curves; the design notes give the corner-by-corner figures
+(section 2), the model (section 6), the bit and the chain (section 10) and
+the sign-off time (section 11).
 
 | row | limit | worst | corner | status | from | run |
 |---|---|---|---|---|---|---|
-| phase_range | >= 240 deg | 253.7 deg | ss_cold | met | extracted | CI run |
+| phase_range | >= 240 deg | 253.8 deg | ss_cold | met | extracted | CI run |
 | insertion_loss | <= 7 dB | 6.75 dB | ff_hot | met | extracted | CI run |
 | loss_variation | <= 3 dB | 1.44 dB | ff_hot | met | extracted | CI run |
 | return_loss | >= 10 dB | 17.06 dB | ss_cold, sample | met | extracted | CI run, 60 samples |
-| trim_rms | <= 6 deg | 3.76 deg | tt | met | extracted | CI run |
+| trim_rms | <= 6 deg | 3.79 deg | tt | met | extracted | CI run |
 | settling | <= 2 us | 1.45 us | ss_cold | met | extracted | CI run |
 | supply_current | <= 210 uA | 162.0 uA | tt | met | extracted | CI run |
-| function_tt | >= 240 deg | 262.6 deg | tt | met | extracted | CI run |
-| function | >= 240 deg | 254.1 deg | ss_cold | met | extracted | CI run |
+| function_tt | >= 240 deg | 262.6 deg | tt | met | loads extracted, chain with F180 = 0 | CI run |
+| function | >= 240 deg | 254.5 deg | ss_cold | met | loads extracted, chain with F180 = 0 | CI run |
 | stability | >= 45 deg | 79.0 deg | ff_hot | met | extracted | CI run |
 | startup | <= 5 us | 2.99 us | ss_cold | met | schematic (bias block) | CI run |
-| model_agreement | <= 4 deg | 0.36 deg | tt | met | model against extracted | CI run |
-| phase_range_360 (stretch) | >= 360 deg | not measured | | the chain is not built | | CI run |
+| model_agreement | <= 4 deg | 0.38 deg | tt | met | model against extracted | CI run |
+| phase_range_360 (stretch) | >= 360 deg | 360 deg | every corner | met | loads extracted, bit schematic | CI run |
 | trim_yield (stretch) | >= 0.95 | 0.620 | ff_hot | missed, gates nothing | model | CI run, 200 draws |
 | hybrid_return_loss (own) | >= 10 dB | 14.87 dB | ss_cold | met | schematic | CI run |
 | span_scaling (own) | <= 3 % | 2.31 % | ff_hot | met | schematic | CI run |
 | dac_inl (own) | <= 0.5 LSB | 0.106 LSB | ff_hot | met | schematic | CI run |
 | phase_range_mismatch (own) | >= 240 deg | 248.2 deg | ss_cold, sample | met | extracted | CI run, 60 samples |
 | yield_6deg (own) | >= 0.99 | 0.960 | ff_hot | missed, pending | model | CI run, 200 draws |
+| bit_loss (own) | <= 1.5 dB | 1.42 dB | ss_cold | met | schematic | CI run |
+| bit_imbalance (own) | <= 0.4 dB | 0.18 dB | ff_hot | met | schematic | CI run |
+| bit_return_loss_in, _out (own) | >= 14 dB | 16.85 dB | ss_cold | met | schematic | CI run |
+| bit_step_drift (own) | <= 2 deg | 0.83 deg | tt | met | schematic | CI run |
+| bit_step_min, _max (own) | 165 to 195 deg | 172.1 to 175.1 deg | tt, ss_cold | met | loads extracted, bit schematic | CI run |
+| chain_overlap (own) | >= 15 deg | 66.8 deg | ss_cold | met | loads extracted, bit schematic | CI run |
+| chain_loss (own) | <= 8.2 dB | 8.08 dB | ff_hot | met | loads extracted, bit schematic | CI run |
+| chain_loss_variation (own) | <= 3 dB | 1.68 dB | ss_cold | met | loads extracted, bit schematic | CI run |
+| function_360 (own) | >= 360 deg | 360 deg | every corner | met | loads extracted, bit schematic | CI run |
+| trim16_rms (own) | <= 6 deg | 2.65 deg | ff_hot | met | loads extracted, bit schematic | CI run |
+| op_fallbacks_BENCH (own, 16 rows) | 0 | 0 in 11 benches; 11 (trim), 15 (trim16), 215 (model), 54 (bias), 1 (stb) | | 11 met, 5 pending | ngspice logs | CI run |
 
 ![S21 phase against code at 2.45 GHz, loads extracted](doc/phase_vs_code.png)
+
+![Chain S21 phase against code in both bit states, loads extracted, bit schematic](doc/chain_phase_vs_code.png)
 
 ## Use
 
@@ -90,17 +112,19 @@ at every corner; its last line is the verdict, and only `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that all that failed is listed in `signoff/pending`,
 which CI prints. `.ci/run` is the CI job.
 
-Other targets: `make trim func settle idd stb startup model` run one row bench at
-`CORNER=tt` (or `ss_cold`, `ff_hot`); `make cv hybrid dac buf bias` run a block
-bench at all three corners; `make signoff` runs the whole sign-off of both
+Other targets: `make trim trim16 chain func settle idd stb startup model` run
+one row bench at `CORNER=tt` (or `ss_cold`, `ff_hot`); `make cv hybrid dac buf
+bias bit` run a block bench at all three corners; `make signoff` runs the whole sign-off of both
 configurations. `make layout` draws the loads into `build/gds/` and
 `make extract` writes their extracted netlist (Magic's, with each varactor
 finger given its own junction by `layout/junctions.py`), which every
 whole-path bench simulates. `make trim-codes` and `make nodesets` remake the
 two generated bench inputs, `benches/trim_codes.inc` (the tester's sixteen
 measurement codes, fixed from the typical design table) and
-`benches/nodesets.inc`. `make datasheet` redraws the datasheet's curves and
-its characteristics table from the last `make signoff`.
+`benches/nodesets.inc` with its copy on the chain's node names,
+`benches/nodesets_chain.inc`. `make datasheet` redraws the datasheet's curves
+and its characteristics table from the last `make signoff`, and
+`make run-times` prints the CPU-minutes of each bench from its run folders.
 
 The model of phase and loss (`arrsteer/model.py`) is fitted by the `model`
 bench from its own block simulations at each corner. A finished run can be
