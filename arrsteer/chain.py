@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from arrsteer import MeasurementError, report, run
-from arrsteer.sparams import load, load_states, measurement
+from arrsteer.sparams import band_of, load, load_states, measurement
 from arrsteer.trim import choose_state
 
 FULL_DEG    = 360.0
@@ -133,14 +133,7 @@ def figures(clear, set_, fmin=2.40e9, fmax=2.50e9):
     """
     if [code for code, _ in clear] != [code for code, _ in set_]:
         raise MeasurementError("the two bit states hold different codes")
-    grid = clear[0][1].f
-    for _, network in clear + set_:
-        if network.f.shape != grid.shape or not np.allclose(network.f, grid, rtol=1e-9, atol=0):
-            raise MeasurementError("the bit states' frequency grids differ")
-    slack = 1e-9 * max(abs(fmin), abs(fmax))
-    band = (grid >= fmin - slack) & (grid <= fmax + slack)
-    if not np.any(band):
-        raise MeasurementError(f"no frequency between {fmin:g} and {fmax:g} Hz")
+    band = band_of([network for _, network in clear + set_], fmin, fmax)
 
     # arrays indexed [code, frequency]
     s21 = [np.array([network.s[band, 1, 0] for _, network in state]) for state in (clear, set_)]

@@ -152,16 +152,8 @@ def measurement(networks):
 # Figures
 # ----------------------------------------------------------------------
 
-def figures(networks, fmin=2.40e9, fmax=2.50e9):
-    """Range, loss, loss spread and match over the band, worst over frequency.
-
-    `networks` is the output of load(), or a plain list of networks in
-    code order. Returns a Figures record.
-    """
-    networks = [item[1] if isinstance(item, tuple) else item for item in networks]
-    if len(networks) < 2:
-        raise MeasurementError(f"{len(networks)} code(s) given, at least two are needed")
-
+def band_of(networks, fmin, fmax):
+    """Mask of the common frequency grid of `networks` that lies in fmin..fmax."""
     frequency = networks[0].f
     for network in networks[1:]:
         if network.f.shape != frequency.shape or not np.allclose(network.f, frequency, rtol=1e-9, atol=0):
@@ -172,6 +164,20 @@ def figures(networks, fmin=2.40e9, fmax=2.50e9):
     band = (frequency >= fmin - slack) & (frequency <= fmax + slack)
     if not np.any(band):
         raise MeasurementError(f"no frequency between {fmin:g} and {fmax:g} Hz")
+    return band
+
+
+def figures(networks, fmin=2.40e9, fmax=2.50e9):
+    """Range, loss, loss spread and match over the band, worst over frequency.
+
+    `networks` is the output of load(), or a plain list of networks in
+    code order. Returns a Figures record.
+    """
+    networks = [item[1] if isinstance(item, tuple) else item for item in networks]
+    if len(networks) < 2:
+        raise MeasurementError(f"{len(networks)} code(s) given, at least two are needed")
+    frequency = networks[0].f
+    band = band_of(networks, fmin, fmax)
 
     # arrays indexed [code, frequency]
     s21 = np.array([network.s[band, 1, 0] for network in networks])

@@ -411,7 +411,11 @@ def state_errors(table, phases, codes=None):
     if missing:
         raise MeasurementError(f"no phase at the table's codes {missing}")
 
-    picked = np.array([lookup[code] for code in wanted])
+    return _errors(np.array([lookup[code] for code in wanted]), table)
+
+
+def _errors(picked, table):
+    # each state against state 0, wrapped, so wrapped phases serve too
     relative = table.direction * (picked - picked[0])
     return _wrap(relative - np.asarray(table.targets_deg))
 
@@ -529,6 +533,4 @@ def chain_errors(table, measured):
     missing = sorted(set(table.entries) - set(measured))
     if missing:
         raise MeasurementError(f"no phase at the table's entries (bit, code) {missing}")
-    picked = _array([measured[entry] for entry in table.entries], "measured phases")
-    relative = table.direction * (picked - picked[0])
-    return _wrap(relative - np.asarray(table.targets_deg))
+    return _errors(_array([measured[entry] for entry in table.entries], "measured phases"), table)

@@ -23,6 +23,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from arrsteer import MeasurementError, read_csv, run     # noqa: E402
 from arrsteer.chain import FULL_DEG, load_sweep          # noqa: E402
 from arrsteer.sparams import s21_at                      # noqa: E402
+from plot_trim import ENDS, NOMINAL, error_panels        # noqa: E402
 
 ROOT     = Path(__file__).resolve().parents[1]
 RUNS     = ROOT / "build/signoff/arrsteer/spec"
@@ -30,8 +31,6 @@ CORNERS  = ["tt", "ss_cold", "ff_hot"]
 VIEW     = "loads extracted, bit schematic"
 F0       = 2.45e9
 HEADER   = ["temp_c", "vdd_v", "phase_state", "bit", "code", "target_deg", "error_deg"]
-NOMINAL  = ("27", "1.8")
-ENDS     = [("-40", "1.62"), ("105", "1.62"), ("-40", "1.98"), ("105", "1.98")]
 STATES   = 16
 STEP_DEG = 22.5
 CODES    = 64
@@ -129,20 +128,7 @@ def trim16_errors(path):
 def draw_trim16(data, runs, output):
     figure, axes = plt.subplots(1, len(data), figsize=(3.0 * len(data) + 0.6, 3.4), dpi=100,
                                 sharey=True, squeeze=False)
-    for axis, (corner, curves) in zip(axes[0], data.items()):
-        target, error = curves[NOMINAL].T
-        axis.plot(target, error, color="grey", linestyle="--", label="27 C, 1.8 V")
-        for temp, vdd in ENDS:
-            target, error = curves[(temp, vdd)].T
-            rms = np.sqrt(np.mean(error ** 2))
-            axis.plot(target, error, marker=".", label=f"{temp} C, {vdd} V ({rms:.1f} rms)")
-        axis.axhline(0, color="k", linewidth=0.6)
-        axis.set_title(corner, fontsize=10)
-        axis.set_xlabel("target phase (deg)")
-        axis.set_xticks(np.arange(0, 361, 90))
-        axis.grid(True, alpha=0.3)
-        axis.legend(fontsize=6.5)
-    axes[0][0].set_ylabel("trimmed error (deg)")
+    error_panels(axes[0], data, np.arange(0, 361, 90))
     figure.suptitle(f"Error of the sixteen trimmed states at 2.45 GHz, trimmed at 27 C and "
                     f"1.8 V\n({VIEW})", fontsize=9)
     caption(figure, "trim16", runs)

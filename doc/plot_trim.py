@@ -57,9 +57,8 @@ def read(corner):
             for condition in [NOMINAL] + ENDS}
 
 
-def main():
-    data = {corner: read(corner) for corner in CORNERS}
-    figure, axes = plt.subplots(1, len(CORNERS), figsize=(9.0, 3.2), dpi=100, sharey=True)
+def error_panels(axes, data, ticks):
+    """One panel per corner of the trimmed error against target, 27 C and the four ends."""
     for axis, (corner, curves) in zip(axes, data.items()):
         target, error = curves[NOMINAL].T
         axis.plot(target, error, color="grey", linestyle="--", label="27 C, 1.8 V")
@@ -70,10 +69,16 @@ def main():
         axis.axhline(0, color="k", linewidth=0.6)
         axis.set_title(corner, fontsize=10)
         axis.set_xlabel("target phase (deg)")
-        axis.set_xticks(np.arange(0, 226, 45))
+        axis.set_xticks(ticks)
         axis.grid(True, alpha=0.3)
         axis.legend(fontsize=6.5)
     axes[0].set_ylabel("trimmed error (deg)")
+
+
+def main():
+    data = {corner: read(corner) for corner in CORNERS}
+    figure, axes = plt.subplots(1, len(CORNERS), figsize=(9.0, 3.2), dpi=100, sharey=True)
+    error_panels(axes, data, np.arange(0, 226, 45))
     figure.suptitle("Error of the eleven trimmed states at 2.45 GHz, trimmed at 27 C and 1.8 V",
                     fontsize=10)
     figure.tight_layout()
