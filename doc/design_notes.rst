@@ -2711,10 +2711,11 @@ net. The main sizes are given in the following table.
    * - Series switch
      - nfet_01v8, L = 0.15 um, 380 um as five instances of 76 um in 4 um
        fingers
-     - About 2 ohm on and 150 to 180 fF at each terminal. The kit's body
-       resistance is a fixed value per instance, so one 300 um instance
-       put a shunt Q near 10 on every terminal (0.25 dB in the bit). The
-       layout must draw the groups with their own substrate taps.
+     - About 2.0 ohm on and 190 to 260 fF at each terminal, near the loss
+       minimum of the high-pass pi at 105 C. The kit's body resistance is
+       a fixed value per instance, so one 300 um instance put a shunt Q
+       near 10 on every terminal (0.25 dB in the bit). The layout must
+       draw the groups with their own substrate taps.
    * - Gate resistor
      - res_high_po, about 20 kohm
      - Floats the gate at RF. The gates settle to 1 mV 100 ns after the
@@ -2948,10 +2949,11 @@ F180 = 0, then F180 rises and, 160 ns later, a window with F180 = 1.
 ``steer_deg`` stays the phase from code 0 to code 63 with F180 = 0, tracked
 plateau by plateau. ``cover_deg`` is the union on the circle of the two
 arcs, each taken from its own windows, because a step near 180 deg cannot
-be unwrapped from one period to the next. In the clean-clone sign-off run ``steer_deg`` is 262.6 deg at tt,
-254.5 deg at ss_cold and 272.0 deg at ff_hot, and ``cover_deg`` is 360 deg
-at every corner. Each read window holds 102 to 116 time points a period,
-and the periods of a window agree within 0.16 deg.
+be unwrapped from one period to the next. In the clean-clone sign-off
+run ``steer_deg`` is 262.6 deg at tt, 254.5 deg at ss_cold and 272.0 deg
+at ff_hot, and ``cover_deg`` is 360 deg at every corner. Each read window
+holds 95 to 116 time points a period, and the periods of a window agree
+within 0.72 deg.
 
 11 Sign-off time
 ================
