@@ -12,30 +12,35 @@
 * One instance per gate finger, as the layout is extracted: the kit's
 * body resistance is a fixed value per instance, so a merged nf=46
 * device would show half the Q of what is drawn.
+* Drain and source squares are set 1 % apart around the kit's 0.14/W.
+* With both on one net, BSIM4 otherwise sees a Vds of exactly 0 or of
+* one rounding step (1e-16 V), depending on the solver's path, and its
+* charges differ by 0.3 % between the two. The junctions' gmin current
+* through the 0.26 ohm difference holds Vds at -0.14 pV instead.
 .subckt arrsteer_loads_fingers RF G B
-XF0  RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
-XF1  RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
-XF2  RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
-XF3  RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
-XF4  RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
-XF5  RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
-XF6  RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
-XF7  RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
-XF8  RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
-XF9  RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
-XF10 RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
-XF11 RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
-XF12 RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
-XF13 RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
-XF14 RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
-XF15 RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
-XF16 RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
-XF17 RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
-XF18 RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
-XF19 RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
-XF20 RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
-XF21 RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
-XF22 RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XF0  RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 nrd=0.02828 nrs=0.02772
+XF1  RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 nrd=0.02828 nrs=0.02772
+XF2  RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 nrd=0.02828 nrs=0.02772
+XF3  RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 nrd=0.02828 nrs=0.02772
+XF4  RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 nrd=0.02828 nrs=0.02772
+XF5  RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 nrd=0.02828 nrs=0.02772
+XF6  RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 nrd=0.02828 nrs=0.02772
+XF7  RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 nrd=0.02828 nrs=0.02772
+XF8  RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 nrd=0.02828 nrs=0.02772
+XF9  RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 nrd=0.02828 nrs=0.02772
+XF10 RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 nrd=0.02828 nrs=0.02772
+XF11 RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 nrd=0.02828 nrs=0.02772
+XF12 RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 nrd=0.02828 nrs=0.02772
+XF13 RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 nrd=0.02828 nrs=0.02772
+XF14 RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 nrd=0.02828 nrs=0.02772
+XF15 RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 nrd=0.02828 nrs=0.02772
+XF16 RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 nrd=0.02828 nrs=0.02772
+XF17 RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 nrd=0.02828 nrs=0.02772
+XF18 RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 nrd=0.02828 nrs=0.02772
+XF19 RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 nrd=0.02828 nrs=0.02772
+XF20 RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 nrd=0.02828 nrs=0.02772
+XF21 RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 nrd=0.02828 nrs=0.02772
+XF22 RF G RF B sky130_fd_pr__nfet_01v8 L=0.55 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 nrd=0.02828 nrs=0.02772
 .ends arrsteer_loads_fingers
 
 * 46 fingers of 5 um, 1.44 pF inverted, 0.24 pF depleted

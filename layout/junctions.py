@@ -13,6 +13,13 @@ the whole varactor. Here each such finger's source gets the share its
 drain already has, which restores the drawn total and spreads it the
 way the fingers are drawn. Every other line is kept as Magic wrote it.
 
+Such a finger also gets drain and source squares 1 % apart around the
+kit's 0.14/W. With both on one net the solver leaves Vds at exactly 0 or
+at one rounding step, depending on its path, and BSIM4's charges differ
+by 0.3 % between the two. The junctions' gmin current through the
+difference holds Vds at a fraction of a picovolt instead, so S21 no
+longer follows the operating point's first guess.
+
     signoff extract layout/extract.toml && python3 layout/junctions.py
 """
 
@@ -24,6 +31,9 @@ SOURCE = Path("build/extracted/arrsteer_loads.spice")
 OUTPUT = Path("build/extracted_own/arrsteer_loads.spice")
 DEVICE = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet\S*)\s+(.*)$", re.I)
 VALUE  = re.compile(r"\b(ad|as|pd|ps)=(\S+)", re.I)
+WIDTH  = re.compile(r"\bw=(\S+)", re.I)
+SQUARES = 0.14
+SPLIT   = 0.01
 
 
 def spread(line):
@@ -34,8 +44,14 @@ def spread(line):
     if not {"ad", "pd"} <= set(values):
         sys.exit(f"{SOURCE}: no ad or pd on {match.group(1)}")
     shared = {"as": values["ad"], "ps": values["pd"]}
-    return VALUE.sub(lambda item: f"{item.group(1)}={shared.get(item.group(1).lower(), item.group(2))}",
-                     line), True
+    line = VALUE.sub(lambda item: f"{item.group(1)}={shared.get(item.group(1).lower(), item.group(2))}",
+                     line)
+
+    width = WIDTH.search(match.group(7))
+    if width is None or re.search(r"\bnr[ds]=", line, re.I):
+        sys.exit(f"{SOURCE}: no w, or nrd and nrs already set, on {match.group(1)}")
+    squares = SQUARES / float(width.group(1))
+    return f"{line} nrd={squares * (1 + SPLIT):.6g} nrs={squares * (1 - SPLIT):.6g}", True
 
 
 def main():
