@@ -18,13 +18,14 @@ Rrefh  refh VREFH 100
 Vrefl  refl 0 {vrefl}
 Rrefl  refl VREFL 100
 
-* code inputs through 1 kohm
-Vd5   d5s   0 0
-Vd4   d4s   0 0
-Vd3   d3s   0 0
-Vd2   d2s   0 0
-Vd1   d1s   0 0
-Vd0   d0s   0 0
+* code inputs through 1 kohm, set by parameter so that the driver guess follows them
+.param vlogic = {vdd} b5 = 0 b4 = 0 b3 = 0 b2 = 0 b1 = 0 b0 = 0
+Vd5   d5s   0 {vlogic*b5}
+Vd4   d4s   0 {vlogic*b4}
+Vd3   d3s   0 {vlogic*b3}
+Vd2   d2s   0 {vlogic*b2}
+Vd1   d1s   0 {vlogic*b1}
+Vd0   d0s   0 {vlogic*b0}
 Rd5   d5s   D5   1k
 Rd4   d4s   D4   1k
 Rd3   d3s   D3   1k
@@ -36,7 +37,29 @@ Xdac  D5 D4 D3 D2 D1 D0 VREFH VREFL VDAC VMID vdd 0 arrsteer_dac
 Xbuf  VDAC VCTL VCTL IB vdd 0 arrsteer_buf
 Xbias VMID VCTL VRET IB vdd 0 VRET VREPL VREPL arrsteer_bias
 
-.nodeset v(vret) = 0.90 v(vctl) = 0.10 v(vdac) = 0.10 v(vmid) = 0.45 v(ib) = 0.69
+* First guess at the point's temperature, from tt and code 31. Only the loops'
+* outputs, the beta multiplier (PB, from the supply), the g(T) pair's drains
+* (CA, CB) and each bit's driver and switch leg at its code are guessed. A
+* guess of every node fails at the other codes, and without the bits' guess
+* the -40 C points at ff fail dynamic gmin stepping. Some points at ff and in
+* the mismatch samples still fall back.
+* reltol 1e-5, because at 1e-3 VRET lands up to 0.6 mV apart from two
+* guesses that both converge, which moved the model's figures
+.option reltol=1e-5
+.param tguess = 27
+.param gret = {tguess < 0 ? 1.045 : (tguess < 60 ? 0.981 : 0.908)}
+.param gib  = {tguess < 0 ? 0.712 : (tguess < 60 ? 0.691 : 0.674)}
+.param gpb  = {tguess < 0 ? 1.191 : (tguess < 60 ? 1.106 : 1.008)}
+.param gca  = {tguess < 0 ? 0.148 : (tguess < 60 ? 0.202 : 0.365)}
+.param gcb  = {tguess < 0 ? 0.142 : (tguess < 60 ? 0.200 : 0.366)}
+.nodeset v(vret) = {gret} v(vctl) = 0.444 v(vdac) = 0.444 v(vmid) = 0.449 v(ib) = {gib}
+.nodeset v(xbias.pb) = {vlogic-gpb} v(xbias.ca) = {gca} v(xbias.cb) = {gcb}
+.nodeset v(xdac.xb5.dn) = {vlogic*(1-b5)} v(xdac.xb5.dp) = {vlogic*b5} v(xdac.xb5.leg) = {vrefl+(vrefh-vrefl)*b5}
+.nodeset v(xdac.xb4.dn) = {vlogic*(1-b4)} v(xdac.xb4.dp) = {vlogic*b4} v(xdac.xb4.leg) = {vrefl+(vrefh-vrefl)*b4}
+.nodeset v(xdac.xb3.dn) = {vlogic*(1-b3)} v(xdac.xb3.dp) = {vlogic*b3} v(xdac.xb3.leg) = {vrefl+(vrefh-vrefl)*b3}
+.nodeset v(xdac.xb2.dn) = {vlogic*(1-b2)} v(xdac.xb2.dp) = {vlogic*b2} v(xdac.xb2.leg) = {vrefl+(vrefh-vrefl)*b2}
+.nodeset v(xdac.xb1.dn) = {vlogic*(1-b1)} v(xdac.xb1.dp) = {vlogic*b1} v(xdac.xb1.leg) = {vrefl+(vrefh-vrefl)*b1}
+.nodeset v(xdac.xb0.dn) = {vlogic*(1-b0)} v(xdac.xb0.dp) = {vlogic*b0} v(xdac.xb0.leg) = {vrefl+(vrefh-vrefl)*b0}
 
 .control
 set num_threads=1
@@ -46,21 +69,25 @@ foreach vcond 1.8 1.62 1.98
  foreach tcond 27 -40 105
   let nominal = ($vcond eq 1.8) + ($tcond eq 27)
   if nominal ne 1
-  option temp=$tcond
-  alter vdd dc = $vcond
   foreach code 0 1 2 4 8 16 32 63
-    let b5 = $vcond*(floor($code/32) % 2)
-    let b4 = $vcond*(floor($code/16) % 2)
-    let b3 = $vcond*(floor($code/8) % 2)
-    let b2 = $vcond*(floor($code/4) % 2)
-    let b1 = $vcond*(floor($code/2) % 2)
-    let b0 = $vcond*($code % 2)
-    alter vd5 dc = $&b5
-    alter vd4 dc = $&b4
-    alter vd3 dc = $&b3
-    alter vd2 dc = $&b2
-    alter vd1 dc = $&b1
-    alter vd0 dc = $&b0
+    * reset takes the new guess and drops temp and the supply, so set them again
+    alterparam vlogic = $vcond
+    alterparam tguess = $tcond
+    let b5 = floor($code/32) % 2
+    let b4 = floor($code/16) % 2
+    let b3 = floor($code/8) % 2
+    let b2 = floor($code/4) % 2
+    let b1 = floor($code/2) % 2
+    let b0 = $code % 2
+    alterparam b5 = $&b5
+    alterparam b4 = $&b4
+    alterparam b3 = $&b3
+    alterparam b2 = $&b2
+    alterparam b1 = $&b1
+    alterparam b0 = $&b0
+    reset
+    option temp=$tcond
+    alter vdd dc = $vcond
     op
     let vdac = v(vdac)
     let vctl = v(vctl)
