@@ -2642,9 +2642,23 @@ are listed below.
    .nodeset"). Every operating point of ``func`` then needed gmin stepping
    and the tester's part took 80 s instead of 17 s. ``nodesets.py`` also
    writes ``nodesets_chain.inc`` with the chain's names.
-#. **S21 follows the operating point's first guess.** Two guesses that give
-   every node voltage within 1 uV moved S21 by 0.25 deg (section 11.2).
-   The cause was not found, and the ``sp`` figures carry that spread.
+#. **S21 followed the operating point's first guess.** Two guesses that
+   gave every node voltage within 1 uV moved S21 by 0.25 deg. The
+   varactor fingers have source and drain on one net, BSIM4 gives each
+   side its own node, and with no DC current the solver left Vds at
+   exactly 0 or at one rounding step, depending on its path. BSIM4's
+   charges at exactly 0 give a 0.27 % larger finger capacitance (12.039
+   against 12.072 fF for one finger at ss, 27 C). Each finger's drain and
+   source squares are now 1 % apart around the kit's 0.14/W, in the
+   schematic and through ``layout/junctions.py`` in the extraction, so
+   that the junctions' gmin current holds Vds at -0.14 pV in every run.
+   The ``sp`` files of a run at tt agree within 0.007 deg with and without
+   nodesets, against 0.51 deg before, and the change itself moved them by
+   up to 0.53 deg (mean -0.06 deg) and 0.007 dB.
+#. **The model's control decks moved with their guess.** At the default
+   reltol of 1e-3 VRET landed up to 0.6 mV apart from two guesses that
+   both converged, which moved agree_deg by 0.1 deg and the yield by one
+   draw in 200. The control decks run at reltol 1e-5.
 
 9 Open items
 ============
@@ -2669,10 +2683,8 @@ samples (section 5.5).
 
 Operating points at -40 C and 1.62 V still fall back to true gmin
 stepping in ``trim`` (tt, ff_hot), ``trim16`` (ff_hot), ``model``,
-``bias`` and ``stb`` (ss_cold) after the attempts of section 11.2, and the
-``sp`` figures carry about 0.5 deg of spread with the operating point's
-first guess, whose cause was not found. Both stand in the pending list or
-here.
+``bias`` and ``stb`` (ss_cold) after the attempts of section 11.2. They
+stand in the pending list.
 
 The 180 deg bit is a schematic with estimated wire loads. Its drawn core,
 its own configuration and its layout fault come after the trim-table
@@ -3035,14 +3047,29 @@ hold every bench to 0. The attempts are listed below.
    back, and in the control blocks alone the buffer and the DAC's VMID tap
    each bring it back. The cascodes were left at NB2.
 
-The guess does not change the converged node voltages: at 27 C the two
-guesses give every node within 1 uV at reltol 1e-6. S21 still moves with
-the guess, by up to 0.25 deg (27 C, ss, code 38) even where the node
-voltages agree, and by up to 0.55 deg at the default reltol. Symmetric
-junction areas on the bank switches did not remove it, and its cause was
-not found. Every ``sp`` figure therefore carries about 0.5 deg of this
-numerical spread, and the guess at the cold end moved the ``sp`` files of
-one run at ss_cold by up to 0.45 deg and 0.012 dB.
+#. **A small guess per point in the model's control decks.** The code
+   inputs become parameters, and each point is set with ``alterparam`` and
+   ``reset`` (which drops ``option temp`` and the supply's ``alter``, so
+   both are set again after it). The guess covers only the loops'
+   outputs, the beta multiplier's PB, the g(T) pair's drains CA and CB,
+   and each DAC bit's driver and switch leg at its code, chosen for the
+   point's temperature. A guess of every node taken at another code made
+   it worse, and continuation through a ``dc`` sweep of the temperature or
+   the supply raised the count at tt from 59 to 139, because points 20 mV
+   apart still needed gmin stepping. The node voltages agree with the
+   previous deck within 1 uV at reltol 1e-6. The model bench's count fell
+   from 197, 215 and 163 to the figures of section 11.3.
+
+At -40 C Newton's method is marginal even from a guess close to the
+answer. The span cell's mirror pfet (XMG9, L = 2 um) has a threshold of
+1.19 V at tt, -40 C, so GM sits at 0.18 V and leaves the cascode XMG13
+57 mV of VDS. A change there is left for a later step, because it moves
+the g(T) stage whose drift under mismatch was closed in section 4.5.
+
+The guess does not change the converged node voltages (at 27 C two
+guesses give every node within 1 uV at reltol 1e-6). S21 moved with the
+guess anyway, by up to 0.25 deg, until the varactor fingers' Vds was
+pinned away from exactly zero (section 8).
 
 11.3 Run times of the sign-off
 ------------------------------
