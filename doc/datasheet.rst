@@ -275,29 +275,29 @@ simulated phases at those codes.
    * - tt
      - 3
      - 17 22 26 30 33 36 40 43 47 53 63
-     - 1.60
-     - 2.02
-     - 1.59
-     - 3.79
-     - 1.60
-     - 1.59
+     - 1.53
+     - 2.12
+     - 1.50
+     - 3.87
+     - 1.48
+     - 1.52
    * - ss_cold
      - 0
      - 14 20 25 29 33 36 39 43 47 53 63
-     - 1.30
-     - 1.34
-     - 2.14
-     - 3.22
-     - 1.61
-     - 1.25
+     - 1.33
+     - 1.40
+     - 2.10
+     - 3.36
+     - 1.58
+     - 1.32
    * - ff_hot
      - 7
      - 20 24 28 31 34 37 40 43 47 53 63
-     - 1.62
-     - 1.74
-     - 2.25
-     - 2.93
-     - 1.85
+     - 1.60
+     - 1.82
+     - 2.26
+     - 3.01
+     - 1.86
      - 1.56
 
 The sixteen-state trim of the chain in the same run (``trim16`` bench,
@@ -317,25 +317,25 @@ measured bit step and the RMS error of the sixteen states in deg.
      - 105 C, 1.98 V
    * - tt
      - 172.3
-     - 1.00
-     - 1.20
-     - 1.43
-     - 2.54
+     - 1.05
+     - 1.33
+     - 1.45
+     - 2.59
      - 1.04
    * - ss_cold
-     - 173.5
-     - 1.19
-     - 1.24
-     - 1.65
-     - 2.11
-     - 1.37
+     - 173.4
+     - 1.18
+     - 1.26
+     - 1.66
+     - 2.13
+     - 1.38
    * - ff_hot
      - 173.1
+     - 0.71
+     - 0.95
+     - 1.29
+     - 2.19
      - 0.94
-     - 1.47
-     - 1.42
-     - 2.65
-     - 1.10
 
 The steepest step of the 2.45 GHz curve is 7.3 deg per code at tt,
 6.7 deg per code at ss_cold and 7.8 deg per code at ff_hot, read from the
@@ -487,13 +487,13 @@ model's slopes. The model row is judged at tt.
      - ff_hot
    * - Model against transistors, largest phase difference at 2.45 GHz
        over the 64 codes (limit 4 deg at tt)
+     - 0.26 deg
+     - 0.61 deg
      - 0.38 deg
-     - 0.58 deg
-     - 0.52 deg
    * - Model against transistors, largest loss difference at 2.45 GHz
      - 0.002 dB
      - 0.006 dB
-     - 0.003 dB
+     - 0.001 dB
    * - Centring state of the tester and of the model's own trim
      - 3, 3
      - 0, 0
@@ -506,15 +506,15 @@ model's slopes. The model row is judged at tt.
        at least 0.99)
      - 0.980
      - 0.985
-     - 0.960
+     - 0.965
    * - Trim yield, share of 200 draws with a worst-end RMS of 4 deg or
        less (stretch, at least 0.95)
      - 0.670
-     - 0.735
-     - 0.620
+     - 0.745
+     - 0.615
    * - Worst-end RMS error, 95th percentile of the draws
      - 5.2 deg
-     - 5.0 deg
+     - 5.1 deg
      - 5.7 deg
    * - Additive phase noise at the worst code, 10 kHz / 100 kHz / 1 MHz
        (estimate from ``.noise``), dBc/Hz
@@ -525,7 +525,7 @@ model's slopes. The model row is judged at tt.
 The model's own trim and the tester's trim on the transistors can pick
 different, near-equal trim tables from the same 27 C measurement (design
 notes, section 6.3), so the model's worst-end RMS can differ from the
-``trim`` row's figures of section 4 (3.79 deg against 3.40 deg at tt).
+``trim`` row's figures of section 4 (3.87 deg against 3.40 deg at tt).
 
 A model of one corner is queried from a finished sign-off run without
 simulating, for example at 60 C, 1.7 V in centring state 3:
@@ -632,13 +632,13 @@ from the clean-clone sign-off run of section 4 unless it says otherwise.
      - Reason
    * - trim_yield (stretch)
      - >= 0.95
-     - 0.620 at ff_hot (0.670 at tt, 0.735 at ss_cold, model)
+     - 0.615 at ff_hot (0.670 at tt, 0.745 at ss_cold, model)
      - The VRET centre's 27 C offset under mismatch (6.2 mV sigma) and the
        span factor's spread move the C-V transition against the codes,
        which the 27 C measurement cannot see (design notes, section 6.8).
    * - yield_6deg (own row)
      - >= 0.99
-     - 0.960 at ff_hot (0.980 at tt, 0.985 at ss_cold, model)
+     - 0.965 at ff_hot (0.980 at tt, 0.985 at ss_cold, model)
      - As for trim_yield.
    * - span_scaling at the crossings (own row)
      - <= 3 %
@@ -648,7 +648,7 @@ from the clean-clone sign-off run of section 4 unless it says otherwise.
        and the resistor corner no longer offsets it.
    * - op_fallbacks_trim, _trim16, _model, _bias, _stb (own rows)
      - 0
-     - 11 (``trim``, tt and ff_hot), 15 (``trim16``, ff_hot), 163 to 215
+     - 11 (``trim``, tt and ff_hot), 15 (``trim16``, ff_hot), 15 to 78
        (``model``), 3 to 54 (``bias``), 1 (``stb``, ss_cold)
      - Operating points at -40 C and 1.62 V fall back from dynamic to true
        gmin stepping. No figure moves with it, and the sign-off keeps its

@@ -134,7 +134,7 @@ cold end and what it changes.
 
 The rows of the specification and the project's own rows are given in the
 following table. They come from the clean-clone run of ``.ci/run``
-(``signoff run`` of both configurations after ``make extract``, 924 s of
+(``signoff run`` of both configurations after ``make extract``, 868 s of
 wall time on 8 cores) with the loads extracted and every other block as
 its schematic. The main configuration ends SIGNOFF OPEN with only the rows
 of ``signoff/pending`` open, and the loads' configuration SIGNOFF PASS.
@@ -177,9 +177,9 @@ operating-point rows in section 11.
      - 17.73
    * - trim_rms (deg)
      - <= 6
-     - 3.79
-     - 3.22
-     - 2.93
+     - 3.87
+     - 3.36
+     - 3.01
    * - settling (us)
      - <= 2
      - 0.86
@@ -222,19 +222,19 @@ operating-point rows in section 11.
      - 0.106
    * - phase_range_mismatch (deg, own row, worst of 20 samples)
      - >= 240
-     - 258.1
+     - 258.0
      - 248.2
-     - 268.5
+     - 268.4
    * - model_agreement (deg, model against transistors)
      - <= 4 at tt
-     - 0.38
+     - 0.26
      - n/a
      - n/a
    * - yield_6deg (own row, model)
      - >= 0.99
      - 0.980 (missed)
      - 0.985 (missed)
-     - 0.960 (missed)
+     - 0.965 (missed)
    * - phase_range_360 (deg, stretch, chain)
      - >= 360
      - 360
@@ -243,8 +243,8 @@ operating-point rows in section 11.
    * - trim_yield (stretch, model)
      - >= 0.95
      - 0.670 (missed)
-     - 0.735 (missed)
-     - 0.620 (missed)
+     - 0.745 (missed)
+     - 0.615 (missed)
 
 The loads' configuration, ``signoff run signoff/arrsteer_loads.toml``,
 runs its own ``sp`` and ``cv`` and passes with DRC, LVS and the layout
@@ -2364,15 +2364,15 @@ extracted, other blocks schematic, 200 draws, seed 1) gives the following.
    * - yield_6deg (own row, aim 0.99)
      - 0.980
      - 0.985
-     - 0.960
+     - 0.965
    * - trim_yield (stretch, 0.95)
      - 0.670
-     - 0.735
-     - 0.620
+     - 0.745
+     - 0.615
    * - 95th percentile of the worst-end RMS
-     - 5.24 deg
-     - 5.01 deg
-     - 5.70 deg
+     - 5.23 deg
+     - 5.10 deg
+     - 5.71 deg
    * - VR0 sigma at 27 C, and its drift sigma to the worst end
      - 6.15, 1.55 mV
      - 6.17, 1.57 mV
@@ -2383,7 +2383,7 @@ CI (a scratch configuration with one sample row on ``trim``, loads
 extracted), gave a worst-end RMS of 2.38 to 4.70 deg, all 4 within 6 deg,
 against the model's median and 95th percentile of about 3.4 and 5.2 deg.
 Four samples check the spread's size only, not its tail. The share within
-6 deg misses its 0.99 aim by 0.005 to 0.03 and stands in
+6 deg misses its 0.99 aim by 0.005 to 0.025 and stands in
 ``signoff/pending``. What is left is the VR0 offset at 27 C and the span
 factor's spread under mismatch.
 
@@ -2664,9 +2664,9 @@ are listed below.
 ============
 
 The share of the model's 200 mismatch draws whose eleven states hold 6 deg
-at every end is 0.980 at tt, 0.985 at ss_cold and 0.960 at ff_hot against
-the 0.99 of the own row yield_6deg, and the stretch trim yield is 0.62 to
-0.735 against 0.95 (clean-clone run, model). The VRET centre's 27 C offset
+at every end is 0.980 at tt, 0.985 at ss_cold and 0.965 at ff_hot against
+the 0.99 of the own row yield_6deg, and the stretch trim yield is 0.615 to
+0.745 against 0.95 (clean-clone run, model). The VRET centre's 27 C offset
 (6.2 mV sigma) and the span factor's spread under mismatch are what is
 left, since the drift to the ends is now 1.4 to 1.7 mV sigma (section
 6.8). The additive phase noise estimate is set by the VRET noise (section
@@ -2870,9 +2870,9 @@ schematic) are given in the following table.
      - 85.1
      - >= 15
    * - delta_min_deg, delta_max_deg
-     - 172.1, 172.9
-     - 172.3, 175.1
-     - 172.2, 174.3
+     - 172.2, 172.9
+     - 172.5, 174.8
+     - 172.6, 174.0
      - 165 to 195
    * - il_max_db
      - 7.83
@@ -2928,25 +2928,25 @@ simulated phases at the table's entries).
      - 105 C, 1.98 V
    * - tt
      - 172.3
-     - 1.00
-     - 1.20
-     - 1.43
-     - 2.54
+     - 1.05
+     - 1.33
+     - 1.45
+     - 2.59
      - 1.04
    * - ss_cold
-     - 173.5
-     - 1.19
-     - 1.24
-     - 1.65
-     - 2.11
-     - 1.37
+     - 173.4
+     - 1.18
+     - 1.26
+     - 1.66
+     - 2.13
+     - 1.38
    * - ff_hot
      - 173.1
+     - 0.71
+     - 0.95
+     - 1.29
+     - 2.19
      - 0.94
-     - 1.47
-     - 1.42
-     - 2.65
-     - 1.10
 
 The worst end, -40 C at 1.98 V, is the same as the eleven-state table's.
 At tt the table takes codes 9 to 37 and 62 with F180 = 0 and codes 0 to
@@ -3058,7 +3058,8 @@ hold every bench to 0. The attempts are listed below.
    the supply raised the count at tt from 59 to 139, because points 20 mV
    apart still needed gmin stepping. The node voltages agree with the
    previous deck within 1 uV at reltol 1e-6. The model bench's count fell
-   from 197, 215 and 163 to the figures of section 11.3.
+   from 197, 215 and 163 to 15, 19 and 78 (tt, ss_cold, ff_hot) in the
+   clean-clone run, all of them now in the mismatch deck or at ff_hot.
 
 At -40 C Newton's method is marginal even from a guess close to the
 answer. The span cell's mirror pfet (XMG9, L = 2 um) has a threshold of
@@ -3075,7 +3076,7 @@ pinned away from exactly zero (section 8).
 ------------------------------
 
 The run times of the clean-clone sign-off run (``.ci/run`` with an empty
-HOME, 8 cores, 924 s of wall time for both configurations and the tests)
+HOME, 8 cores, 868 s of wall time for both configurations and the tests)
 are given in the following table, from ``python3 doc/run_times.py``, which
 takes each run's time from its folder's first and last file. A run's
 time is its wall time with the other runs beside it, so it is larger than
@@ -3094,7 +3095,7 @@ the same run alone.
    * - arrsteer:buf_no_miller
      - stb
      - 3
-     - 0.5
+     - 0.4
      - 0.2
      - 
    * - arrsteer:dac_unit_length
@@ -3106,8 +3107,8 @@ the same run alone.
    * - arrsteer
      - bias
      - 3
-     - 4.4
-     - 1.6
+     - 3.7
+     - 1.5
      - 
    * - arrsteer
      - bit
@@ -3118,32 +3119,32 @@ the same run alone.
    * - arrsteer
      - buf
      - 3
+     - 1.5
      - 1.4
-     - 1.3
      - 
    * - arrsteer
      - chain
      - 3
-     - 5.6
-     - 3.8
+     - 5.0
+     - 3.3
      - <= 6
    * - arrsteer
      - cv
      - 3
-     - 2.3
-     - 0.8
+     - 2.0
+     - 0.7
      - 
    * - arrsteer
      - dac
      - 3
-     - 0.4
+     - 0.2
      - 0.1
      - 
    * - arrsteer
      - func
      - 3
-     - 11.4
-     - 5.9
+     - 10.5
+     - 5.4
      - <= 30
    * - arrsteer
      - hybrid
@@ -3160,7 +3161,7 @@ the same run alone.
    * - arrsteer
      - model
      - 3
-     - 15.4
+     - 14.6
      - 5.5
      - <= 27
    * - arrsteer
@@ -3172,8 +3173,8 @@ the same run alone.
    * - arrsteer
      - sp
      - 63
-     - 36.8
-     - 1.0
+     - 35.2
+     - 0.9
      - <= 75
    * - arrsteer
      - startup
@@ -3190,35 +3191,35 @@ the same run alone.
    * - arrsteer
      - trim
      - 3
-     - 2.9
-     - 1.3
+     - 3.1
+     - 1.4
      - <= 25 with trim16
    * - arrsteer
      - trim16
      - 3
-     - 6.8
-     - 4.6
+     - 6.3
+     - 4.4
      - 
    * - arrsteer_loads
      - cv
      - 3
-     - 2.3
-     - 0.8
+     - 2.1
+     - 0.7
      - 
    * - arrsteer_loads
      - sp
      - 3
-     - 2.0
-     - 0.9
+     - 1.7
+     - 0.7
      - <= 4 with cv
    * - total
      -
      - 120
-     - 94.6
-     - 5.9 (func, ff_hot)
+     - 88.5
+     - 5.5 (func, ff_hot)
      - <= 200
 
-The sign-off takes 94.6 CPU-minutes against 338 before, and no run takes
-over 6 minutes. On 2 cores that is about 50 minutes of sign-off. The
+The sign-off takes 88.5 CPU-minutes against 338 before, and no run takes
+over 6 minutes. On 2 cores that is about 45 minutes of sign-off. The
 remaining gmin fallbacks cost about 1.5 s each (``trim``, ``trim16`` at
 ff_hot, ``model``, ``bias``, ``stb``).

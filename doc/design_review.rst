@@ -289,7 +289,7 @@ in the design notes, sections 2, 4.5, 5.5 and 6.
      - A g(T) stage with a fifth of the drift (1.1 to 1.5 mV), a follower
        with half the 27 C offset, and a trim that prefers the table whose
        error changes least when the curve slides and stretches. The share
-       within 6 deg is now 0.980 at tt, 0.985 at ss_cold and 0.960 at ff_hot (model), short of the 0.99 aim, and it
+       within 6 deg is now 0.980 at tt, 0.985 at ss_cold and 0.965 at ff_hot (model), short of the 0.99 aim, and it
        stands in ``signoff/pending``.
      - Own row ``yield_6deg`` of the ``model`` bench at every corner;
        ``tests/test_trim.py`` (two tables in both orders, a tie, the

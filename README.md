@@ -42,8 +42,8 @@ below, each corner in the centring state that the trim chose from its own
 loads are drawn and every whole-path figure is simulated with their
 extraction; the hybrid, coils, the 180 deg bit and the control blocks are
 schematics. The figures come from the last `.ci/run` on a clean clone with an
-empty HOME (924 s on 8 cores, 94.6 CPU-minutes of sign-off, longest run
-5.9 minutes). The main configuration ends SIGNOFF OPEN with only the rows of
+empty HOME (868 s on 8 cores, 88.5 CPU-minutes of sign-off, longest run
+5.5 minutes). The main configuration ends SIGNOFF OPEN with only the rows of
 `signoff/pending` open, and the loads' configuration,
 `signoff run signoff/arrsteer_loads.toml`, ends SIGNOFF PASS (DRC, LVS,
 phase range extracted, layout fault). Return loss includes 20 mismatch
@@ -66,32 +66,32 @@ the sign-off time (section 11).
 | insertion_loss | <= 7 dB | 6.75 dB | ff_hot | met | extracted | CI run |
 | loss_variation | <= 3 dB | 1.44 dB | ff_hot | met | extracted | CI run |
 | return_loss | >= 10 dB | 17.06 dB | ss_cold, sample | met | extracted | CI run, 60 samples |
-| trim_rms | <= 6 deg | 3.79 deg | tt | met | extracted | CI run |
+| trim_rms | <= 6 deg | 3.87 deg | tt | met | extracted | CI run |
 | settling | <= 2 us | 1.45 us | ss_cold | met | extracted | CI run |
 | supply_current | <= 210 uA | 162.0 uA | tt | met | extracted | CI run |
 | function_tt | >= 240 deg | 262.6 deg | tt | met | loads extracted, chain with F180 = 0 | CI run |
 | function | >= 240 deg | 254.5 deg | ss_cold | met | loads extracted, chain with F180 = 0 | CI run |
 | stability | >= 45 deg | 79.0 deg | ff_hot | met | extracted | CI run |
 | startup | <= 5 us | 2.99 us | ss_cold | met | schematic (bias block) | CI run |
-| model_agreement | <= 4 deg | 0.38 deg | tt | met | model against extracted | CI run |
+| model_agreement | <= 4 deg | 0.26 deg | tt | met | model against extracted | CI run |
 | phase_range_360 (stretch) | >= 360 deg | 360 deg | every corner | met | loads extracted, bit schematic | CI run |
-| trim_yield (stretch) | >= 0.95 | 0.620 | ff_hot | missed, gates nothing | model | CI run, 200 draws |
+| trim_yield (stretch) | >= 0.95 | 0.615 | ff_hot | missed, gates nothing | model | CI run, 200 draws |
 | hybrid_return_loss (own) | >= 10 dB | 14.87 dB | ss_cold | met | schematic | CI run |
 | span_scaling (own) | <= 3 % | 2.31 % | ff_hot | met | schematic | CI run |
 | dac_inl (own) | <= 0.5 LSB | 0.106 LSB | ff_hot | met | schematic | CI run |
 | phase_range_mismatch (own) | >= 240 deg | 248.2 deg | ss_cold, sample | met | extracted | CI run, 60 samples |
-| yield_6deg (own) | >= 0.99 | 0.960 | ff_hot | missed, pending | model | CI run, 200 draws |
+| yield_6deg (own) | >= 0.99 | 0.965 | ff_hot | missed, pending | model | CI run, 200 draws |
 | bit_loss (own) | <= 1.5 dB | 1.42 dB | ss_cold | met | schematic | CI run |
 | bit_imbalance (own) | <= 0.4 dB | 0.18 dB | ff_hot | met | schematic | CI run |
 | bit_return_loss_in, _out (own) | >= 14 dB | 16.85 dB | ss_cold | met | schematic | CI run |
 | bit_step_drift (own) | <= 2 deg | 0.83 deg | tt | met | schematic | CI run |
-| bit_step_min, _max (own) | 165 to 195 deg | 172.1 to 175.1 deg | tt, ss_cold | met | loads extracted, bit schematic | CI run |
+| bit_step_min, _max (own) | 165 to 195 deg | 172.2 to 174.8 deg | tt, ss_cold | met | loads extracted, bit schematic | CI run |
 | chain_overlap (own) | >= 15 deg | 66.8 deg | ss_cold | met | loads extracted, bit schematic | CI run |
 | chain_loss (own) | <= 8.2 dB | 8.08 dB | ff_hot | met | loads extracted, bit schematic | CI run |
 | chain_loss_variation (own) | <= 3 dB | 1.68 dB | ss_cold | met | loads extracted, bit schematic | CI run |
 | function_360 (own) | >= 360 deg | 360 deg | every corner | met | loads extracted, bit schematic | CI run |
-| trim16_rms (own) | <= 6 deg | 2.65 deg | ff_hot | met | loads extracted, bit schematic | CI run |
-| op_fallbacks_BENCH (own, 16 rows) | 0 | 0 in 11 benches; 11 (trim), 15 (trim16), 215 (model), 54 (bias), 1 (stb) | | 11 met, 5 pending | ngspice logs | CI run |
+| trim16_rms (own) | <= 6 deg | 2.59 deg | tt | met | loads extracted, bit schematic | CI run |
+| op_fallbacks_BENCH (own, 16 rows) | 0 | 0 in 11 benches; 11 (trim), 15 (trim16), 78 (model), 54 (bias), 1 (stb) | | 11 met, 5 pending | ngspice logs | CI run |
 
 ![S21 phase against code at 2.45 GHz, loads extracted](doc/phase_vs_code.png)
 
