@@ -333,28 +333,33 @@ def pick(candidates, near=NEAR_DEG):
                                             candidate.table.codes))
 
 
-def candidates(fitted, states=STATES, step=STEP_DEG):
-    """One Candidate for each code of the fitted span taken as state 0.
-
-    Each other state takes the code nearest its target on the fitted
-    curve.
-    """
+def _fitted_span(fitted):
+    """Codes of the fitted span, their phases, the direction and the interpolation error."""
     if not callable(fitted) or not hasattr(fitted, "x"):
         raise MeasurementError("fitted must be the curve returned by fit()")
-    if int(states) < 2 or not np.isfinite(step) or step <= 0:
-        raise MeasurementError(f"{states} states of {step} deg cannot be chosen")
-    states = int(states)
-
     low, high = int(np.ceil(fitted.x[0])), int(np.floor(fitted.x[-1]))
     codes = np.arange(low, high + 1)
     if codes.size < 3:
         raise MeasurementError(f"fitted span {low}..{high} holds fewer than three codes")
     predicted = fitted(codes.astype(float))
     direction = _direction(predicted, "fitted phases")
-    slopes = direction * np.gradient(predicted)
     measured = np.asarray(fitted.x, dtype=float)
     chord = np.interp(codes, measured, fitted(measured))
-    interpolation = INTERPOLATION_SHARE * np.abs(predicted - chord)
+    return codes, predicted, direction, INTERPOLATION_SHARE * np.abs(predicted - chord)
+
+
+def candidates(fitted, states=STATES, step=STEP_DEG):
+    """One Candidate for each code of the fitted span taken as state 0.
+
+    Each other state takes the code nearest its target on the fitted
+    curve.
+    """
+    if int(states) < 2 or not np.isfinite(step) or step <= 0:
+        raise MeasurementError(f"{states} states of {step} deg cannot be chosen")
+    states = int(states)
+
+    codes, predicted, direction, interpolation = _fitted_span(fitted)
+    slopes = direction * np.gradient(predicted)
     targets = np.arange(states) * step
 
     offered = []
@@ -472,16 +477,8 @@ def chain_candidates(fitted, step_codes, step_deg, states=CHAIN_STATES, step=STE
     state takes the code and bit nearest its target. A table with a
     state outside both arcs is not offered.
     """
-    if not callable(fitted) or not hasattr(fitted, "x"):
-        raise MeasurementError("fitted must be the curve returned by fit()")
+    codes, clear, direction, interpolation = _fitted_span(fitted)
     step_codes, step_deg = _steps(step_codes, step_deg)
-    low, high = int(np.ceil(fitted.x[0])), int(np.floor(fitted.x[-1]))
-    codes = np.arange(low, high + 1)
-    if codes.size < 3:
-        raise MeasurementError(f"fitted span {low}..{high} holds fewer than three codes")
-
-    clear = fitted(codes.astype(float))
-    direction = _direction(clear, "fitted phases")
     set_ = clear + np.interp(codes, step_codes, step_deg)
     arcs = [(clear.min(), clear.max()), (set_.min(), set_.max())]
 
@@ -489,9 +486,7 @@ def chain_candidates(fitted, step_codes, step_deg, states=CHAIN_STATES, step=STE
     every_code = np.concatenate([codes, codes])
     bits = np.repeat([0, 1], codes.size)
     slopes = np.concatenate([direction * np.gradient(clear), direction * np.gradient(set_)])
-    measured = np.asarray(fitted.x, dtype=float)
-    chord = np.interp(codes, measured, fitted(measured))
-    interpolation = np.tile(INTERPOLATION_SHARE * np.abs(clear - chord), 2)
+    interpolation = np.tile(interpolation, 2)
     targets = np.arange(int(states)) * step
 
     offered = []
