@@ -8,7 +8,7 @@ CORNER  ?= tt
 
 .PHONY: setup test sparams signoff trim trim16 chain func settle idd stb startup model \
         cv hybrid dac buf bias bit blocks variant datasheet run-times clean \
-        layout extract trim-codes nodesets
+        layout extract trim-codes nodesets table
 
 #==== set-up ============================================================
 
@@ -51,6 +51,18 @@ trim-codes: setup extract
 nodesets: setup extract
 	signoff sim $(CONFIG) sp --corner tt --samples 0 --out build/nodesets
 	$(PYTHON) benches/nodesets.py build/nodesets/spec/sp/tt/run.sp
+
+#==== register frames ===================================================
+# Frames that write the sixteen-state table of the last sign-off run's
+# trim at CORNER into arrsteer_ctrl, and the outputs each LOAD must give.
+
+TRIM_RUN ?= build/signoff/arrsteer/spec/trim16/$(CORNER)
+
+table: setup
+	@test -f $(TRIM_RUN)/trim16_table.json || { echo "no trim16 run in $(TRIM_RUN): run make signoff or make trim16 first"; exit 1; }
+	mkdir -p build/table
+	$(PYTHON) -m arrsteer.table $(TRIM_RUN)/trim16_table.json \
+	  --frames build/table/frames_$(CORNER).hex --expect build/table/expect_$(CORNER).hex
 
 #==== row benches, one corner ===========================================
 

@@ -20,13 +20,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from arrsteer import MeasurementError, report, run                      # noqa: E402
 from arrsteer.chain import step_deg                                     # noqa: E402
 from arrsteer.sparams import load, s21_at, write_vector                 # noqa: E402
+from arrsteer.table import Table, write_case                            # noqa: E402
 from arrsteer.trim import CODES, chain_errors, choose_chain, fit        # noqa: E402
 from trim_post import CENTRE_HZ, ENDS, NOMINAL, label, phase_at_centre, trim_of  # noqa: E402
 
-END_FILE  = re.compile(r"^end_t(-?\d+)_v([\d.]+)_s(\d+)_e(\d+)$")
-STEP_FILE = re.compile(r"^step_s(\d+)_(\d+)$")
-STATE_CSV = "trim16_states.csv"
-TABLE_RAW = "table.raw"
+END_FILE   = re.compile(r"^end_t(-?\d+)_v([\d.]+)_s(\d+)_e(\d+)$")
+STEP_FILE  = re.compile(r"^step_s(\d+)_(\d+)$")
+STATE_CSV  = "trim16_states.csv"
+TABLE_JSON = "trim16_table.json"
+TABLE_RAW  = "table.raw"
 
 
 def trim16_of(folder):
@@ -118,6 +120,8 @@ def main(argv=None):
         for index, ((bit, code), target) in enumerate(zip(table.entries, table.targets_deg)):
             lines.append(f"{temp},{vdd},{index},{bit},{code},{target:.1f},{errors[index]:.4f}")
     (folder / STATE_CSV).write_text("\n".join(lines) + "\n")
+    write_case(folder / TABLE_JSON, Table(cen=int(state), states=tuple(
+        (int(bit), int(code)) for bit, code in table.entries)))
 
     report(figures)
 
