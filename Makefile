@@ -8,7 +8,7 @@ CORNER  ?= tt
 
 .PHONY: setup test sparams signoff trim trim16 chain func settle idd stb startup model \
         cv hybrid dac buf bias bit blocks variant datasheet run-times clean \
-        layout extract trim-codes nodesets table
+        layout extract trim-codes nodesets table logic flow
 
 #==== set-up ============================================================
 
@@ -63,6 +63,14 @@ table: setup
 	mkdir -p build/table
 	$(PYTHON) -m arrsteer.table $(TRIM_RUN)/trim16_table.json \
 	  --frames build/table/frames_$(CORNER).hex --expect build/table/expect_$(CORNER).hex
+
+#==== register benches ==================================================
+# The Icarus benches of arrsteer_ctrl (seconds), and its stock flow
+# (ORFS, sky130hd, about 3 minutes on 2 threads), timed at the slow and
+# fast Liberty.
+
+logic flow: setup
+	signoff sim $(CONFIG) $@ --corner tt
 
 #==== row benches, one corner ===========================================
 

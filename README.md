@@ -32,6 +32,12 @@ circle, and its trim sets sixteen states over both arcs.
                   +-------+------------------------+
                   | arrsteer_dac  <- D[5:0], VREFH 0.81 V, VREFL 0.10 V
                   +-------------------------------
+
+                  +------------------------------------------------+
+ RSTB SCK CSB SDI | arrsteer_ctrl, trim-table register (sky130hd)  |--> D[5:0]  to arrsteer_dac
+ LOAD STATE[3:0]  | 16 entries of F180 and code, centring state,   |--> F180    to arrsteer_bit180
+             SDO  | outputs change on LOAD only                    |--> CEN2..0 to arrsteer_hybrid
+                  +------------------------------------------------+
 ```
 
 ## Results
