@@ -374,7 +374,8 @@ the curve is steep.
    27 C measurement cannot see of the ends. State 0 is therefore not code 0
    in general.
 #. **Store.** The system keeps the centring state on CEN2..CEN0 and the
-   eleven codes in its own table. The macro holds no trim register.
+   eleven codes in its own table. The shifter alone holds no trim
+   register; the chain's register is described in section 6.
 
 The trim refuses the part with an error when it gets fewer than twelve
 distinct codes, a phase curve that is not monotone in code, a flat curve, or
@@ -450,10 +451,231 @@ The chain ``arrsteer360`` is trimmed in the same pass for sixteen states,
    rule of step 4. A candidate that leaves a state outside both arcs is not
    offered, and a part whose step leaves no candidate is refused with an
    error.
-#. **Store.** The system keeps, for each of the sixteen states, its code
-   and its F180 level with the centring state.
+#. **Store.** The tester writes the centring state and each state's
+   code and F180 level into the trim-table register (section 6), with the
+   frames that ``arrsteer/table.py`` makes, and reads them back.
 
-6 Model
+6 Trim-table register
+=====================
+
+``arrsteer_ctrl`` holds the sixteen-state table of the chain and its
+centring state, and drives the chain's D5..D0, F180 and CEN2..CEN0. It is a
+hard block of its own in sky130_fd_sc_hd standard cells, made with the
+PDK's stock OpenROAD flow from ``rtl/arrsteer_ctrl.sv``. The host writes
+the table once after power-up over a serial port (SCK, CSB, SDI, SDO) and
+then selects a beam state with STATE and a rising edge of LOAD. Because the
+table runs on SCK and the outputs on LOAD, every part of an array switches
+on the same LOAD edge.
+
+6.1 Pins
+--------
+
+The register's pins are given in the following table. Every pin is a CMOS
+level of the standard cells' 1.8 V supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 10 66
+
+   * - Pin
+     - Direction
+     - Width
+     - Function
+   * - RSTB
+     - in
+     - 1
+     - Asynchronous reset, active low. Clears the table, the configuration
+       and the outputs.
+   * - SCK
+     - in
+     - 1
+     - Serial clock, up to 50 MHz. SDI is sampled on its rising edge.
+   * - CSB
+     - in
+     - 1
+     - Frame select, active low. High clears the bit count.
+   * - SDI
+     - in
+     - 1
+     - Serial data, MSB first.
+   * - SDO
+     - out
+     - 1
+     - Read data. Each bit changes after a rising edge of SCK, to be
+       sampled on the next rising edge. Low outside a read.
+   * - LOAD
+     - in
+     - 1
+     - Rising edge copies entry STATE and the configuration to the
+       outputs. Up to 10 MHz.
+   * - STATE
+     - in
+     - 4
+     - Beam state taken at LOAD.
+   * - D
+     - out
+     - 6
+     - Code to the chain's D5..D0.
+   * - F180
+     - out
+     - 1
+     - Bit state to the chain.
+   * - CEN
+     - out
+     - 3
+     - Centring state to the chain's CEN2..CEN0.
+
+6.2 Frames and addresses
+------------------------
+
+A frame is exactly 16 SCK cycles with CSB low, MSB first, laid out as in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Bits
+     - Content
+   * - 15
+     - 1 for a read, 0 for a write.
+   * - 14..10
+     - Address.
+   * - 9..0
+     - Data. A write commits on the 16th rising edge of SCK. In a read,
+       the word at the address leaves on SDO while the host sends bits 9
+       to 0, and the data bits sent are ignored.
+
+The addresses are given in the following table. Data bits not listed are
+ignored on write and read as zero.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Address
+     - Access
+     - Word
+   * - 0..15
+     - read, write
+     - Table entry of beam state 0 to 15: F180 in bit 6, the code in bits
+       5..0.
+   * - 16
+     - read, write
+     - Configuration: CEN in bits 2..0.
+   * - 17
+     - read
+     - Outputs now applied: CEN in bits 9..7, F180 in bit 6, the code in
+       bits 5..0. A host reads it from every part to confirm that the
+       whole array took the same LOAD. A write to it is ignored.
+   * - 18..31
+     - none
+     - A write is ignored, and a read returns zero.
+
+Frames may follow one another with CSB held low. A frame cut short by CSB
+rising commits nothing, and the next frame starts at bit 15 whatever the
+state of the cut one. The outputs change only on a rising edge of LOAD and
+on reset. After reset every entry, the configuration and the outputs are
+zero, so the chain sits at code 0, F180 = 0 and centring state 0 until the
+first LOAD.
+
+6.3 Timing
+----------
+
+The host timing that the register is built and timed for is given in the
+following table. SCK and LOAD are asynchronous to each other.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Parameter
+     - Value
+     - Unit
+   * - SCK period, minimum
+     - 20
+     - ns
+   * - LOAD period, minimum
+     - 100
+     - ns
+   * - SDI and CSB valid after the rising edge of SCK, maximum
+     - 8
+     - ns
+   * - SDO setup at the host before the next rising edge of SCK
+     - 5
+     - ns
+   * - STATE valid before the rising edge of LOAD, minimum
+     - 50
+     - ns
+   * - LOAD rising after the 16th rising edge of SCK of a write to the
+       entry or configuration that it loads, minimum
+     - 2
+     - SCK periods
+
+A LOAD closer than two SCK periods to a write of what it loads can take
+the old or the new entry. A LOAD during a frame that writes another entry
+is safe. A read of address 17 takes the outputs at the 6th rising edge of
+SCK, so LOAD must not rise within two SCK periods of that edge, or the word
+read can mix the old and the new outputs.
+
+6.4 Writing a table
+-------------------
+
+``arrsteer/table.py`` turns a trim result (the centring state and the F180
+and code of each of the sixteen states, as JSON) into frames: the
+configuration first, then entries 0 to 15, then a read of addresses 0 to 16.
+It rebuilds the table from the words read back and refuses a code outside
+0 to 63, a state outside 0 to 15, a table without exactly sixteen entries
+and a read-back word with bits set above its field. The trim bench
+``trim16`` writes its result as ``trim16_table.json`` in its run folder,
+and ``make table CORNER=tt`` writes that run's frames and the outputs that
+each LOAD must give to ``build/table/``. For example, centring state 5 and
+an entry 8 of F180 = 1 at code 9 give the frames ``4005`` and ``2049``.
+
+6.5 Implementation
+------------------
+
+The block's figures from the stock flow, routed and timed at the PDK's
+slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty with a 5 %
+derate, are given in the following table (``flow`` bench, run once with
+``make flow`` during this work; CI runs it again in every sign-off).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Figure
+     - Value
+     - Unit
+   * - Core area (die 117.9 um x 117.9 um)
+     - 12,620
+     - um2
+   * - Standard cells, fill and tap cells aside
+     - 574
+     -
+   * - Flip-flops (112 table, 3 configuration, 10 output, 15 shift,
+       4 count, 10 read word)
+     - 154
+     -
+   * - Setup slack, slow / fast
+     - 7.09 / 8.94
+     - ns
+   * - Hold slack, slow / fast
+     - 0.64 / 0.16
+     - ns
+   * - Slack of the bound between SCK and LOAD (20 ns, both ways)
+     - 7.48
+     - ns
+   * - DRC and antenna violations of the routed block
+     - 0
+     -
+
+The register's logic is checked in Icarus by a self-checking testbench
+against a reference model of the frames (``logic`` bench, 2224 checks over
+every address, both F180 states and every CEN, with cut frames and unused
+addresses), and by a reset test with every other input unknown.
+
+7 Model
 =======
 
 The Python model (``arrsteer/model.py``) gives S21 and S11 at 2.40, 2.45
@@ -543,7 +765,7 @@ simulated grid of -40, 27 and 105 C by 1.62, 1.8 and 1.98 V the inputs are
 interpolated quadratically, and the model refuses conditions outside the
 operating range.
 
-7 Curves
+8 Curves
 ========
 
 The curves are drawn by ``make datasheet`` from the run folders of the
@@ -600,7 +822,7 @@ the ``model`` run at tt and ``doc/plot_chain.py`` from the ``chain`` and
    at 27 C and 1.8 V over both bit states (``trim16``, loads extracted,
    bit schematic).
 
-8 Layout
+9 Layout
 ========
 
 The two reflection loads are drawn as one matched cell, ``arrsteer_loads``,
@@ -615,8 +837,8 @@ models, so the macro's outline and pin placement are not yet fixed.
 
    Drawn loads, ``arrsteer_loads``.
 
-9 Unmet rows and open items
-===========================
+10 Unmet rows and open items
+============================
 
 The rows that are not met are given in the following table, with their
 best figure and the reason. Stretch rows gate nothing. Every figure comes
@@ -655,8 +877,7 @@ from the clean-clone sign-off run of section 4 unless it says otherwise.
        time budget (design notes, section 11).
 
 The stretch row phase_range_360 is met on the chain: the two arcs cover
-360 deg at every corner with at least 66.8 deg of overlap. The trim-table
-register and the drawn core of the 180 deg bit are not built yet, and
-their rows stand in ``signoff/pending``. The phase range at ss_cold,
+360 deg at every corner with at least 66.8 deg of overlap. The drawn core
+of the 180 deg bit is not built yet, and stands in ``signoff/pending``. The phase range at ss_cold,
 253.8 deg, is 1.2 deg under its 255 deg budget while its row holds in
 every mismatch sample (248.2 deg worst).
