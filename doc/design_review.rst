@@ -320,7 +320,7 @@ built project's figures, to one reviewer who had no part in it. The
 sign-off time budget was reviewed in the same way against the run folders
 of a clean-clone sign-off. The cases that bear on the bit, the chain and
 the sign-off time, and their status, are given in the following table.
-The register's cases are taken up with the register. Figures named here
+The register's cases are in section 7. Figures named here
 are in the design notes, sections 10 and 11.
 
 .. list-table::
@@ -395,3 +395,49 @@ are in the design notes, sections 10 and 11.
      - The step is taken modulo 360 in [0, 360) (``arrsteer.chain.step_deg``).
      - ``tests/test_chain.py``: steps of 179 and 181 deg, the overlap in
        both orders of the arcs, a gap, garbled input.
+
+7 Review of the trim-table register
+===================================
+
+The same review covered the register's plan. Its cases and their status
+are given in the following table. The figures are from the ``flow`` and
+``logic`` benches (section 6 of the datasheet).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - D2
+     - With ``set_clock_groups -asynchronous`` between SCK and LOAD,
+       OpenSTA leaves every path between them untimed, set_max_delay
+       included, so a failing path from the table to the output register
+       reads as slack INF.
+     - serious, logic slack rows
+     - No clock groups. The paths between SCK and LOAD are bounded both
+       ways with ``set_max_delay 20 -ignore_clock_latency`` and their hold
+       checks removed with ``set_false_path -hold``. The datasheet keeps
+       LOAD two SCK periods clear of a write to what it loads.
+     - ``flow`` prints ``sck_to_load_slack_ns`` (7.48 ns) and refuses a
+       run whose crossing reports no path or no max_delay bound;
+       ``tests/test_flow.py``.
+   * - D3
+     - The stock sky130hd platform defines only the typical Liberty, so a
+       flow with CORNERS = slow fast stops at its first read_liberty.
+     - serious, every flow row
+     - The design's configuration sets SLOW_LIB_FILES and FAST_LIB_FILES
+       to the PDK's ss_100C_1v60 and ff_n40C_1v95 Liberty.
+     - ``flow`` times the routed block at both corners, one corner a
+       session: setup 7.09 and 8.94 ns, hold 0.64 and 0.16 ns.
+   * - D4
+     - The register holds about 145 flip-flops, not 130.
+     - minor
+     - Counted in the plan as about 150. The block has 154: a 10-bit read
+       word beside a 15-bit shift register, in place of one 16-bit shift
+       register, so that SDO changes only after a rising edge.
+     - ``flow`` prints ``flip_flops`` (154) and ``core_area_um2``
+       (12,620 um2).
