@@ -438,6 +438,7 @@ are given in the following table. The figures are from the ``flow`` and
      - minor
      - Counted in the plan as about 150. The block has 154: a 10-bit read
        word beside a 15-bit shift register, in place of one 16-bit shift
-       register, so that SDO changes only after a rising edge.
+       register, so that the frame received stays whole while the word read
+       leaves on SDO.
      - ``flow`` prints ``flip_flops`` (154) and ``core_area_um2``
        (12,620 um2).
