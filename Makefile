@@ -8,7 +8,7 @@ CORNER  ?= tt
 
 .PHONY: setup test sparams signoff trim trim16 chain func settle idd stb startup model \
         cv hybrid dac buf bias bit blocks variant datasheet run-times clean \
-        layout extract trim-codes nodesets table logic flow
+        layout extract trim-codes nodesets table logic flow cosim
 
 #==== set-up ============================================================
 
@@ -25,7 +25,7 @@ sparams: setup extract
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup extract
+signoff: setup extract cosim
 	signoff run $(CONFIG)
 	signoff run signoff/arrsteer_loads.toml
 
@@ -64,6 +64,26 @@ table: setup
 	$(PYTHON) -m arrsteer.table $(TRIM_RUN)/trim16_table.json \
 	  --frames build/table/frames_$(CORNER).hex --expect build/table/expect_$(CORNER).hex
 
+#==== register co-simulation ============================================
+# func runs the register in Verilator through d_cosim: Icarus's libvvp
+# runs once per process, and each of the tester's analyses before the
+# transient starts d_cosim afresh. vlnggen names its library after a .v
+# source and leaves a bare .so for these .sv files, so it is renamed.
+
+COSIM_RTL := rtl/arrsteer_ctrl_cosim.sv rtl/arrsteer_ctrl.sv
+
+cosim: build/cosim/arrsteer_ctrl.so build/cosim/func_stimulus.txt
+
+build/cosim/arrsteer_ctrl.so: $(COSIM_RTL)
+	rm -rf build/cosim/verilator
+	mkdir -p build/cosim/verilator
+	cd build/cosim/verilator && ngspice vlnggen -- --top-module arrsteer_ctrl_cosim $(abspath $(COSIM_RTL))
+	mv build/cosim/verilator/.so $@
+
+build/cosim/func_stimulus.txt: benches/func_stimulus.py arrsteer/table.py
+	mkdir -p build/cosim
+	$(PYTHON) benches/func_stimulus.py $@
+
 #==== register benches ==================================================
 # The Icarus benches of arrsteer_ctrl (seconds), and its stock flow
 # (ORFS, sky130hd, about 3 minutes on 2 threads), timed at the slow and
@@ -73,6 +93,8 @@ logic flow: setup
 	signoff sim $(CONFIG) $@ --corner tt
 
 #==== row benches, one corner ===========================================
+
+func: cosim
 
 trim trim16 chain func settle idd stb startup model: setup extract
 	signoff sim $(CONFIG) $@ --corner $(CORNER)

@@ -1,13 +1,14 @@
-arrsteer func: whole chain steering a 2.45 GHz carrier over nine codes in both bit states
+arrsteer func: whole chain steered by the trim-table register over nine codes in both bit states
 *--------------------------------------------------------------------
-* func.sp   carrier phase over code plateaus, one transient
+* func.sp   carrier phase over code plateaus, register-driven
 *--------------------------------------------------------------------
-* Codes 0, 8, 16 .. 56, 63, each held 1.67 us. Both bit states share one
-* settling of the code: a carrier window with F180 = 0 at 1.486 us, F180
-* rising at 1.496 us and a window with F180 = 1 at 1.656 us. The switch
-* gates settle to 1 mV in 100 ns through their 20 kohm resistors. The
-* post script reads 5 periods of RFOUT against the open-circuit source
-* at the end of each window.
+* The register's table is written first, with the carrier off. Codes
+* 0, 8, 16 .. 56, 63 follow from 4.1 us, each held 1.67 us. Both bit
+* states share one settling of the code: a carrier window with F180 = 0
+* at 1.486 us into the plateau, the F180 LOAD at 1.496 us and a window
+* with F180 = 1 at 1.656 us. The switch gates settle to 1 mV in 100 ns
+* through their 20 kohm resistors. The post script reads 5 periods of
+* RFOUT against the open-circuit source at the end of each window.
 
 .include cells/arrsteer_coil.spice
 .include cells/arrsteer_loads.spice
@@ -18,6 +19,7 @@ arrsteer func: whole chain steering a 2.45 GHz carrier over nine codes in both b
 .include cells/arrsteer.spice
 .include cells/arrsteer_bit180.spice
 .include cells/arrsteer360.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include benches/trim_codes.inc
 .include benches/nodesets_chain.inc
 
@@ -28,42 +30,68 @@ Rrefh  refh VREFH 100
 Vrefl  refl 0 {vrefl}
 Rrefl  refl VREFL 100
 
-* code and bit inputs, 1 ns edges through 1 kohm; the DC sources in
-* series are the tester's steps and are 0 V in the transient
-Vpat5 d5p 0 pwl(0.0000u 0 6.6800u 0 6.6810u {vdd})
-Vpat4 d4p 0 pwl(0.0000u 0 3.3400u 0 3.3410u {vdd} 6.6800u {vdd} 6.6810u 0 10.0200u 0 10.0210u {vdd})
-Vpat3 d3p 0 pwl(0.0000u 0 1.6700u 0 1.6710u {vdd} 3.3400u {vdd} 3.3410u 0 5.0100u 0 5.0110u {vdd} 6.6800u {vdd} 6.6810u 0 8.3500u 0 8.3510u {vdd} 10.0200u {vdd} 10.0210u 0 11.6900u 0 11.6910u {vdd})
-Vpat2 d2p 0 pwl(0.0000u 0 13.3600u 0 13.3610u {vdd})
-Vpat1 d1p 0 pwl(0.0000u 0 13.3600u 0 13.3610u {vdd})
-Vpat0 d0p 0 pwl(0.0000u 0 13.3600u 0 13.3610u {vdd})
-Vpat180 f180p 0 pwl(0.0000u 0 1.4960u 0 1.4970u {vdd} 1.6700u {vdd} 1.6710u 0 3.1660u 0 3.1670u {vdd} 3.3400u {vdd} 3.3410u 0 4.8360u 0 4.8370u {vdd} 5.0100u {vdd} 5.0110u 0 6.5060u 0 6.5070u {vdd} 6.6800u {vdd} 6.6810u 0 8.1760u 0 8.1770u {vdd} 8.3500u {vdd} 8.3510u 0 9.8460u 0 9.8470u {vdd} 10.0200u {vdd} 10.0210u 0 11.5160u 0 11.5170u {vdd} 11.6900u {vdd} 11.6910u 0 13.1860u 0 13.1870u {vdd} 13.3600u {vdd} 13.3610u 0 14.8560u 0 14.8570u {vdd})
-Vd5   d5s   d5p   0
-Vd4   d4s   d4p   0
-Vd3   d3s   d3p   0
-Vd2   d2s   d2p   0
-Vd1   d1s   d1p   0
-Vd0   d0s   d0p   0
-Vf180 f180s f180p 0
-Rd5   d5s   D5    1k
-Rd4   d4s   D4    1k
-Rd3   d3s   D3    1k
-Rd2   d2s   D2    1k
-Rd1   d1s   D1    1k
-Rd0   d0s   D0    1k
-Rf180 f180s F180  1k
+*==== trim-table register ==============================================
+* RSTB, SCK, CSB, SDI, LOAD and STATE come from the vectors written by
+* benches/func_stimulus.py (make cosim). The configuration and entries
+* 0 to 15 are written from 20 ns, and state 0 is loaded at 0.8 us, so
+* that the chain settles from the CEN step during the other writes.
+* Entries 0 and 1 are written again for code 63 early in the second
+* plateau. CFG2..CFG0 mark the configuration frame's CEN bits, which
+* the control section sets from the tester's choice through Vcfg2..0.
+.model frames d_source(input_file="$ROOT/build/cosim/func_stimulus.txt")
+Aframes [rstb sck csb sdi_frame load state3 state2 state1 state0 cfg2 cfg1 cfg0] frames
 
-* centring state set by the tester's measurement, through 1 kohm
-Vcen2 cen2s 0 0
-Vcen1 cen1s 0 0
-Vcen0 cen0s 0 0
-Rcen2 cen2s CEN2 1k
-Rcen1 cen1s CEN1 1k
-Rcen0 cen0s CEN0 1k
+Vcfg2  cen_set2 0 0
+Vcfg1  cen_set1 0 0
+Vcfg0  cen_set0 0 0
+.model level  adc_bridge(in_low=0.5 in_high=0.5)
+.model and2   d_and(rise_delay=100p fall_delay=100p)
+.model or4    d_or(rise_delay=100p fall_delay=100p)
+Acen   [cen_set2 cen_set1 cen_set0] [cen_bit2 cen_bit1 cen_bit0] level
+Acfg2  [cfg2 cen_bit2] sdi_cen2 and2
+Acfg1  [cfg1 cen_bit1] sdi_cen1 and2
+Acfg0  [cfg0 cen_bit0] sdi_cen0 and2
+Asdi   [sdi_frame sdi_cen2 sdi_cen1 sdi_cen0] sdi or4
+
+* The register runs in Verilator: Icarus's libvvp runs once per process,
+* and every analysis of the tester starts d_cosim afresh.
+.model ctrl d_cosim simulation="$ROOT/build/cosim/arrsteer_ctrl.so"
+Actrl  [rstb sck csb sdi load state3 state2 state1 state0]
++      [sdo reg_d5 reg_d4 reg_d3 reg_d2 reg_d1 reg_d0 reg_f180 reg_cen2 reg_cen1 reg_cen0] ctrl
+
+*==== register outputs to the chain ====================================
+* Each output leaves through a 200 ps bridge into the kit's buf_2, the
+* drive of a port buffer of the register's block. The DC sources in
+* series are the tester's steps and are 0 V in the transient.
+.model bridge dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=200p t_fall=200p)
+Abridge [reg_d5 reg_d4 reg_d3 reg_d2 reg_d1 reg_d0 reg_f180 reg_cen2 reg_cen1 reg_cen0]
++       [dac_d5 dac_d4 dac_d3 dac_d2 dac_d1 dac_d0 dac_f180 dac_cen2 dac_cen1 dac_cen0] bridge
+
+Xbuf_d5   dac_d5   0 0 vdd vdd buf_d5   sky130_fd_sc_hd__buf_2
+Xbuf_d4   dac_d4   0 0 vdd vdd buf_d4   sky130_fd_sc_hd__buf_2
+Xbuf_d3   dac_d3   0 0 vdd vdd buf_d3   sky130_fd_sc_hd__buf_2
+Xbuf_d2   dac_d2   0 0 vdd vdd buf_d2   sky130_fd_sc_hd__buf_2
+Xbuf_d1   dac_d1   0 0 vdd vdd buf_d1   sky130_fd_sc_hd__buf_2
+Xbuf_d0   dac_d0   0 0 vdd vdd buf_d0   sky130_fd_sc_hd__buf_2
+Xbuf_f180 dac_f180 0 0 vdd vdd F180     sky130_fd_sc_hd__buf_2
+Xbuf_cen2 dac_cen2 0 0 vdd vdd buf_cen2 sky130_fd_sc_hd__buf_2
+Xbuf_cen1 dac_cen1 0 0 vdd vdd buf_cen1 sky130_fd_sc_hd__buf_2
+Xbuf_cen0 dac_cen0 0 0 vdd vdd buf_cen0 sky130_fd_sc_hd__buf_2
+
+Vd5    D5   buf_d5   0
+Vd4    D4   buf_d4   0
+Vd3    D3   buf_d3   0
+Vd2    D2   buf_d2   0
+Vd1    D1   buf_d1   0
+Vd0    D0   buf_d0   0
+Vcen2  CEN2 buf_cen2 0
+Vcen1  CEN1 buf_cen1 0
+Vcen0  CEN0 buf_cen0 0
 
 * gated carrier, 0.05 V open circuit behind 50 ohm (-22 dBm available).
 * At 0.2 V (-10 dBm) the varactors' own swing compresses the steering by
 * 4 to 7 deg, which the small-signal sp bench cannot show.
-Vgate gate 0 pwl(0.0000u 0 1.4860u 0 1.4870u 1 1.4936u 1 1.4946u 0 1.6560u 0 1.6570u 1 1.6636u 1 1.6646u 0 3.1560u 0 3.1570u 1 3.1636u 1 3.1646u 0 3.3260u 0 3.3270u 1 3.3336u 1 3.3346u 0 4.8260u 0 4.8270u 1 4.8336u 1 4.8346u 0 4.9960u 0 4.9970u 1 5.0036u 1 5.0046u 0 6.4960u 0 6.4970u 1 6.5036u 1 6.5046u 0 6.6660u 0 6.6670u 1 6.6736u 1 6.6746u 0 8.1660u 0 8.1670u 1 8.1736u 1 8.1746u 0 8.3360u 0 8.3370u 1 8.3436u 1 8.3446u 0 9.8360u 0 9.8370u 1 9.8436u 1 9.8446u 0 10.0060u 0 10.0070u 1 10.0136u 1 10.0146u 0 11.5060u 0 11.5070u 1 11.5136u 1 11.5146u 0 11.6760u 0 11.6770u 1 11.6836u 1 11.6846u 0 13.1760u 0 13.1770u 1 13.1836u 1 13.1846u 0 13.3460u 0 13.3470u 1 13.3536u 1 13.3546u 0 14.8460u 0 14.8470u 1 14.8536u 1 14.8546u 0 15.0160u 0 15.0170u 1 15.0236u 1 15.0246u 0)
+Vgate gate 0 pwl(0.0000u 0 5.5860u 0 5.5870u 1 5.5936u 1 5.5946u 0 5.7560u 0 5.7570u 1 5.7636u 1 5.7646u 0 7.2560u 0 7.2570u 1 7.2636u 1 7.2646u 0 7.4260u 0 7.4270u 1 7.4336u 1 7.4346u 0 8.9260u 0 8.9270u 1 8.9336u 1 8.9346u 0 9.0960u 0 9.0970u 1 9.1036u 1 9.1046u 0 10.5960u 0 10.5970u 1 10.6036u 1 10.6046u 0 10.7660u 0 10.7670u 1 10.7736u 1 10.7746u 0 12.2660u 0 12.2670u 1 12.2736u 1 12.2746u 0 12.4360u 0 12.4370u 1 12.4436u 1 12.4446u 0 13.9360u 0 13.9370u 1 13.9436u 1 13.9446u 0 14.1060u 0 14.1070u 1 14.1136u 1 14.1146u 0 15.6060u 0 15.6070u 1 15.6136u 1 15.6146u 0 15.7760u 0 15.7770u 1 15.7836u 1 15.7846u 0 17.2760u 0 17.2770u 1 17.2836u 1 17.2846u 0 17.4460u 0 17.4470u 1 17.4536u 1 17.4546u 0 18.9460u 0 18.9470u 1 18.9536u 1 18.9546u 0 19.1160u 0 19.1170u 1 19.1236u 1 19.1246u 0)
 Bcar   ref 0 V = 0.05*v(gate)*sin(2*3.14159265358979*2.45e9*time)
 
 * 50 ohm ports, as resistors in the transient and as ports for the
@@ -77,11 +105,29 @@ Xdut RFIN RFOUT D5 D4 D3 D2 D1 D0 F180 CEN2 CEN1 CEN0 VREFH VREFL vdd 0 arrsteer
 
 * A 10 ns largest step lets the settling between windows take long
 * steps; inside a window the truncation error sets the step.
-.tran 1n 15.0300u 0 10n
+.tran 1n 19.1300u 0 10n
 
 .control
 set num_threads=1
 save v(ref) v(rfout)
+
+*==== register set-up ===================================================
+* The tester leaves its CEN steps at the chosen state; here CEN comes
+* from the register, so the steps go back to 0 V and the choice goes
+* into the configuration frame. The vectors are named apart from the
+* digital nodes cfg2..cfg0, which an expression would read instead.
+* The XSPICE devices would force trtol to 1 in every stretch, and
+* xtrtol keeps the stretches' own 7.
+alter vcen2 dc = 0
+alter vcen1 dc = 0
+alter vcen0 dc = 0
+let chosen2 = floor($chosen/4) % 2
+let chosen1 = floor($chosen/2) % 2
+let chosen0 = $chosen % 2
+alter vcfg2 dc = $&chosen2
+alter vcfg1 dc = $&chosen1
+alter vcfg0 dc = $&chosen0
+set xtrtol = 7
 
 *==== tolerances per window =============================================
 * Each window is stepped at reltol=1e-4 from its gate edge, at trtol=1,
@@ -92,7 +138,7 @@ save v(ref) v(rfout)
 * The deck's own .tran is started with run, because a run started by the
 * tran command keeps the options it started with and ignores any given
 * while it is paused.
-set edges = ( 1.4860u 1.4900u 1.4936u 1.6560u 1.6600u 1.6636u 3.1560u 3.1600u 3.1636u 3.3260u 3.3300u 3.3336u 4.8260u 4.8300u 4.8336u 4.9960u 5.0000u 5.0036u 6.4960u 6.5000u 6.5036u 6.6660u 6.6700u 6.6736u 8.1660u 8.1700u 8.1736u 8.3360u 8.3400u 8.3436u 9.8360u 9.8400u 9.8436u 10.0060u 10.0100u 10.0136u 11.5060u 11.5100u 11.5136u 11.6760u 11.6800u 11.6836u 13.1760u 13.1800u 13.1836u 13.3460u 13.3500u 13.3536u 14.8460u 14.8500u 14.8536u 15.0160u 15.0200u 15.0236u )
+set edges = ( 5.5860u 5.5900u 5.5936u 5.7560u 5.7600u 5.7636u 7.2560u 7.2600u 7.2636u 7.4260u 7.4300u 7.4336u 8.9260u 8.9300u 8.9336u 9.0960u 9.1000u 9.1036u 10.5960u 10.6000u 10.6036u 10.7660u 10.7700u 10.7736u 12.2660u 12.2700u 12.2736u 12.4360u 12.4400u 12.4436u 13.9360u 13.9400u 13.9436u 14.1060u 14.1100u 14.1136u 15.6060u 15.6100u 15.6136u 15.7760u 15.7800u 15.7836u 17.2760u 17.2800u 17.2836u 17.4460u 17.4500u 17.4536u 18.9460u 18.9500u 18.9536u 19.1160u 19.1200u 19.1236u )
 option trtol=7 reltol=1e-3
 set level = 0
 set started = 0

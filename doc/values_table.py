@@ -30,6 +30,7 @@ CORNERS  = ["tt", "ss_cold", "ff_hot"]
 WHERE    = re.compile(r"^(\S+)(?: sample (\d+))?$")
 DECIMALS = {"deg": 1, "dB": 2, "us": 2, "uA": 1, "%": 2, "ns": 3}
 CHAIN    = "loads extracted, bit schematic"
+REGISTER = "loads extracted, bit schematic, driven by the register"
 
 # Every bench's op_fallbacks_BENCH row is a count that must stay zero, so
 # they share one line, the worst bench at each corner and sample.
@@ -64,9 +65,9 @@ PARAMETERS = {
     "supply_current":       Parameter("Supply current with the ladder's reference current, worst "
                                       "code", "extracted", "idd"),
     "function_tt":          Parameter("Carrier phase change from code 0 to 63, transient of the "
-                                      "whole circuit (typical row)", "extracted", "func"),
+                                      "whole circuit (typical row)", REGISTER, "func"),
     "function":             Parameter("Carrier phase change from code 0 to 63, transient of the "
-                                      "whole circuit", "extracted", "func"),
+                                      "whole circuit", REGISTER, "func"),
     "stability":            Parameter("Worst phase margin of the control loops", "extracted", "stb"),
     "startup":              Parameter("Start-up time of the bias block from 0 V", "schematic",
                                       "startup"),
@@ -111,7 +112,7 @@ PARAMETERS = {
     "trim16_rms":           Parameter("RMS error of the sixteen trimmed states of the chain at "
                                       "2.45 GHz, worst of the four ends", CHAIN, "trim16"),
     "function_360":         Parameter("Carrier phase covered on the circle by both bit states, "
-                                      "transient of the whole circuit", CHAIN, "func"),
+                                      "transient of the whole circuit", REGISTER, "func"),
 
     # trim-table register
     "logic_bench":          Parameter("Mismatches of the trim-table register against its "

@@ -65,7 +65,7 @@ module arrsteer_ctrl (
   assign head_addr = frame[4:0];
 
   logic [9:0] word;                        // the word a read returns
-  assign word = (head_addr < ENTRIES)   ? {3'b000, table_q[WIDTH*head_addr[3:0] +: WIDTH]} :
+  assign word = !head_addr[4]            ? {3'b000, table_q[WIDTH*head_addr[3:0] +: WIDTH]} :
                 (head_addr == ADDR_CFG) ? {7'b0000000, cfg_q} :
                 (head_addr == ADDR_OUT) ? {CEN, F180, D} :
                                           10'd0;
@@ -102,7 +102,7 @@ module arrsteer_ctrl (
       table_q <= '0;
       cfg_q   <= 3'd0;
     end else if (commit) begin
-      if (frame[14:10] < ENTRIES)
+      if (!frame[14])                      // addresses 0 to 15
         table_q[WIDTH*frame[13:10] +: WIDTH] <= frame[WIDTH-1:0];
       else if (frame[14:10] == ADDR_CFG)
         cfg_q <= frame[2:0];

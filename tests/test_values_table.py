@@ -192,7 +192,7 @@ def test_every_row_of_the_configuration_is_worded():
     limits = values_table.read_limits(values_table.CONFIG)
     assert {"bit_loss", "chain_overlap", "trim16_rms", "logic_route", "phase_range_360"} <= set(limits)
     values_table.check_rows({}, limits)
-    assert not limits["logic_bench"].built and not limits["logic_setup_slow"].built
+    assert limits["logic_bench"].built and limits["logic_setup_slow"].bench == "flow"
     assert limits["chain_loss"].built and limits["chain_loss"].bench == "chain"
 
 
