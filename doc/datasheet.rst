@@ -246,7 +246,9 @@ every mismatch sample too, and 2, 0 and 7 for the chain).
 The ``func`` bench steers the carrier through the chain by 262.6 deg at
 tt, 254.5 deg at ss_cold and 272.0 deg at ff_hot with F180 = 0, and covers
 360 deg with both bit states, in one transient of the whole circuit at each
-corner (loads extracted, bit schematic), against the limit of 240 deg.
+corner (loads extracted, bit schematic), against the limit of 240 deg. In
+that transient the trim-table register (section 6) is written with its
+frames and drives the chain's inputs through standard-cell buffers.
 
 The supply current is bounded at typical only. The ``idd`` runs of the
 same sign-off run gave 162.0 uA at tt, and a run at ff_hot

@@ -113,7 +113,9 @@ packages pinned in `requirements.txt` with pip):
 
 The project needs ngspice, GNU make and `signoff`, the project's sign-off tool,
 installed on the machine; `signoff` also brings Magic and Netgen for the
-drawn loads. `signoff run signoff/arrsteer.toml` runs every bench
+drawn loads. The trim-table register needs Icarus Verilog (`iverilog`,
+`vvp`), Verilator with g++ (for ngspice's d_cosim), and Yosys, OpenROAD
+and the stock OpenROAD flow under `$FLOW_HOME` with the PDK under `$PDK_ROOT`. `signoff run signoff/arrsteer.toml` runs every bench
 at every corner; its last line is the verdict, and only `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that all that failed is listed in `signoff/pending`,
 which CI prints. `.ci/run` is the CI job.
@@ -131,6 +133,10 @@ measurement codes, fixed from the typical design table) and
 `benches/nodesets_chain.inc`. `make datasheet` redraws the datasheet's curves
 and its characteristics table from the last `make signoff`, and
 `make run-times` prints the CPU-minutes of each bench from its run folders.
+For the register, `make logic` runs its Icarus testbenches, `make flow` its
+stock flow, `make cosim` builds the library and stimulus through which
+`func` runs it, and `make table` writes the frames of the last sign-off
+run's sixteen-state table (`arrsteer/table.py`).
 
 The model of phase and loss (`arrsteer/model.py`) is fitted by the `model`
 bench from its own block simulations at each corner. A finished run can be
@@ -146,8 +152,10 @@ at that temperature (C) and supply (V).
 | folder | what it holds |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block |
+| `rtl/` | the trim-table register in SystemVerilog, its d_cosim wrapper and its Icarus testbenches (`tb/`) |
+| `flow/` | the register's stock-flow configuration, constraints and the `flow` bench script |
 | `benches/` | ngspice testbenches, the tester's measurement (`tester.inc`), the model bench and its decks (`model/`) and design variants |
-| `arrsteer/` | S-parameter, carrier-phase, trim, centring-state, model and phase-noise code (Python) |
+| `arrsteer/` | S-parameter, carrier-phase, trim, centring-state, register-frame, model and phase-noise code (Python) |
 | `layout/` | klayout.db script of the drawn loads, its picture and the junction step of the extraction |
 | `tests/` | pytest tests; self-made inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
