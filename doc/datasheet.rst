@@ -639,8 +639,8 @@ an entry 8 of F180 = 1 at code 9 give the frames ``4005`` and ``2049``.
 
 The block's figures from the stock flow, routed and timed at the PDK's
 slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty with a 5 %
-derate, are given in the following table (``flow`` bench, run once with
-``make flow`` during this work; CI runs it again in every sign-off).
+derate, are given in the following table (``flow`` bench of the
+clean-clone CI run).
 
 .. list-table::
    :header-rows: 1
@@ -649,24 +649,24 @@ derate, are given in the following table (``flow`` bench, run once with
    * - Figure
      - Value
      - Unit
-   * - Core area (die 117.9 um x 117.9 um)
-     - 12,620
+   * - Core area (die 116.5 um x 116.5 um)
+     - 12,466
      - um2
    * - Standard cells, fill and tap cells aside
-     - 574
+     - 600
      -
    * - Flip-flops (112 table, 3 configuration, 10 output, 15 shift,
        4 count, 10 read word)
      - 154
      -
    * - Setup slack, slow / fast
-     - 7.09 / 8.94
+     - 7.07 / 8.93
      - ns
    * - Hold slack, slow / fast
-     - 0.64 / 0.16
+     - 0.62 / 0.16
      - ns
    * - Slack of the bound between SCK and LOAD (20 ns, both ways)
-     - 7.48
+     - 8.05
      - ns
    * - DRC and antenna violations of the routed block
      - 0

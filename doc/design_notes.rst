@@ -134,7 +134,7 @@ cold end and what it changes.
 
 The rows of the specification and the project's own rows are given in the
 following table. They come from the clean-clone run of ``.ci/run``
-(``signoff run`` of both configurations after ``make extract``, 868 s of
+(``signoff run`` of both configurations after ``make extract``, 974 s of
 wall time on 8 cores) with the loads extracted and every other block as
 its schematic. The main configuration ends SIGNOFF OPEN with only the rows
 of ``signoff/pending`` open, and the loads' configuration SIGNOFF PASS.
@@ -3096,7 +3096,7 @@ pinned away from exactly zero (section 8).
 ------------------------------
 
 The run times of the clean-clone sign-off run (``.ci/run`` with an empty
-HOME, 8 cores, 868 s of wall time for both configurations and the tests)
+HOME, 8 cores, 974 s of wall time for both configurations and the tests)
 are given in the following table, from ``python3 doc/run_times.py``, which
 takes each run's time from its folder's first and last file. A run's
 time is its wall time with the other runs beside it, so it is larger than
@@ -3115,7 +3115,7 @@ the same run alone.
    * - arrsteer:buf_no_miller
      - stb
      - 3
-     - 0.4
+     - 0.5
      - 0.2
      - 
    * - arrsteer:dac_unit_length
@@ -3124,11 +3124,17 @@ the same run alone.
      - 0.3
      - 0.1
      - 
+   * - arrsteer:logic_address_bit
+     - logic
+     - 1
+     - 0.0
+     - 0.0
+     - 
    * - arrsteer
      - bias
      - 3
-     - 3.7
-     - 1.5
+     - 3.8
+     - 1.4
      - 
    * - arrsteer
      - bit
@@ -3139,14 +3145,14 @@ the same run alone.
    * - arrsteer
      - buf
      - 3
-     - 1.5
-     - 1.4
+     - 1.3
+     - 1.1
      - 
    * - arrsteer
      - chain
      - 3
-     - 5.0
-     - 3.3
+     - 5.6
+     - 3.7
      - <= 6
    * - arrsteer
      - cv
@@ -3157,14 +3163,20 @@ the same run alone.
    * - arrsteer
      - dac
      - 3
-     - 0.2
+     - 0.3
      - 0.1
      - 
    * - arrsteer
+     - flow
+     - 1
+     - 4.0 (4.9 on 2 threads)
+     - 4.0
+     - <= 10 with logic
+   * - arrsteer
      - func
      - 3
-     - 10.5
-     - 5.4
+     - 12.2
+     - 4.6
      - <= 30
    * - arrsteer
      - hybrid
@@ -3179,10 +3191,16 @@ the same run alone.
      - 0.1
      - 
    * - arrsteer
+     - logic
+     - 1
+     - 0.0
+     - 0.0
+     - 
+   * - arrsteer
      - model
      - 3
-     - 14.6
-     - 5.5
+     - 15.4
+     - 5.9
      - <= 27
    * - arrsteer
      - settle
@@ -3193,8 +3211,8 @@ the same run alone.
    * - arrsteer
      - sp
      - 63
-     - 35.2
-     - 0.9
+     - 36.3
+     - 1.0
      - <= 75
    * - arrsteer
      - startup
@@ -3211,20 +3229,20 @@ the same run alone.
    * - arrsteer
      - trim
      - 3
-     - 3.1
-     - 1.4
+     - 3.4
+     - 1.5
      - <= 25 with trim16
    * - arrsteer
      - trim16
      - 3
-     - 6.3
-     - 4.4
+     - 6.4
+     - 4.5
      - 
    * - arrsteer_loads
      - cv
      - 3
-     - 2.1
-     - 0.7
+     - 2.2
+     - 0.8
      - 
    * - arrsteer_loads
      - sp
@@ -3234,13 +3252,17 @@ the same run alone.
      - <= 4 with cv
    * - total
      -
-     - 120
-     - 88.5
-     - 5.5 (func, ff_hot)
+     - 123
+     - 97.4
+     - 5.9 (model, ff_hot)
      - <= 200
 
-The sign-off takes 88.5 CPU-minutes against 338 before, and no run takes
-over 6 minutes. On 2 cores that is about 45 minutes of sign-off. The
+The sign-off takes 97.4 CPU-minutes, or 98.3 with the flow's second
+thread counted from its own CPU time (294 s), against 338 before the
+sign-off time work and 88.5 before the register. No run takes over
+6 minutes. On 2 cores that is about 50 minutes of sign-off. ``func``
+grew from 10.5 to 12.2 CPU-minutes with the register, its buffers and the
+writes (section 12.4). The
 remaining gmin fallbacks cost about 1.5 s each (``trim``, ``trim16`` at
 ff_hot, ``model``, ``bias``, ``stb``).
 
@@ -3283,7 +3305,7 @@ outputs other than at LOAD or reset counts as a failure, and so does any
 address, F180 state, CEN value or kind of frame that the run never
 exercised. SCK runs at 20 ns with SDI changing on its falling edge, and
 LOAD at no less than 110 ns and 40 ns after a write to what it loads. The
-last ``make logic`` gave 0 failures in 2,224 checks. The reset test holds
+clean-clone CI run gave 0 failures in 2,224 checks. The reset test holds
 RSTB low while every other input is unknown or moves at random between 0,
 1 and unknown, and reads the 11 output bits 502 times; it gave 0 unknowns.
 
@@ -3312,8 +3334,7 @@ on hold within 2 ps (0.1602 against 0.1624 ns at fast).
 The host timing in ``flow/arrsteer_ctrl/constraint.sdc`` is that of
 section 6.3 of the datasheet, with 0.2 ns of setup and 0.05 ns of hold
 uncertainty, inputs driven by buf_4 and 50 fF on every output. The
-figures of a ``make flow`` run during this work are given in the
-following table.
+figures of the clean-clone CI run are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -3323,31 +3344,33 @@ following table.
      - Value
      - Unit
    * - Setup slack, slow / fast
-     - 7.09 / 8.94
+     - 7.07 / 8.93
      - ns
    * - Hold slack, slow / fast
-     - 0.64 / 0.16
+     - 0.62 / 0.16
      - ns
    * - Slack of the SCK to LOAD bound, worst of both ways and corners
-     - 7.48
+     - 8.05
      - ns
    * - DRC and antenna violations
      - 0
      -
    * - Cells (fill and tap aside), flip-flops
-     - 574, 154
+     - 600, 154
      -
    * - Core area (60 % utilisation, density 0.70)
-     - 12,620
+     - 12,466
      - um2
-   * - Wall time, CPU time
-     - 190, 251
+   * - Wall time, CPU time, with the other runs beside it
+     - 239, 294
      - s
 
 The worst setup path runs from SDI through the read-word multiplexer
 into the read word, and the worst hold check is RSTB's removal at LOAD.
 The first trial at 40 % utilisation gave a 19,271 um2 core, and 60 %
-still routes without violations.
+still routes without violations. A trial run before the last change of
+the RTL's address decode gave 7.09 and 8.94 ns of setup and 0.64 and
+0.16 ns of hold slack, with 574 cells.
 
 12.4 Whole circuit through the register
 ---------------------------------------

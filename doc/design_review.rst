@@ -401,7 +401,7 @@ are in the design notes, sections 10 and 11.
 
 The same review covered the register's plan. Its cases and their status
 are given in the following table. The figures are from the ``flow`` and
-``logic`` benches (section 6 of the datasheet).
+``logic`` benches of the clean-clone CI run (section 6 of the datasheet).
 
 .. list-table::
    :header-rows: 1
@@ -422,7 +422,7 @@ are given in the following table. The figures are from the ``flow`` and
        ways with ``set_max_delay 20 -ignore_clock_latency`` and their hold
        checks removed with ``set_false_path -hold``. The datasheet keeps
        LOAD two SCK periods clear of a write to what it loads.
-     - ``flow`` prints ``sck_to_load_slack_ns`` (7.48 ns) and refuses a
+     - ``flow`` prints ``sck_to_load_slack_ns`` (8.05 ns) and refuses a
        run whose crossing reports no path or no max_delay bound;
        ``tests/test_flow.py``.
    * - D3
@@ -432,7 +432,7 @@ are given in the following table. The figures are from the ``flow`` and
      - The design's configuration sets SLOW_LIB_FILES and FAST_LIB_FILES
        to the PDK's ss_100C_1v60 and ff_n40C_1v95 Liberty.
      - ``flow`` times the routed block at both corners, one corner a
-       session: setup 7.09 and 8.94 ns, hold 0.64 and 0.16 ns.
+       session: setup 7.07 and 8.93 ns, hold 0.62 and 0.16 ns.
    * - D4
      - The register holds about 145 flip-flops, not 130.
      - minor
@@ -441,4 +441,4 @@ are given in the following table. The figures are from the ``flow`` and
        register, so that the frame received stays whole while the word read
        leaves on SDO.
      - ``flow`` prints ``flip_flops`` (154) and ``core_area_um2``
-       (12,620 um2).
+       (12,466 um2).

@@ -48,8 +48,8 @@ below, each corner in the centring state that the trim chose from its own
 loads are drawn and every whole-path figure is simulated with their
 extraction; the hybrid, coils, the 180 deg bit and the control blocks are
 schematics. The figures come from the last `.ci/run` on a clean clone with an
-empty HOME (868 s on 8 cores, 88.5 CPU-minutes of sign-off, longest run
-5.5 minutes). The main configuration ends SIGNOFF OPEN with only the rows of
+empty HOME (974 s on 8 cores, 97.4 CPU-minutes of sign-off, longest run
+5.9 minutes). The main configuration ends SIGNOFF OPEN with only the rows of
 `signoff/pending` open, and the loads' configuration,
 `signoff run signoff/arrsteer_loads.toml`, ends SIGNOFF PASS (DRC, LVS,
 phase range extracted, layout fault). Return loss includes 20 mismatch
@@ -59,12 +59,13 @@ signoff's own table words every row "on the schematic", because the
 configuration keeps the other blocks as schematics. What is still open stands
 in `signoff/pending`: the span factor at the passive crossings, the share of
 parts within 6 deg (yield_6deg), operating points that still fall back to
-true gmin stepping in five benches, the drawn core of the 180 deg bit and the
-trim-table register, which are not built yet. The datasheet
+true gmin stepping in five benches, and the drawn core of the 180 deg bit,
+which is not built yet. The trim-table register's rows come from its Icarus
+benches and its stock flow, and `func` drives the chain through it. The datasheet
 (`doc/datasheet.rst`) gives every figure as min, typ and max over the corners
 with its curves; the design notes give the corner-by-corner figures
-(section 2), the model (section 6), the bit and the chain (section 10) and
-the sign-off time (section 11).
+(section 2), the model (section 6), the bit and the chain (section 10), the
+sign-off time (section 11) and the register (section 12).
 
 | row | limit | worst | corner | status | from | run |
 |---|---|---|---|---|---|---|
@@ -75,11 +76,16 @@ the sign-off time (section 11).
 | trim_rms | <= 6 deg | 3.87 deg | tt | met | extracted | CI run |
 | settling | <= 2 us | 1.45 us | ss_cold | met | extracted | CI run |
 | supply_current | <= 210 uA | 162.0 uA | tt | met | extracted | CI run |
-| function_tt | >= 240 deg | 262.6 deg | tt | met | loads extracted, chain with F180 = 0 | CI run |
-| function | >= 240 deg | 254.5 deg | ss_cold | met | loads extracted, chain with F180 = 0 | CI run |
+| function_tt | >= 240 deg | 262.6 deg | tt | met | loads extracted, chain with F180 = 0, driven by the register | CI run |
+| function | >= 240 deg | 254.5 deg | ss_cold | met | loads extracted, chain with F180 = 0, driven by the register | CI run |
 | stability | >= 45 deg | 79.0 deg | ff_hot | met | extracted | CI run |
 | startup | <= 5 us | 2.99 us | ss_cold | met | schematic (bias block) | CI run |
 | model_agreement | <= 4 deg | 0.26 deg | tt | met | model against extracted | CI run |
+| logic_bench | 0 | 0 in 2,224 checks | | met | RTL, Icarus | CI run |
+| logic_reset | 0 | 0 | | met | RTL, Icarus | CI run |
+| logic_setup_slow, _fast | >= 0 ns | 7.07 ns | slow Liberty | met | routed register | CI run |
+| logic_hold_slow, _fast | >= 0 ns | 0.157 ns | fast Liberty | met | routed register | CI run |
+| logic_route | 0 | 0 | | met | routed register | CI run |
 | phase_range_360 (stretch) | >= 360 deg | 360 deg | every corner | met | loads extracted, bit schematic | CI run |
 | trim_yield (stretch) | >= 0.95 | 0.615 | ff_hot | missed, gates nothing | model | CI run, 200 draws |
 | hybrid_return_loss (own) | >= 10 dB | 14.87 dB | ss_cold | met | schematic | CI run |
@@ -95,7 +101,7 @@ the sign-off time (section 11).
 | chain_overlap (own) | >= 15 deg | 66.8 deg | ss_cold | met | loads extracted, bit schematic | CI run |
 | chain_loss (own) | <= 8.2 dB | 8.08 dB | ff_hot | met | loads extracted, bit schematic | CI run |
 | chain_loss_variation (own) | <= 3 dB | 1.68 dB | ss_cold | met | loads extracted, bit schematic | CI run |
-| function_360 (own) | >= 360 deg | 360 deg | every corner | met | loads extracted, bit schematic | CI run |
+| function_360 (own) | >= 360 deg | 360 deg | every corner | met | loads extracted, bit schematic, driven by the register | CI run |
 | trim16_rms (own) | <= 6 deg | 2.59 deg | tt | met | loads extracted, bit schematic | CI run |
 | op_fallbacks_BENCH (own, 16 rows) | 0 | 0 in 11 benches; 11 (trim), 15 (trim16), 78 (model), 54 (bias), 1 (stb) | | 11 met, 5 pending | ngspice logs | CI run |
 
