@@ -244,7 +244,7 @@ every mismatch sample too, and 2, 0 and 7 for the chain).
 .. include:: datasheet_values.rst
 
 The ``func`` bench steers the carrier through the chain by 262.6 deg at
-tt, 254.5 deg at ss_cold and 272.0 deg at ff_hot with F180 = 0, and covers
+tt, 254.5 deg at ss_cold and 272.1 deg at ff_hot with F180 = 0, and covers
 360 deg with both bit states, in one transient of the whole circuit at each
 corner (loads extracted, bit schematic), against the limit of 240 deg. In
 that transient the trim-table register (section 6) is written with its

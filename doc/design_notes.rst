@@ -2982,7 +2982,7 @@ F180 = 0, then F180 rises and, 160 ns later, a window with F180 = 1.
 plateau by plateau. ``cover_deg`` is the union on the circle of the two
 arcs, each taken from its own windows, because a step near 180 deg cannot
 be unwrapped from one period to the next. In the clean-clone sign-off
-run ``steer_deg`` is 262.6 deg at tt, 254.5 deg at ss_cold and 272.0 deg
+run ``steer_deg`` is 262.6 deg at tt, 254.5 deg at ss_cold and 272.1 deg
 at ff_hot, and ``cover_deg`` is 360 deg at every corner. Each read window
 holds 95 to 116 time points a period, and the periods of a window agree
 within 0.72 deg.
