@@ -19,6 +19,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from arrsteer import MeasurementError, report, run                       # noqa: E402
+from arrsteer.table import (format_expect, format_frames, read_case,     # noqa: E402
+                            read_frames, write_frames)
 
 ROOT       = Path(__file__).resolve().parents[1]
 RTL        = ROOT / "rtl" / "arrsteer_ctrl.sv"
@@ -118,18 +120,11 @@ def run_benches(folder, frames, expect):
 # ----------------------------------------------------------------------
 
 def product_frames(folder):
+    """The product's frames of the case table and the outputs each LOAD must give."""
+    table = read_case(ROOT / CASE)
     frames, expect = Path(folder) / "frames.hex", Path(folder) / "expect.hex"
-    command = [sys.executable, "-m", "arrsteer.table", str(CASE),
-               "--frames", str(frames), "--expect", str(expect)]
-    environment = dict(os.environ, PYTHONPATH=str(ROOT))
-    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
-    (Path(folder) / "table.log").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
-    if result.returncode != 0:
-        lines = result.stderr.strip().splitlines()
-        raise MeasurementError(f"arrsteer.table failed on {CASE}: {lines[-1] if lines else result.returncode}")
-    for path in (frames, expect):
-        if not path.is_file():
-            raise MeasurementError(f"arrsteer.table wrote no {path}")
+    frames.write_text(format_frames(write_frames(table) + read_frames()))
+    expect.write_text(format_expect(table))
     return frames, expect
 
 
