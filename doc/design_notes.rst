@@ -3403,8 +3403,11 @@ measurement runs 129 before the transient, starts d_cosim afresh. The
 Icarus run of the register is the ``logic`` bench.
 
 The figures of ``func`` against the previous deck with pwl sources
-through 1 kohm (same extraction, run during this work) are given in the
-following table. The plateaus agree within 0.06 deg at tt, 0.17 deg at
+through 1 kohm are given in the following table. Both decks were run
+with ``signoff sim`` at each corner outside CI, on the same extraction
+(loads extracted, bit and control blocks schematic), with the RTL before
+its last change of address decode, which leaves the logic the same. The
+clean-clone CI run gave the same steer_deg at every corner. The plateaus agree within 0.06 deg at tt, 0.17 deg at
 ss_cold and 0.02 deg at ff_hot, with at least 94.8 time points a period in
 each read window.
 
