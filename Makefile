@@ -28,17 +28,22 @@ test: setup
 signoff: setup extract cosim
 	signoff run $(CONFIG)
 	signoff run signoff/arrsteer_loads.toml
+	signoff run signoff/arrsteer_bit180.toml
 
-#==== drawn loads ======================================================
+#==== drawn loads and bit ==============================================
 # Magic gives one finger of each varactor net the whole net's source
 # junction again; layout/junctions.py gives each finger its own share.
+# The bit's switch fingers have their own strips, so Magic's netlist of
+# the bit is simulated as it is.
 
 layout: setup
 	$(PYTHON) layout/loads.py
+	$(PYTHON) layout/bit180.py
 
 extract: layout
 	signoff extract layout/extract.toml
 	$(PYTHON) layout/junctions.py
+	signoff extract signoff/arrsteer_bit180.toml
 
 #==== generated bench inputs ============================================
 # Both are committed. Remake them after a change of the RF path

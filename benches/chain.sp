@@ -4,10 +4,12 @@ arrsteer chain: S-parameters of the shifter and 180 deg bit, both bit states
 *--------------------------------------------------------------------
 * The tester's 27 C, 1.8 V measurement (F180 = 0) chooses the centring
 * state, then every code is swept in both bit states at the corner, in
-* one ngspice run so that both see one mismatch draw.
+* one ngspice run so that both see one mismatch draw. The loads come in
+* extracted, so that they stay extracted in the bit's own configuration,
+* which lists the bit alone.
 
 .include cells/arrsteer_coil.spice
-.include cells/arrsteer_loads.spice
+.include build/extracted_own/arrsteer_loads.spice
 .include cells/arrsteer_dac.spice
 .include cells/arrsteer_buf.spice
 .include cells/arrsteer_bias.spice

@@ -1,8 +1,9 @@
 *--------------------------------------------------------------------
 * arrsteer_bit180.spice   switched high-pass and low-pass 180 deg bit
 *--------------------------------------------------------------------
-* Drawn core. The low-pass pi's series coil (LPA-LPB) and the high-pass
-* pi's shunt coils (HPA and HPB to VSS) are placed at the level above.
+* Drawn core (layout/bit180.py); its wiring comes from the extraction.
+* The low-pass pi's series coil (LPA-LPB) and the high-pass pi's shunt
+* coils (HPA and HPB to VSS) are placed at the level above.
 
 *==== series switch ====================================================
 
@@ -66,14 +67,4 @@ XR_lb   LPB VSS VSS sky130_fd_pr__res_high_po W=0.35 L=21
 XR_ha   HPA VSS VSS sky130_fd_pr__res_high_po W=0.35 L=21
 XR_hb   HPB VSS VSS sky130_fd_pr__res_high_po W=0.35 L=21
 
-*==== estimated wire loads =============================================
-* Estimates until the core is drawn; they go when it is extracted.
-Cwire_in   IN   VSS 30f
-Cwire_out  OUT  VSS 30f
-Cwire_lpa  LPA  VSS 30f
-Cwire_lpb  LPB  VSS 30f
-Cwire_hpa  HPA  VSS 30f
-Cwire_hpb  HPB  VSS 30f
-Cwire_sel  SEL  VSS 10f
-Cwire_selb SELB VSS 10f
 .ends arrsteer_bit180

@@ -28,7 +28,7 @@ from plot_trim import ENDS, NOMINAL, error_panels        # noqa: E402
 ROOT     = Path(__file__).resolve().parents[1]
 RUNS     = ROOT / "build/signoff/arrsteer/spec"
 CORNERS  = ["tt", "ss_cold", "ff_hot"]
-VIEW     = "loads extracted, bit schematic"
+VIEW     = "loads and bit extracted"
 F0       = 2.45e9
 HEADER   = ["temp_c", "vdd_v", "phase_state", "bit", "code", "target_deg", "error_deg"]
 STATES   = 16

@@ -29,8 +29,8 @@ HEADER   = ["row", "where", "value", "unit", "netlist"]
 CORNERS  = ["tt", "ss_cold", "ff_hot"]
 WHERE    = re.compile(r"^(\S+)(?: sample (\d+))?$")
 DECIMALS = {"deg": 1, "dB": 2, "us": 2, "uA": 1, "%": 2, "ns": 3}
-CHAIN    = "loads extracted, bit schematic"
-REGISTER = "loads extracted, bit schematic, driven by the register"
+CHAIN    = "loads and bit extracted"
+REGISTER = "loads and bit extracted, driven by the register"
 
 # Every bench's op_fallbacks_BENCH row is a count that must stay zero, so
 # they share one line, the worst bench at each corner and sample.
@@ -87,15 +87,15 @@ PARAMETERS = {
 
     # 180 deg bit alone
     "bit_loss":             Parameter("Insertion loss of the 180 deg bit, either state, worst "
-                                      "frequency", "schematic", "bit"),
+                                      "frequency", "extracted", "bit"),
     "bit_imbalance":        Parameter("Loss difference of the bit's two states, worst frequency",
-                                      "schematic", "bit"),
+                                      "extracted", "bit"),
     "bit_return_loss_in":   Parameter("Input return loss of the bit, both states, worst frequency",
-                                      "schematic", "bit"),
+                                      "extracted", "bit"),
     "bit_return_loss_out":  Parameter("Output return loss of the bit, both states, worst "
-                                      "frequency", "schematic", "bit"),
+                                      "frequency", "extracted", "bit"),
     "bit_step_drift":       Parameter("Change of the bit's step from 27 C, 1.8 V to the four "
-                                      "supply-temperature ends, worst frequency", "schematic",
+                                      "supply-temperature ends, worst frequency", "extracted",
                                       "bit"),
 
     # chain of the shifter and the bit

@@ -16,6 +16,7 @@ OUTPUT = "doc/layout.png"
 
 # layer, colour, opacity, drawn from the bottom up
 LAYERS = [
+    ((64, 20), "#e8e0a0", 0.6, "nwell"),
     ((65, 20), "#3aa655", 0.9, "diff"),
     ((65, 44), "#9b6a2f", 0.9, "tap"),
     ((66, 20), "#d03030", 0.9, "poly"),
@@ -33,7 +34,8 @@ def main(gds, output):
     layout.read(gds)
     top = layout.top_cell()
     scale = layout.dbu
-    figure, axes = plt.subplots(figsize=(10, 3.6), dpi=110)
+    box = top.dbbox()
+    figure, axes = plt.subplots(figsize=(10, min(8.0, 1.0 + 9.0 * box.height() / box.width())), dpi=110)
 
     # merged shapes per layer
     for (layer, datatype), colour, alpha, name in LAYERS:
@@ -60,7 +62,6 @@ def main(gds, output):
                 axes.annotate(text.string, (text.x * scale, text.y * scale), fontsize=6,
                               ha="center", va="center")
 
-    box = top.dbbox()
     axes.set_xlim(box.left - 2, box.right + 2)
     axes.set_ylim(box.bottom - 2, box.top + 2)
     axes.set_aspect("equal")

@@ -172,7 +172,7 @@ def test_chain_row_wording_and_not_built_row(tmp_path):
     _, rows = rendered_rows(tmp_path, values, CONFIG)
     assert rows["Insertion loss of the chain, worst code, bit state and frequency"] == \
         ["- 7.61", "- 7.82", "- 8.05", "- dB", "- <= 8.2",
-         "- loads extracted, bit schematic, ``chain``"]
+         "- loads and bit extracted, ``chain``"]
 
     # the configuration has no logic bench, the run has no func figures
     logic = rows["Mismatches of the trim-table register against its reference model"]
