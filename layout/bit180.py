@@ -149,7 +149,7 @@ def switch(canvas, x0, y0):
 # high-pass branch is its mirror image. Only the MIMs differ, and they
 # are placed in the top cell.
 
-G_LINE     = (5.0, 5.5)
+GATE_LINE  = (5.0, 5.5)
 RAIL       = (5.83, 6.16)
 COLUMN_Y   = 7.0
 INPUT_X    = 8.2
@@ -167,12 +167,12 @@ def draw_branch(canvas):
     second = switch(c, OUTPUT_X, COLUMN_Y)
     width = group_width()
 
-    # gate resistors, to the spines at the top and the G line at the bottom
+    # gate resistors, spine at the top and gate line at the bottom
     for xc, (_, _, spine) in zip(GATE_RES_X, (first, second)):
         resistor(c, xc, GATE_RES_Y, RES_W, GATE_RES_L)
         head = GATE_RES_Y + GATE_RES_L
         c.box("met1", xc - 0.125, head + 0.5, spine[1], head + 1.5)
-    c.box("met1", GATE_RES_X[0] - 0.125, G_LINE[0], GATE_RES_X[1] + 0.125, G_LINE[1])
+    c.box("met1", GATE_RES_X[0] - 0.125, GATE_LINE[0], GATE_RES_X[1] + 0.125, GATE_LINE[1])
 
     # DC paths from each branch node to the rail
     for xc, trunk in zip(DC_RES_X, (first[1], second[0])):
@@ -279,19 +279,19 @@ def draw_drivers(canvas):
     second_in, second_out = inverter(c, DRIVER_X[1], y0)
     ports["F180"] = ("met1", *first_in)
 
-    # SELB up to the low-pass G line and across to the second input
+    # SELB up to the low-pass gate line and across to the second input
     x, y = first_out
-    c.box("met2", x - 0.3, y - 0.3, x + 0.3, G_LINE[1])
-    c.cuts("via", x - 0.3, G_LINE[0], x + 0.3, G_LINE[1], 0.15, 0.17, 0.085, 0.1)
-    c.box("met1", x - 0.3, G_LINE[0], x + 0.3, G_LINE[1])
+    c.box("met2", x - 0.3, y - 0.3, x + 0.3, GATE_LINE[1])
+    c.cuts("via", x - 0.3, GATE_LINE[0], x + 0.3, GATE_LINE[1], 0.15, 0.17, 0.085, 0.1)
+    c.box("met1", x - 0.3, GATE_LINE[0], x + 0.3, GATE_LINE[1])
     xi, yi = second_in
     c.box("met2", x - 0.3, yi - 0.3, xi + 0.3, yi + 0.3)
     c.box("via", xi - 0.075, yi - 0.075, xi + 0.075, yi + 0.075)
 
-    # SEL down to the high-pass G line
+    # SEL down to the high-pass gate line
     x, y = second_out
-    c.box("met2", x - 0.3, -G_LINE[1], x + 0.3, y + 0.3)
-    c.cuts("via", x - 0.3, -G_LINE[1], x + 0.3, -G_LINE[0], 0.15, 0.17, 0.085, 0.1)
+    c.box("met2", x - 0.3, -GATE_LINE[1], x + 0.3, y + 0.3)
+    c.cuts("via", x - 0.3, -GATE_LINE[1], x + 0.3, -GATE_LINE[0], 0.15, 0.17, 0.085, 0.1)
 
     # VSS strap joining both rails and the drivers' tap
     c.box("met2", STRAP_X[0], -RAIL[1], STRAP_X[1], RAIL[1])
@@ -303,6 +303,13 @@ def draw_drivers(canvas):
 
 #==== capacitors =========================================================
 
+SHUNT_X   = (26.0, 52.0)
+SHUNT_Y   = 15.0
+SERIES_X  = 36.0
+SERIES_Y  = -35.5
+STRAP_Y   = 8.0          # plate straps above the shunt MIMs' lower edge, mirrored below
+
+
 def stack_on(canvas, trunk, y, lower, upper):
     canvas.stack(lower, upper, trunk[0], y, trunk[1], y + 2.0)
 
@@ -311,23 +318,25 @@ def draw_capacitors(canvas, first, second):
     """Low-pass shunt MIMs above the axis, the high-pass series MIM below."""
     c = canvas
     left, right = first[1], second[0]
-    y = 15.0
+    y = SHUNT_Y
 
     # low-pass shunt capacitors, top plates to the branch nodes
-    for x1, trunk in ((26.0, left), (52.0, right)):
+    for x1, trunk in zip(SHUNT_X, (left, right)):
         mim(c, x1, y, SHUNT_MIM, SHUNT_MIM)
-        stack_on(c, trunk, y + 8.0, "met2", "met4")
-        c.box("met4", min(trunk[0], x1 + 0.2), y + 8.0, max(trunk[1], x1 + SHUNT_MIM - 0.2), y + 10.0)
+        stack_on(c, trunk, y + STRAP_Y, "met2", "met4")
+        c.box("met4", min(trunk[0], x1 + 0.2), y + STRAP_Y,
+              max(trunk[1], x1 + SHUNT_MIM - 0.2), y + STRAP_Y + 2.0)
         c.box("met3", x1 + 6.0, RAIL[0] + 0.5, x1 + 9.0, y)
         c.stack("met1", "met3", x1 + 6.0, RAIL[0], x1 + 9.0, RAIL[0] + 2.0)
 
-    # high-pass series capacitor: top plate to HPA, bottom plate to HPB
-    x1, y1 = 36.0, -35.5
-    mim(c, x1, y1, SERIES_MIM, SERIES_MIM)
-    stack_on(c, left, -25.0, "met2", "met4")
-    c.box("met4", left[0], -25.0, x1 + 1.0, -23.0)
-    stack_on(c, right, -25.0, "met2", "met3")
-    c.box("met3", x1 + SERIES_MIM, -25.0, right[1], -23.0)
+    # high-pass series capacitor, top plate to HPA, bottom plate to HPB
+    x1 = SERIES_X
+    mim(c, x1, SERIES_Y, SERIES_MIM, SERIES_MIM)
+    ys = -(SHUNT_Y + STRAP_Y + 2.0)
+    stack_on(c, left, ys, "met2", "met4")
+    c.box("met4", left[0], ys, x1 + 1.0, ys + 2.0)
+    stack_on(c, right, ys, "met2", "met3")
+    c.box("met3", x1 + SERIES_MIM, ys, right[1], ys + 2.0)
 
 
 #==== top cell ===========================================================
