@@ -1,51 +1,51 @@
 * nodesets.inc   first guess for the control loops (generated)
 * Written by benches/nodesets.py from the operating point of the sp
 * deck at tt, -40 C, 1.62 V, code 0; do not edit by hand.
-.nodeset v(xdut.vret) = 0.890187
+.nodeset v(xdut.vret) = 0.89022
 .nodeset v(xdut.vctl) = 0.100525
 .nodeset v(xdut.vdac) = 0.100299
 .nodeset v(xdut.vmid) = 0.449447
-.nodeset v(xdut.ib) = 0.711894
-.nodeset v(xdut.xbuf.ba) = 0.475052
-.nodeset v(xdut.xbuf.bb) = 0.393192
-.nodeset v(xdut.xbuf.tail) = 0.849627
-.nodeset v(xdut.xbuf.d1) = 0.508522
-.nodeset v(xdut.xbuf.n1) = 0.513586
-.nodeset v(xdut.xbuf.cz) = 0.513586
-.nodeset v(xdut.xbuf.xrz.rb) = 0.513586
-.nodeset v(xdut.xbias.nc) = 0.773102
-.nodeset v(xdut.xbias.pb) = 0.429347
-.nodeset v(xdut.xbias.nb) = 0.585771
-.nodeset v(xdut.xbias.d2) = 0.184096
-.nodeset v(xdut.xbias.rs) = 0.035375
-.nodeset v(xdut.xbias.xr1.rb) = 0.0339921
-.nodeset v(xdut.xbias.xrn.rb) = 0.771725
-.nodeset v(xdut.xbias.nb2) = 0.718474
+.nodeset v(xdut.ib) = 0.711905
+.nodeset v(xdut.xbuf.ba) = 0.475043
+.nodeset v(xdut.xbuf.bb) = 0.393178
+.nodeset v(xdut.xbuf.tail) = 0.849635
+.nodeset v(xdut.xbuf.d1) = 0.508529
+.nodeset v(xdut.xbuf.n1) = 0.513594
+.nodeset v(xdut.xbuf.cz) = 0.513594
+.nodeset v(xdut.xbuf.xrz.rb) = 0.513594
+.nodeset v(xdut.xbias.nc) = 0.773145
+.nodeset v(xdut.xbias.pb) = 0.429335
+.nodeset v(xdut.xbias.nb) = 0.585778
+.nodeset v(xdut.xbias.d2) = 0.139507
+.nodeset v(xdut.xbias.rs) = 0.0348042
+.nodeset v(xdut.xbias.xr1.rb) = 0.033421
+.nodeset v(xdut.xbias.xrn.rb) = 0.771767
+.nodeset v(xdut.xbias.nb2) = 0.718486
 .nodeset v(xdut.xbias.su1) = 1.55009
 .nodeset v(xdut.xbias.su2) = 1.46574
 .nodeset v(xdut.xbias.su3) = 1.35263
-.nodeset v(xdut.xbias.su) = 0.0110444
+.nodeset v(xdut.xbias.su) = 0.0110426
 .nodeset v(xdut.xbias.vrep) = 1.05335
-.nodeset v(xdut.xbias.ft) = 0.968801
-.nodeset v(xdut.xbias.fd) = 0.624527
-.nodeset v(xdut.xbias.fo) = 0.62584
-.nodeset v(xdut.xbias.ga) = 1.04832
-.nodeset v(xdut.xbias.gb) = 0.815358
-.nodeset v(xdut.xbias.da) = 0.485374
-.nodeset v(xdut.xbias.db) = 0.529093
-.nodeset v(xdut.xbias.xrs.rb) = 1.04778
-.nodeset v(xdut.xbias.ca) = 0.172316
-.nodeset v(xdut.xbias.gt) = 0.0374909
-.nodeset v(xdut.xbias.cb) = 0.125574
-.nodeset v(xdut.xbias.x) = 1.04977
-.nodeset v(xdut.xbias.gm) = 0.18235
-.nodeset v(xdut.xbias.s9) = 1.38004
-.nodeset v(xdut.xbias.s10) = 1.38089
+.nodeset v(xdut.xbias.ft) = 0.96881
+.nodeset v(xdut.xbias.fd) = 0.624535
+.nodeset v(xdut.xbias.fo) = 0.625848
+.nodeset v(xdut.xbias.ga) = 1.04834
+.nodeset v(xdut.xbias.gb) = 0.815364
+.nodeset v(xdut.xbias.da) = 0.485387
+.nodeset v(xdut.xbias.db) = 0.529098
+.nodeset v(xdut.xbias.xrs.rb) = 1.0478
+.nodeset v(xdut.xbias.ca) = 0.172322
+.nodeset v(xdut.xbias.gt) = 0.0374971
+.nodeset v(xdut.xbias.cb) = 0.125588
+.nodeset v(xdut.xbias.x) = 1.04978
+.nodeset v(xdut.xbias.gm) = 0.182382
+.nodeset v(xdut.xbias.s9) = 1.38007
+.nodeset v(xdut.xbias.s10) = 1.38092
 .nodeset v(xdut.xbias.xrg9.rb) = 1.61959
 .nodeset v(xdut.xbias.xrg10.rb) = 1.61959
-.nodeset v(xdut.xbias.q) = 0.619154
-.nodeset v(xdut.xbias.dp) = 0.558072
-.nodeset v(xdut.xbias.xrp.rb) = 0.556892
-.nodeset v(xdut.xbias.dt) = 0.328103
-.nodeset v(xdut.xbias.dd) = 0.420691
-.nodeset v(xdut.xbias.xrf.rb) = 0.8905
+.nodeset v(xdut.xbias.q) = 0.61915
+.nodeset v(xdut.xbias.dp) = 0.558106
+.nodeset v(xdut.xbias.xrp.rb) = 0.556926
+.nodeset v(xdut.xbias.dt) = 0.3281
+.nodeset v(xdut.xbias.dd) = 0.420679
+.nodeset v(xdut.xbias.xrf.rb) = 0.890533

@@ -17,13 +17,14 @@ XMP2   PB     PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=2    W=8     nf=4  
 * R^-1.45 and moved the span factor by 4 % at the res corners.
 XMN1   NB     NB     VSS    VSS  sky130_fd_pr__nfet_01v8     L=2    W=40    nf=20 ad=5.8   as=6.38  pd=45.8  ps=50.38  $ 0.06 uA/um
 XMN2   D2     NB     RS     VSS  sky130_fd_pr__nfet_01v8     L=2    W=160   nf=80 ad=23.2  as=23.78 pd=183.2 ps=187.78 $ K = 4
-XR1    RS     VSS    VSS  sky130_fd_pr__res_high_po  W=0.35 L=18                                              $ about 19 kohm sets 2.4 uA
+XR1    RS     VSS    VSS  sky130_fd_pr__res_high_po  W=0.35 L=17.69                                           $ 1.7 % under L=18, for the current lost with XMN2 at lower VDS
 
-* The K = 4 device is cascoded from NC, about 0.24 V above NB. Unshielded, its
-* drain followed VDD and the branch current rose 5 % from 1.62 to 1.98 V, which
-* the I2 subtraction below magnified to a 15 % change of g at 27 C.
-XRN    NC     NB     VSS  sky130_fd_pr__res_high_po  W=0.35 L=100                                             $ about 100 kohm
-XMN2C  PB     NC     D2     VSS  sky130_fd_pr__nfet_01v8     L=1    W=80    nf=40 ad=11.6  as=12.18 pd=91.6  ps=96.18  $ weak inversion, XMN2 at 0.15 V VDS and 0.24 V left at ss_cold, 1.62 V
+* The K = 4 device is cascoded from NB2. Unshielded, its drain followed VDD and
+* the branch current rose 5 % from 1.62 to 1.98 V, which the I2 subtraction below
+* magnified to a 15 % change of g at 27 C. With its gate on NC, 0.19 V above NB,
+* every operating point at -40 C, 1.62 V fell back to true gmin stepping.
+XRN    NC     NB     VSS  sky130_fd_pr__res_high_po  W=0.35 L=100                                             $ about 100 kohm, holds XMP1 at its old VDS
+XMN2C  PB     NB2    D2     VSS  sky130_fd_pr__nfet_01v8     L=1    W=80    nf=40 ad=11.6  as=12.18 pd=91.6  ps=96.18  $ weak inversion, XMN2 at 0.10 V VDS and 0.29 V left at -40 C, 1.62 V
 
 * mirror reference at the unit density
 XMP6   NB2    PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=2    W=8     nf=4  ad=1.16 as=1.74 pd=9.16 ps=13.74
