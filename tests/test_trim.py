@@ -277,9 +277,14 @@ def slid(true, shift, stretch):
 # 0.017 deg less at 27 C than the one from code 26, and its states sit
 # where the slope changes fastest. On the curve slid by one code and
 # stretched by 2.5 % it misses by 10.0 deg RMS, the other by 5.3 deg.
+# The case keeps the measured codes it was built on, because the
+# committed include moves with the design.
+BUILT_ON = np.array([0, 6, 11, 16, 21, 25, 28, 32, 35, 38, 41, 44, 48, 52, 57, 63])
+
+
 def test_steep_table_with_marginally_lower_rms_loses():
     true = s_curve(width=5.66, span=270.0, centre=35.0)
-    fitted = fit(MEASURED, true[MEASURED])
+    fitted = fit(BUILT_ON, true[BUILT_ON])
     smallest = min(candidates(fitted), key=lambda offered: offered.rms_deg)
     table, rms = choose(fitted)
     assert smallest.table.state0 == 5 and table.state0 == 26
