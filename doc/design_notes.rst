@@ -134,10 +134,11 @@ cold end and what it changes.
 
 The rows of the specification and the project's own rows are given in the
 following table. They come from the clean-clone run of ``.ci/run``
-(``signoff run`` of both configurations after ``make extract``, 974 s of
-wall time on 8 cores) with the loads extracted and every other block as
-its schematic. The main configuration ends SIGNOFF OPEN with only the rows
-of ``signoff/pending`` open, and the loads' configuration SIGNOFF PASS.
+(``signoff run`` of the three configurations after ``make extract``,
+1063 s of wall time on 8 cores) with the loads and the 180 deg bit
+extracted and every other block as its schematic. The main configuration
+ends SIGNOFF OPEN with only the rows of ``signoff/pending`` open, and the
+loads' and the bit's configurations SIGNOFF PASS.
 signoff's table words every row "on the schematic" because the other blocks
 stay schematics. Every block is transistors in these runs, the code reaches
 the loads through the DAC, the buffer and the bias, and each corner runs in
@@ -159,7 +160,7 @@ operating-point rows in section 11.
      - >= 240
      - 262.6
      - 253.8
-     - 271.8
+     - 271.7
    * - insertion_loss (dB)
      - <= 7
      - 6.40
@@ -177,9 +178,9 @@ operating-point rows in section 11.
      - 17.73
    * - trim_rms (deg)
      - <= 6
-     - 3.87
-     - 3.36
-     - 3.01
+     - 3.86
+     - 3.38
+     - 3.00
    * - settling (us)
      - <= 2
      - 0.86
@@ -193,7 +194,7 @@ operating-point rows in section 11.
    * - function_tt, function (deg)
      - >= 240
      - 262.6
-     - 254.5
+     - 254.6
      - 272.0
    * - stability (deg)
      - >= 45
@@ -202,9 +203,9 @@ operating-point rows in section 11.
      - 79.0
    * - startup (us)
      - <= 5
-     - 1.79
-     - 2.99
-     - 1.49
+     - 1.52
+     - 2.49
+     - 1.30
    * - hybrid_return_loss (dB, own row, schematic)
      - >= 10
      - 15.45
@@ -212,9 +213,9 @@ operating-point rows in section 11.
      - 15.11
    * - span_scaling (%, own row, schematic)
      - <= 3
-     - 1.17
-     - 2.26
-     - 2.31
+     - 1.19
+     - 2.25
+     - 2.32
    * - dac_inl (LSB, own row, schematic)
      - <= 0.5
      - 0.095
@@ -222,8 +223,8 @@ operating-point rows in section 11.
      - 0.106
    * - phase_range_mismatch (deg, own row, worst of 20 samples)
      - >= 240
-     - 258.0
-     - 248.2
+     - 258.2
+     - 248.4
      - 268.4
    * - model_agreement (deg, model against transistors)
      - <= 4 at tt
@@ -232,9 +233,9 @@ operating-point rows in section 11.
      - n/a
    * - yield_6deg (own row, model)
      - >= 0.99
-     - 0.980 (missed)
+     - 0.975 (missed)
      - 0.985 (missed)
-     - 0.965 (missed)
+     - 0.975 (missed)
    * - phase_range_360 (deg, stretch, chain)
      - >= 360
      - 360
@@ -242,9 +243,9 @@ operating-point rows in section 11.
      - 360
    * - trim_yield (stretch, model)
      - >= 0.95
-     - 0.670 (missed)
-     - 0.745 (missed)
-     - 0.615 (missed)
+     - 0.665 (missed)
+     - 0.760 (missed)
+     - 0.630 (missed)
 
 The loads' configuration, ``signoff run signoff/arrsteer_loads.toml``,
 runs its own ``sp`` and ``cv`` and passes with DRC, LVS and the layout
@@ -345,10 +346,11 @@ following table.
      - 90.5 / 91.2
      - 53.0 / 53.2
 
-Every block works at every crossing. The span factor misses its own 3 %
-at the two passive crossings (3.20 % and 3.10 %) and stands in the pending
-list, and the VRET tracking drift at ss with res low is 7.46 mV against a
-3 mV budget (section 4.2).
+Every block works at every crossing. The span factor missed its own 3 %
+at the two passive crossings (3.20 % and 3.10 %) until the beta
+multiplier's cascode took its gate from NB2 (section 11.2), and is now
+2.97 % at both. The VRET tracking drift at ss with res low is 7.46 mV
+against a 3 mV budget (section 4.2).
 
 2.4 Datasheet table and curves
 ------------------------------
@@ -780,7 +782,9 @@ difference, any error in either term is magnified in g, most of all near the
 zero. Two levers were applied, one after the other, and both are in the cell.
 
 #. **Supply.** The K = 4 device of the beta multiplier is cascoded (XMN2C),
-   with its gate on NC, 0.24 V above NB through XRN. Unshielded, its drain
+   with its gate on NB2. Its gate first sat on NC, 0.19 V above NB through
+   XRN at -40 C, which left the reference marginal for the operating point
+   (section 11.2). Unshielded, its drain
    followed VDD, the reference current rose 5 % from 1.62 to 1.98 V, and g
    moved by 15 % at 27 C. The supply now moves the span error by about
    0.3 % at any temperature.
@@ -818,8 +822,8 @@ changed are given in the following table.
      - Weak inversion, current as 1/R
    * - XR1
      - L 28 (29 kohm)
-     - L 18 (19 kohm)
-     - 2.4 uA per branch at tt, 27 C
+     - L 17.69 (19 kohm)
+     - 2.4 uA per branch at tt, 27 C, with XMN2C's gate on NB2
    * - XMP6, XMN3
      - (none)
      - pfet W 8 L 2; nfet W 2 L 2
@@ -1067,8 +1071,11 @@ budget of 20 uA that holds at typical, so the DAC was left as it is.
 
 The span error is the one figure that misses at a crossing. It was 6.29 %
 at ss with res and cap low and 5.06 % at ff with res and cap high after the
-first lever, which is why the second was made. It is now 3.20 % and 3.10 %.
-With the reference current following 1/R, what remains is the spread of the
+first lever, which is why the second was made. It was then 3.20 % and
+3.10 %, and after the beta multiplier's cascode took its gate from NB2
+(section 11.2) it is 2.97 % at both (``bias``, schematic, run folders
+``build/lead/xb_ss_rclow`` and ``build/lead/xb_ff_rchigh``), inside the row
+by 0.03 %. With the reference current following 1/R, what remains is the spread of the
 nfet threshold, which moves the zero of I2 (up at ss, down at ff), and the
 res corner no longer offsets it. A CTAT term with a smaller process spread
 than VGS would be needed to close it. The row to add is
@@ -1486,9 +1493,9 @@ first cut's in brackets.
      -
      -
 
-At the swapped passive corners of section 4.2 the span error is 3.07 %
+At the swapped passive corners of section 4.2 the span error was 3.07 %
 (ss, res and cap low) and 3.13 % (ff, res and cap high), against 3.20 and
-3.10 % before. The span factor's own spread under mismatch is set by the
+3.10 % before, and is 2.97 % at both since the change of section 11.2. The span factor's own spread under mismatch is set by the
 I2 cell (XMP2, XMT1, XMT3 first) and moved little: the same sensitivity
 gives a sigma of g at 27 C of 0.0400 before and 0.0415 now, and 60 paired
 seeds of the one-instance copy (the new resistors drawn last, so that
@@ -2350,8 +2357,9 @@ cut of the rule that slid the curve by the 3 mV tracking budget alone
 6.8 Yield of the final design
 -----------------------------
 
-The ``model`` bench of the last ``.ci/run`` on a clean clone (loads
-extracted, other blocks schematic, 200 draws, seed 1) gives the following.
+The ``model`` bench of the last ``.ci/run`` on a clean clone (loads and
+bit extracted, other blocks schematic, 200 draws, seed 1, with the
+beta multiplier's cascode of section 11.2) gives the following.
 
 .. list-table::
    :header-rows: 1
@@ -2362,28 +2370,28 @@ extracted, other blocks schematic, 200 draws, seed 1) gives the following.
      - ss_cold
      - ff_hot
    * - yield_6deg (own row, aim 0.99)
-     - 0.980
+     - 0.975
      - 0.985
-     - 0.965
+     - 0.975
    * - trim_yield (stretch, 0.95)
-     - 0.670
-     - 0.745
-     - 0.615
+     - 0.665
+     - 0.760
+     - 0.630
    * - 95th percentile of the worst-end RMS
-     - 5.23 deg
-     - 5.10 deg
-     - 5.71 deg
+     - 5.27 deg
+     - 4.95 deg
+     - 5.61 deg
    * - VR0 sigma at 27 C, and its drift sigma to the worst end
-     - 6.15, 1.55 mV
-     - 6.17, 1.57 mV
-     - 6.17, 1.57 mV
+     - 6.12, 1.54 mV
+     - 6.13, 1.57 mV
+     - 6.14, 1.57 mV
 
 The ``trim`` bench with 4 seeded mismatch samples at tt, run once outside
 CI (a scratch configuration with one sample row on ``trim``, loads
 extracted), gave a worst-end RMS of 2.38 to 4.70 deg, all 4 within 6 deg,
 against the model's median and 95th percentile of about 3.4 and 5.2 deg.
 Four samples check the spread's size only, not its tail. The share within
-6 deg misses its 0.99 aim by 0.005 to 0.025 and stands in
+6 deg misses its 0.99 aim by 0.005 to 0.015 and stands in
 ``signoff/pending``. What is left is the VR0 offset at 27 C and the span
 factor's spread under mismatch.
 
@@ -2680,35 +2688,52 @@ are listed below.
 #. **XSPICE devices set trtol to 1.** Every ``run`` and ``resume`` of a
    deck with A devices printed "Reducing trtol to 1", which undid the
    carrier windows' looser stretches. ``set xtrtol = 7`` keeps them.
+#. **The cold operating points were blamed on the wrong device.** The
+   span cell's cascode near triode at -40 C looked like the cause of the
+   fallbacks to true gmin stepping, but an lvt mirror that gave it 0.5 V
+   of VDS left all 54 fallbacks of ``bias`` at ss_cold. The beta
+   multiplier with its start-up fell back alone, with its cascode's gate
+   on NC. The gate is on NB2 and XR1 restores the current (section 11.2).
+#. **The bit's driver failed DRC at its input contact.** The first
+   layout put the poly contact 0.19 um from the p diffusion, against the
+   0.235 um that Magic asks of a poly contact near p+ (licon.9 with
+   psdm.5a), and its li and met1 pads were under the minimum area and
+   enclosure. The input bar moved up and the pads grew; the switches'
+   poly bars passed first time.
+#. **A trim test lost its case when the measurement codes moved.** The
+   steep-table case of ``tests/test_trim.py`` read the committed
+   measurement codes, and remaking them after the bias change moved four
+   codes by one, which changed the case's two near-equal tables from
+   0.017 deg to 0.056 deg apart. The case keeps the codes it was built on.
 
 9 Open items
 ============
 
 The share of the model's 200 mismatch draws whose eleven states hold 6 deg
-at every end is 0.980 at tt, 0.985 at ss_cold and 0.965 at ff_hot against
-the 0.99 of the own row yield_6deg, and the stretch trim yield is 0.615 to
-0.745 against 0.95 (clean-clone run, model). The VRET centre's 27 C offset
+at every end is 0.975 at tt, 0.985 at ss_cold and 0.975 at ff_hot against
+the 0.99 of the own row yield_6deg, and the stretch trim yield is 0.630 to
+0.760 against 0.95 (clean-clone run, model). The VRET centre's 27 C offset
 (6.2 mV sigma) and the span factor's spread under mismatch are what is
 left, since the drift to the ends is now 1.4 to 1.7 mV sigma (section
 6.8). The additive phase noise estimate is set by the VRET noise (section
 6.5).
 
-The span factor misses its own 3 % at the two passive crossings (3.07 %
-and 3.13 %, section 4.5). The remaining error is the nfet threshold
-spread, which moves the zero of the g(T) tail current. It stands in the
-pending list.
+The span factor holds its own 3 % at the two passive crossings with
+0.03 % to spare (2.97 % at both, section 4.2). The remaining error is the
+nfet threshold spread, which moves the zero of the g(T) tail current.
 
 The phase range at ss_cold is 253.8 deg with the loads extracted, 1.2 deg
 under the 255 deg budget, and 248.2 deg in the worst of its 20 mismatch
 samples (section 5.5).
 
-Operating points at -40 C and 1.62 V still fall back to true gmin
-stepping in ``trim`` (tt, ff_hot), ``trim16`` (ff_hot), ``model``,
-``bias`` and ``stb`` (ss_cold) after the attempts of section 11.2. They
+Every operating point of every bench converges without falling back to
+true gmin stepping, except one point in one mismatch sample of the
+model's control deck at ss_cold and one at ff_hot (section 11.2). They
 stand in the pending list.
 
-The 180 deg bit is a schematic with estimated wire loads. Its drawn core,
-its own configuration and its layout fault come next. The bank's ratio and step budgets hold at nominal density and
+The 180 deg bit's core is drawn, and its own configuration ends SIGNOFF
+PASS (section 10.6). The hybrid's centring bank and the DAC ladder are
+not drawn yet. The bank's ratio and step budgets hold at nominal density and
 not both at every density (ratio 1.234 at density 0.89, step 3.79 % at
 1.115), and the switch Q is 47 at ss, 105 C, 1.62 V, which is no sign-off
 corner. The varactor Q with the bias-following estimate is near 20 at mid
@@ -2729,9 +2754,11 @@ bit is a pair of single-pole double-throw switches that route the signal
 through a low-pass pi (F180 = 0) or a high-pass pi (F180 = 1). The coils
 are Q-15 lumped models placed in the chain, as the loads' section coils
 are: a series coil between LPA and LPB, and a shunt coil from each of HPA
-and HPB to VSS. The bit is a schematic, with junction areas on every device
-and estimated wire loads of 30 fF on each RF net and 10 fF on each gate
-net. The main sizes are given in the following table.
+and HPB to VSS. The bit was first designed as a schematic, with junction
+areas on every device and estimated wire loads of 30 fF on each RF net and
+10 fF on each gate net. Its core is now drawn and extracted (section 10.6),
+and the estimates are gone. The main sizes are given in the following
+table.
 
 .. list-table::
    :header-rows: 1
@@ -2867,8 +2894,8 @@ phase of S21 with F180 = 1 over S21 with F180 = 0, modulo 360 in
 union of the two arcs on the circle, each arc the interval that its 64
 codes sweep, and the overlap is the smaller of the two seams, which for two
 arcs of range R and a step D is min(R - D, R + D - 360). The chain's figures in the clean-clone sign-off run
-(``.ci/run``, loads extracted, bit schematic, every other block a
-schematic) are given in the following table.
+(``.ci/run``, loads and bit extracted, every other block a schematic) are
+given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -2885,35 +2912,35 @@ schematic) are given in the following table.
      - 360
      - 360 (stretch row)
    * - overlap_deg
-     - 75.1
-     - 66.8
-     - 85.1
+     - 75.3
+     - 67.4
+     - 84.4
      - >= 15
    * - delta_min_deg, delta_max_deg
-     - 172.2, 172.9
-     - 172.5, 174.8
-     - 172.6, 174.0
+     - 172.1, 173.4
+     - 173.0, 176.0
+     - 172.2, 173.0
      - 165 to 195
    * - il_max_db
-     - 7.83
-     - 7.84
-     - 8.08
+     - 7.75
+     - 7.85
+     - 7.97
      - <= 8.2
    * - il_pp_db
-     - 1.46
-     - 1.68
-     - 1.47
+     - 1.41
+     - 1.78
+     - 1.45
      - <= 3
    * - rl_min_db
-     - 16.97
-     - 15.63
-     - 17.62
+     - 16.87
+     - 15.48
+     - 17.75
      - (the shifter's row, >= 10)
 
 The chain chooses centring state 2 at tt where the shifter alone chooses
 3, because the bit's loss and match enter the tester's edge loss. The
-chain's loss at ff_hot, 8.08 dB, is the shifter's 6.75 dB plus the bit,
-0.12 dB inside the chain's budget.
+chain's loss at ff_hot, 7.97 dB, is the shifter's 6.75 dB plus the bit,
+0.23 dB inside the chain's budget.
 
 10.4 Sixteen-state trim
 -----------------------
@@ -2947,26 +2974,26 @@ simulated phases at the table's entries).
      - -40 C, 1.98 V
      - 105 C, 1.98 V
    * - tt
-     - 172.3
-     - 1.05
-     - 1.33
+     - 172.5
+     - 1.02
+     - 1.30
      - 1.45
-     - 2.59
-     - 1.04
+     - 2.63
+     - 1.02
    * - ss_cold
-     - 173.4
-     - 1.18
-     - 1.26
-     - 1.66
-     - 2.13
-     - 1.38
-   * - ff_hot
-     - 173.1
-     - 0.71
-     - 0.95
-     - 1.29
+     - 174.2
+     - 1.35
+     - 1.43
+     - 1.52
      - 2.19
-     - 0.94
+     - 1.43
+   * - ff_hot
+     - 172.4
+     - 0.76
+     - 1.08
+     - 1.22
+     - 1.96
+     - 0.91
 
 The worst end, -40 C at 1.98 V, is the same as the eleven-state table's.
 At tt the table takes codes 9 to 37 and 62 with F180 = 0 and codes 0 to
@@ -2982,10 +3009,198 @@ F180 = 0, then F180 rises and, 160 ns later, a window with F180 = 1.
 plateau by plateau. ``cover_deg`` is the union on the circle of the two
 arcs, each taken from its own windows, because a step near 180 deg cannot
 be unwrapped from one period to the next. In the clean-clone sign-off
-run ``steer_deg`` is 262.6 deg at tt, 254.5 deg at ss_cold and 272.1 deg
+run ``steer_deg`` is 262.6 deg at tt, 254.6 deg at ss_cold and 272.0 deg
 at ff_hot, and ``cover_deg`` is 360 deg at every corner. Each read window
-holds 95 to 116 time points a period, and the periods of a window agree
-within 0.72 deg.
+holds 96 to 114 time points a period, and the periods of a window agree
+within 0.58 deg.
+
+10.6 Drawn core
+---------------
+
+``layout/bit180.py`` draws the bit's core with klayout.db into
+``build/gds/arrsteer_bit180.gds``, which is not committed. One branch is
+drawn in the cell ``arrsteer_bit180_branch`` above the signal axis and
+placed twice, once as drawn for the low-pass branch and once mirrored
+about the axis for the high-pass branch. Only the MIMs differ between the
+branches, and they are placed in the top cell: the two 21 x 21 um shunt
+capacitors above the axis and the 27 x 27 um series capacitor below it.
+The cell measures 98.80 x 72.75 um (7,187.7 um2, the
+``arrsteer_bit180.area_um2`` figure), and a picture is in
+``doc/layout_bit180.png``.
+
+Each switch is a column of five groups of 19 fingers (W = 4 um,
+L = 0.15 um), as the schematic splits it. The groups are stacked on shared
+p+ tap strips, so every group sits in its own tap ring. Source and drain
+strips alternate between the switch's two terminals: the even strips meet
+a met2 bus over the upper half of the diffusion and the odd strips one over
+the lower half, and each bus runs to its own met2 trunk beside the column.
+A contact on a 0.15 um finger needs a poly head wider than the finger
+pitch allows, so every group's fingers are joined by a poly bar above and
+below the diffusion, which is contacted along its length and tied to a
+met1 gate spine. A dummy poly finger is placed beyond each end of every
+group. The gate resistor of each switch stands upright left of its column
+and joins the spine at the top and the branch's gate line at the bottom.
+The DC-path resistors stand beside the branch nodes' trunks and end on
+the VSS rail, which is met1 over each column's bottom tap strip. The two
+driver inverters sit on the axis between the branches. A met2 strap joins
+both branches' VSS rails and the drivers' tap.
+
+``make layout`` runs the script, and ``make extract`` runs
+``signoff extract signoff/arrsteer_bit180.toml``, whose Magic netlist is
+simulated as it is. Each finger has its own source and drain strips, so
+Magic shares every strip between its two fingers and gives the end strips
+to the end fingers. The bit's own configuration,
+``signoff/arrsteer_bit180.toml``, lists ``arrsteer_bit180`` alone, includes
+the locked ``signoff/arrsteer_bit180.limits.toml`` and runs ``chain``,
+whose deck includes the loads' extracted netlist
+(``build/extracted_own/arrsteer_loads.spice``) in place of their schematic,
+so that the loads stay extracted there too. The results of
+``signoff run signoff/arrsteer_bit180.toml`` in the clean-clone CI run are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Check
+     - Result
+   * - drc
+     - no violation (KLayout deck and Magic's full rules)
+   * - lvs
+     - 35 devices and 9 ports match
+   * - pex
+     - Magic's netlist, wire capacitance only
+   * - spec, phase_range_360 (extracted)
+     - 360 deg at tt, ss_cold and ff_hot, with 67.4 to 84.4 deg of
+       overlap, the same figures as ``chain`` in the main configuration
+   * - faults
+     - ``bit180_gate_open`` caught by lvs
+
+The planted fault, ``tests/faults/bit180_gate_open.patch``, unpacks the
+wrong member of each switch's returned spans, so the bar from each gate
+resistor ends under the A trunk instead of on the gate spine. LVS of the
+patched copy reports 19 nets in the layout against 15, with every
+switch's gates on a net of their own.
+
+The extraction adds 79.6 fF between the two terminals of every switch,
+from the interleaved met1 strips and from each met2 bus where it crosses
+the other terminal's strips, and 49 fF from LPA and LPB to VSS. The first
+adds to the off switch's capacitance, which the detuned pi networks of
+section 10.1 already carry. The extracted core is compared with the schematic and its estimated wire
+loads in the following table. The extracted figures are from the ``bit``
+and ``chain`` benches of the clean-clone CI run of this step, and the
+schematic's worst over the three corners from the CI run before it
+(section 10.2 and the datasheet of that run). The extracted core loses
+0.02 to 0.10 dB less than the schematic did, and its return loss at
+ss_cold is 1.6 dB lower. Every budget of section 10.1 holds. The drawn
+wiring to VSS is 13 to 49 fF per RF net against the 30 fF estimates,
+and the 79.6 fF across each switch had no estimate; which of these moves
+each figure was not separated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Schematic, worst
+     - Budget
+   * - Bit loss, either state (dB)
+     - 1.264
+     - 1.400
+     - 1.250
+     - 1.416
+     - <= 1.5
+   * - Bit imbalance (dB)
+     - 0.092
+     - 0.218
+     - 0.078
+     - 0.178
+     - <= 0.4
+   * - Bit return loss, in / out (dB)
+     - 17.5 / 17.9
+     - 15.2 / 15.2
+     - 18.5 / 20.7
+     - 16.8 / 16.9
+     - >= 14
+   * - Bit step over the band (deg)
+     - 172.7 to 173.2
+     - 173.8 to 175.3
+     - 172.5 to 173.1
+     - 172.7 to 174.2
+     - 165 to 195
+   * - Bit step drift (deg)
+     - 0.66
+     - 0.31
+     - 0.91
+     - 0.83
+     - <= 2
+   * - Chain range (deg)
+     - 360
+     - 360
+     - 360
+     - 360
+     - 360 (stretch)
+   * - Chain overlap (deg)
+     - 75.3
+     - 67.4
+     - 84.4
+     - 66.8
+     - >= 15
+   * - Chain loss, worst (dB)
+     - 7.75
+     - 7.85
+     - 7.97
+     - 8.08
+     - <= 8.2
+   * - Chain loss peak to peak (dB)
+     - 1.41
+     - 1.78
+     - 1.45
+     - 1.68
+     - <= 3
+
+The ``bit`` bench was run once more outside CI at the crossings of the
+specification's ranges with the core extracted (``signoff sim`` with the
+corners of section 10.2, run folders ``build/lead/xbit_CORNER``). Every
+budget holds, as the following table gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 16 18 14
+
+   * - Condition
+     - Loss (dB)
+     - Imbalance (dB)
+     - RL in / out (dB)
+     - Step (deg)
+     - Drift (deg)
+   * - sf, 27 C, 1.8 V
+     - 1.198
+     - 0.074
+     - 19.3 / 19.3
+     - 172.5 to 172.8
+     - 0.77
+   * - fs, 27 C, 1.8 V
+     - 1.378
+     - 0.169
+     - 15.9 / 16.1
+     - 173.0 to 173.8
+     - 0.74
+   * - ff, 1.62 V, 105 C, res and cap low
+     - 1.310
+     - 0.073
+     - 18.3 / 20.4
+     - 173.4 to 173.9
+     - 0.91
+   * - ss, 1.98 V, -40 C, res and cap high
+     - 1.338
+     - 0.233
+     - 15.3 / 15.3
+     - 173.8 to 175.4
+     - 0.31
 
 11 Sign-off time
 ================
@@ -3037,7 +3252,7 @@ Every operating point of ``sp`` and ``trim`` at -40 C and 1.62 V fell back
 from dynamic to true gmin stepping, at every process corner, and none at
 their other conditions did. At -40 C and 1.62 V the span cell's mirror
 node sits 0.4 V below its 27 C value (0.20 V at ff), with its cascode
-near triode. True gmin
+near triode, which was first taken for the cause (attempt 6 below). True gmin
 stepping cost about 100 s of the 133 s of an ``sp`` run at ss_cold (run
 alone on this machine). The own rows op_fallbacks_BENCH count the lines
 "Dynamic gmin stepping failed" in each run's log (``arrsteer.oplog``) and
@@ -3081,11 +3296,39 @@ hold every bench to 0. The attempts are listed below.
    from 197, 215 and 163 to 15, 19 and 78 (tt, ss_cold, ff_hot) in the
    clean-clone run, all of them now in the mismatch deck or at ff_hot.
 
-At -40 C Newton's method is marginal even from a guess close to the
-answer. The span cell's mirror pfet (XMG9, L = 2 um) has a threshold of
-1.19 V at tt, -40 C, so GM sits at 0.18 V and leaves the cascode XMG13
-57 mV of VDS. A change there is left for a later step, because it moves
-the g(T) stage whose drift under mismatch was closed in section 4.5.
+#. **The beta multiplier's cascode gate.** The span cell's mirror was
+   suspected first: its pfet XMG9 has a threshold of 1.19 V at tt, -40 C,
+   which leaves the cascode XMG13 near triode. With XMG9 and XMG10 made
+   pfet_01v8_lvt, XMG13 has about 0.5 V of VDS, yet ``bias`` at ss_cold
+   still fell back 54 times, so the mirror was not the cause. The beta
+   multiplier with its start-up falls back on its own. It converges at
+   every corner once the cascode XMN2C takes its gate from NB2 instead of
+   NC, and also with the gate held by a fixed source anywhere from 0.65 to
+   0.95 V, while a separate copy of NC or a separate diode at NB2's level
+   still failed. Newton's method converges from the exact solution, so the
+   failure lies on the gmin-stepping path from a poor start; why the NC
+   gate leads it astray was not found. The gate is now on NB2. XMN2 then sits at 0.10 V of VDS
+   instead of 0.15 V and the reference current fell by 1.75 %, so XR1 is
+   L = 17.69 um, which restores it within 0.05 % from -40 to 105 C; XRF is
+   unchanged (g = 0.2465 at tt, 27 C, 1.8 V). The nodesets and trim codes
+   were made again (``make nodesets``, ``make trim-codes``). The span
+   error is 1.19, 2.25 and 2.32 % at tt, ss_cold and ff_hot, and the sigma
+   of the VRET drift over seeds 1 to 20 at tt is 1.19, 1.29, 1.47 and
+   1.48 mV at the four ends (schematic, ``bias`` and the one-instance copy
+   of section 4.5). In the clean-clone CI run of this step no operating point
+   of any bench falls back at any corner or in any of ``sp``'s 60 mismatch
+   samples, except one point in one mismatch sample of the model's control
+   deck at ss_cold (seed 7) and one at ff_hot (seed 19), against 15, 19 and
+   78 before. Both are single points among 20 samples of 9 conditions and
+   every code, so they stand in the pending list with this count. Outside
+   CI, 3 of 20 mismatch samples of the ``bias`` bench at tt still fall back
+   at 5 points, so the reference is less marginal but not free of it.
+
+The span cell itself keeps little headroom at -40 C and 1.62 V: XMG7 and
+XMG8 have 55 to 80 mV of VDS above VDSAT, XMG13 11 to 34 mV at VCTL =
+0.10 V, and XMG11 is in triode on purpose (section 4.5). None of them sets
+the convergence, as the lvt mirror showed, and they are left as they are,
+because they set the cold end of g(T).
 
 The guess does not change the converged node voltages (at 27 C two
 guesses give every node within 1 uV at reltol 1e-6). S21 moved with the
@@ -3096,9 +3339,9 @@ pinned away from exactly zero (section 8).
 ------------------------------
 
 The run times of the clean-clone sign-off run (``.ci/run`` with an empty
-HOME, 8 cores, 974 s of wall time for both configurations and the tests)
-are given in the following table, from ``python3 doc/run_times.py``, which
-takes each run's time from its folder's first and last file. A run's
+HOME, 8 cores, 1063 s of wall time for the three configurations and the
+tests) are given in the following table, from ``python3 doc/run_times.py``,
+which takes each run's time from its folder's first and last file. A run's
 time is its wall time with the other runs beside it, so it is larger than
 the same run alone.
 
@@ -3115,8 +3358,8 @@ the same run alone.
    * - arrsteer:buf_no_miller
      - stb
      - 3
-     - 0.5
-     - 0.2
+     - 0.3
+     - 0.1
      - 
    * - arrsteer:dac_unit_length
      - dac
@@ -3133,7 +3376,7 @@ the same run alone.
    * - arrsteer
      - bias
      - 3
-     - 3.8
+     - 4.0
      - 1.4
      - 
    * - arrsteer
@@ -3145,38 +3388,38 @@ the same run alone.
    * - arrsteer
      - buf
      - 3
-     - 1.3
+     - 1.2
      - 1.1
      - 
    * - arrsteer
      - chain
      - 3
-     - 5.6
-     - 3.7
+     - 5.5
+     - 2.4
      - <= 6
    * - arrsteer
      - cv
      - 3
-     - 2.0
+     - 1.9
      - 0.7
      - 
    * - arrsteer
      - dac
      - 3
      - 0.3
-     - 0.1
+     - 0.2
      - 
    * - arrsteer
      - flow
      - 1
-     - 4.0 (4.9 on 2 threads)
-     - 4.0
+     - 3.8 (4.6 on 2 threads)
+     - 3.8
      - <= 10 with logic
    * - arrsteer
      - func
      - 3
-     - 12.2
-     - 4.6
+     - 23.4
+     - 7.9
      - <= 30
    * - arrsteer
      - hybrid
@@ -3199,8 +3442,8 @@ the same run alone.
    * - arrsteer
      - model
      - 3
-     - 15.4
-     - 5.9
+     - 15.3
+     - 5.5
      - <= 27
    * - arrsteer
      - settle
@@ -3211,7 +3454,7 @@ the same run alone.
    * - arrsteer
      - sp
      - 63
-     - 36.3
+     - 36.5
      - 1.0
      - <= 75
    * - arrsteer
@@ -3223,26 +3466,32 @@ the same run alone.
    * - arrsteer
      - stb
      - 3
-     - 0.5
+     - 0.4
      - 0.2
      - 
    * - arrsteer
      - trim
      - 3
-     - 3.4
-     - 1.5
+     - 2.4
+     - 0.9
      - <= 25 with trim16
    * - arrsteer
      - trim16
      - 3
-     - 6.4
-     - 4.5
+     - 6.3
+     - 2.6
+     - 
+   * - arrsteer_bit180
+     - chain
+     - 3
+     - 4.7
+     - 2.1
      - 
    * - arrsteer_loads
      - cv
      - 3
-     - 2.2
-     - 0.8
+     - 1.9
+     - 0.7
      - 
    * - arrsteer_loads
      - sp
@@ -3252,19 +3501,21 @@ the same run alone.
      - <= 4 with cv
    * - total
      -
-     - 123
-     - 97.4
-     - 5.9 (model, ff_hot)
+     - 126
+     - 111.4
+     - 7.9 (func, tt)
      - <= 200
 
-The sign-off takes 97.4 CPU-minutes, or 98.3 with the flow's second
-thread counted from its own CPU time (294 s), against 338 before the
-sign-off time work and 88.5 before the register. No run takes over
-6 minutes. On 2 cores that is about 50 minutes of sign-off. ``func``
-grew from 10.5 to 12.2 CPU-minutes with the register, its buffers and the
-writes (section 12.4). The
-remaining gmin fallbacks cost about 1.5 s each (``trim``, ``trim16`` at
-ff_hot, ``model``, ``bias``, ``stb``).
+The sign-off takes 111.4 CPU-minutes, or 112.2 with the flow's second
+thread counted from its own CPU time (277 s), against 97.4 before the bit
+was drawn and 338 before the sign-off time work. No run takes over
+8 minutes. On 2 cores that is about 56 minutes of sign-off. ``func`` grew
+from 12.2 to 23.4 CPU-minutes and its longest run from 4.6 to 7.9 minutes
+once the bit came in extracted. The extraction has 380 switch-finger
+instances where the schematic had 20; the growth was not broken down
+further. The bit's own configuration adds
+4.7 CPU-minutes of ``chain``. ``trim`` fell from 3.4 to 2.4 CPU-minutes
+once its operating points stopped falling back (section 11.2).
 
 12 Trim-table register
 ======================

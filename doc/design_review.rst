@@ -289,7 +289,7 @@ in the design notes, sections 2, 4.5, 5.5 and 6.
      - A g(T) stage with a fifth of the drift (1.1 to 1.5 mV), a follower
        with half the 27 C offset, and a trim that prefers the table whose
        error changes least when the curve slides and stretches. The share
-       within 6 deg is now 0.980 at tt, 0.985 at ss_cold and 0.965 at ff_hot (model), short of the 0.99 aim, and it
+       within 6 deg is now 0.975 at tt, 0.985 at ss_cold and 0.975 at ff_hot (model), short of the 0.99 aim, and it
        stands in ``signoff/pending``.
      - Own row ``yield_6deg`` of the ``model`` bench at every corner;
        ``tests/test_trim.py`` (two tables in both orders, a tie, the
@@ -363,10 +363,12 @@ are in the design notes, sections 10 and 11.
        and the model's control decks.
      - serious, sign-off time
      - Nodesets taken at -40 C and 1.62 V, and nodesets on the chain's own
-       node names. ``sp``, ``chain``, ``func`` and the other block
-       benches no longer fall back. ``trim``, ``trim16`` at ff_hot,
-       ``model``, ``bias`` and ``stb`` at ss_cold still do, after the
-       attempts of section 11.2, and stand in ``signoff/pending``.
+       node names. The beta multiplier's cascode takes its gate from NB2
+       rather than from NC, with which the reference fell back on its
+       own. No bench falls back any more, except one
+       point in one mismatch sample of the model's control deck at
+       ss_cold and one at ff_hot, which stand in ``signoff/pending``
+       (design notes, section 11.2).
      - Own rows op_fallbacks_BENCH, one for each bench, each at most 0.
    * - F3
      - With the chain, the second arc, the sixteen-state ends over 64
@@ -395,6 +397,17 @@ are in the design notes, sections 10 and 11.
      - The step is taken modulo 360 in [0, 360) (``arrsteer.chain.step_deg``).
      - ``tests/test_chain.py``: steps of 179 and 181 deg, the overlap in
        both orders of the arcs, a gap, garbled input.
+   * - D5
+     - The bit's own configuration lists the bit alone, so a chain deck
+       that includes the loads' schematic judges them as schematic (range
+       253.9 deg at ss_cold against 242.1 deg extracted, an overlap 12 deg
+       too kind) while the row says extracted.
+     - minor, phase_range_360 on the drawn bit
+     - ``benches/chain.sp`` includes the loads' extracted netlist, which
+       signoff replaces with the same netlist wherever the loads are
+       listed.
+     - ``chain`` at ss_cold in both configurations of the clean-clone CI
+       run: 360 deg of range and 67.4 deg of overlap in each.
 
 7 Review of the trim-table register
 ===================================

@@ -22,7 +22,8 @@ circle, and its trim sets sixteen states over both arcs.
                         |                          |                     |
                   +-----+--- arrsteer_loads (drawn) +-----+    +--------+---------+
                   | Cblk, C at A1, section coil,  2C at A2 |    | arrsteer_bit180  |
-                  | nfet_01v8 gate varactors, gates on VRET|    | low-pass pi  /   |
+                  | nfet_01v8 gate varactors, gates on VRET|    | (drawn core),    |
+                  |                                        |    | low-pass pi  /   |
                   +-------+------------------------+-------+    | high-pass pi,    |
                           | VCTL 0.10..0.80 V      | VRET       | series switches  |<- F180
                   +-------+-------+        +-------+-------+    | Q-15 coils       |
@@ -45,22 +46,22 @@ circle, and its trim sets sixteen states over both arcs.
 The worst figure of each row over the corners tt, ss_cold and ff_hot is given
 below, each corner in the centring state that the trim chose from its own
 27 C measurement (3, 0 and 7 for the shifter, 2, 0 and 7 for the chain). The
-loads are drawn and every whole-path figure is simulated with their
-extraction; the hybrid, coils, the 180 deg bit and the control blocks are
-schematics. The figures come from the last `.ci/run` on a clean clone with an
-empty HOME (974 s on 8 cores, 97.4 CPU-minutes of sign-off, longest run
-5.9 minutes). The main configuration ends SIGNOFF OPEN with only the rows of
-`signoff/pending` open, and the loads' configuration,
-`signoff run signoff/arrsteer_loads.toml`, ends SIGNOFF PASS (DRC, LVS,
-phase range extracted, layout fault). Return loss includes 20 mismatch
+loads and the 180 deg bit's core are drawn, and every figure of the path
+and the chain is simulated with their extraction; the hybrid, coils and the
+control blocks are schematics. The figures come from the last `.ci/run` on a clean clone with an
+empty HOME (1063 s on 8 cores, 111.4 CPU-minutes of sign-off, longest run
+7.9 minutes). The main configuration ends SIGNOFF OPEN with only the rows of
+`signoff/pending` open. The loads' configuration,
+`signoff run signoff/arrsteer_loads.toml`, and the bit's,
+`signoff run signoff/arrsteer_bit180.toml`, each end SIGNOFF PASS (DRC, LVS,
+the row on the extracted layout, layout fault). Return loss includes 20 mismatch
 samples at every corner. The model rows compare the Python model, fitted at
 each corner from its own block simulations, with the transistor path.
 signoff's own table words every row "on the schematic", because the
 configuration keeps the other blocks as schematics. What is still open stands
-in `signoff/pending`: the span factor at the passive crossings, the share of
-parts within 6 deg (yield_6deg), operating points that still fall back to
-true gmin stepping in five benches, and the drawn core of the 180 deg bit,
-which is not built yet. The trim-table register's rows come from its Icarus
+in `signoff/pending`: the share of parts within 6 deg (yield_6deg), and two
+operating points of the model's mismatch deck that still fall back to true
+gmin stepping. The trim-table register's rows come from its Icarus
 benches and its stock flow, and `func` drives the chain through it. The datasheet
 (`doc/datasheet.rst`) gives every figure as min, typ and max over the corners
 with its curves; the design notes give the corner-by-corner figures
@@ -73,41 +74,41 @@ sign-off time (section 11) and the register (section 12).
 | insertion_loss | <= 7 dB | 6.75 dB | ff_hot | met | extracted | CI run |
 | loss_variation | <= 3 dB | 1.44 dB | ff_hot | met | extracted | CI run |
 | return_loss | >= 10 dB | 17.06 dB | ss_cold, sample | met | extracted | CI run, 60 samples |
-| trim_rms | <= 6 deg | 3.87 deg | tt | met | extracted | CI run |
+| trim_rms | <= 6 deg | 3.86 deg | tt | met | extracted | CI run |
 | settling | <= 2 us | 1.45 us | ss_cold | met | extracted | CI run |
 | supply_current | <= 210 uA | 162.0 uA | tt | met | extracted | CI run |
-| function_tt | >= 240 deg | 262.6 deg | tt | met | loads extracted, chain with F180 = 0, driven by the register | CI run |
-| function | >= 240 deg | 254.5 deg | ss_cold | met | loads extracted, chain with F180 = 0, driven by the register | CI run |
+| function_tt | >= 240 deg | 262.6 deg | tt | met | loads and bit extracted, chain with F180 = 0, driven by the register | CI run |
+| function | >= 240 deg | 254.6 deg | ss_cold | met | loads and bit extracted, chain with F180 = 0, driven by the register | CI run |
 | stability | >= 45 deg | 79.0 deg | ff_hot | met | extracted | CI run |
-| startup | <= 5 us | 2.99 us | ss_cold | met | schematic (bias block) | CI run |
+| startup | <= 5 us | 2.49 us | ss_cold | met | schematic (bias block) | CI run |
 | model_agreement | <= 4 deg | 0.26 deg | tt | met | model against extracted | CI run |
 | logic_bench | 0 | 0 in 2,224 checks | | met | RTL, Icarus | CI run |
 | logic_reset | 0 | 0 | | met | RTL, Icarus | CI run |
 | logic_setup_slow, _fast | >= 0 ns | 7.07 ns | slow Liberty | met | routed register | CI run |
 | logic_hold_slow, _fast | >= 0 ns | 0.157 ns | fast Liberty | met | routed register | CI run |
 | logic_route | 0 | 0 | | met | routed register | CI run |
-| phase_range_360 (stretch) | >= 360 deg | 360 deg | every corner | met | loads extracted, bit schematic | CI run |
-| trim_yield (stretch) | >= 0.95 | 0.615 | ff_hot | missed, gates nothing | model | CI run, 200 draws |
+| phase_range_360 (stretch) | >= 360 deg | 360 deg | every corner | met | loads and bit extracted, both configurations | CI run |
+| trim_yield (stretch) | >= 0.95 | 0.630 | ff_hot | missed, gates nothing | model | CI run, 200 draws |
 | hybrid_return_loss (own) | >= 10 dB | 14.87 dB | ss_cold | met | schematic | CI run |
-| span_scaling (own) | <= 3 % | 2.31 % | ff_hot | met | schematic | CI run |
+| span_scaling (own) | <= 3 % | 2.32 % | ff_hot | met | schematic | CI run |
 | dac_inl (own) | <= 0.5 LSB | 0.106 LSB | ff_hot | met | schematic | CI run |
-| phase_range_mismatch (own) | >= 240 deg | 248.2 deg | ss_cold, sample | met | extracted | CI run, 60 samples |
-| yield_6deg (own) | >= 0.99 | 0.965 | ff_hot | missed, pending | model | CI run, 200 draws |
-| bit_loss (own) | <= 1.5 dB | 1.42 dB | ss_cold | met | schematic | CI run |
-| bit_imbalance (own) | <= 0.4 dB | 0.18 dB | ff_hot | met | schematic | CI run |
-| bit_return_loss_in, _out (own) | >= 14 dB | 16.85 dB | ss_cold | met | schematic | CI run |
-| bit_step_drift (own) | <= 2 deg | 0.83 deg | tt | met | schematic | CI run |
-| bit_step_min, _max (own) | 165 to 195 deg | 172.2 to 174.8 deg | tt, ss_cold | met | loads extracted, bit schematic | CI run |
-| chain_overlap (own) | >= 15 deg | 66.8 deg | ss_cold | met | loads extracted, bit schematic | CI run |
-| chain_loss (own) | <= 8.2 dB | 8.08 dB | ff_hot | met | loads extracted, bit schematic | CI run |
-| chain_loss_variation (own) | <= 3 dB | 1.68 dB | ss_cold | met | loads extracted, bit schematic | CI run |
-| function_360 (own) | >= 360 deg | 360 deg | every corner | met | loads extracted, bit schematic, driven by the register | CI run |
-| trim16_rms (own) | <= 6 deg | 2.59 deg | tt | met | loads extracted, bit schematic | CI run |
-| op_fallbacks_BENCH (own, 16 rows) | 0 | 0 in 11 benches; 11 (trim), 15 (trim16), 78 (model), 54 (bias), 1 (stb) | | 11 met, 5 pending | ngspice logs | CI run |
+| phase_range_mismatch (own) | >= 240 deg | 248.4 deg | ss_cold, sample | met | extracted | CI run, 60 samples |
+| yield_6deg (own) | >= 0.99 | 0.975 | tt, ff_hot | missed, pending | model | CI run, 200 draws |
+| bit_loss (own) | <= 1.5 dB | 1.40 dB | ss_cold | met | extracted | CI run |
+| bit_imbalance (own) | <= 0.4 dB | 0.22 dB | ss_cold | met | extracted | CI run |
+| bit_return_loss_in, _out (own) | >= 14 dB | 15.22 dB | ss_cold | met | extracted | CI run |
+| bit_step_drift (own) | <= 2 deg | 0.91 deg | ff_hot | met | extracted | CI run |
+| bit_step_min, _max (own) | 165 to 195 deg | 172.1 to 176.0 deg | tt, ss_cold | met | loads and bit extracted | CI run |
+| chain_overlap (own) | >= 15 deg | 67.4 deg | ss_cold | met | loads and bit extracted | CI run |
+| chain_loss (own) | <= 8.2 dB | 7.97 dB | ff_hot | met | loads and bit extracted | CI run |
+| chain_loss_variation (own) | <= 3 dB | 1.78 dB | ss_cold | met | loads and bit extracted | CI run |
+| function_360 (own) | >= 360 deg | 360 deg | every corner | met | loads and bit extracted, driven by the register | CI run |
+| trim16_rms (own) | <= 6 deg | 2.63 deg | tt | met | loads and bit extracted | CI run |
+| op_fallbacks_BENCH (own, 16 rows) | 0 | 0 in 15 benches; 1 (model, one mismatch sample at ss_cold and one at ff_hot) | | 15 met, 1 pending | ngspice logs | CI run |
 
 ![S21 phase against code at 2.45 GHz, loads extracted](doc/phase_vs_code.png)
 
-![Chain S21 phase against code in both bit states, loads extracted, bit schematic](doc/chain_phase_vs_code.png)
+![Chain S21 phase against code in both bit states, loads and bit extracted](doc/chain_phase_vs_code.png)
 
 ## Use
 
@@ -119,7 +120,7 @@ packages pinned in `requirements.txt` with pip):
 
 The project needs ngspice, GNU make and `signoff`, the project's sign-off tool,
 installed on the machine; `signoff` also brings Magic and Netgen for the
-drawn loads. The trim-table register needs Icarus Verilog (`iverilog`,
+drawn loads and bit. The trim-table register needs Icarus Verilog (`iverilog`,
 `vvp`), Verilator with g++ (for ngspice's d_cosim), and Yosys, OpenROAD
 and the stock OpenROAD flow under `$FLOW_HOME` with the PDK under `$PDK_ROOT`. `signoff run signoff/arrsteer.toml` runs every bench
 at every corner; its last line is the verdict, and only `SIGNOFF PASS` is signed
@@ -128,11 +129,11 @@ which CI prints. `.ci/run` is the CI job.
 
 Other targets: `make trim trim16 chain func settle idd stb startup model` run
 one row bench at `CORNER=tt` (or `ss_cold`, `ff_hot`); `make cv hybrid dac buf
-bias bit` run a block bench at all three corners; `make signoff` runs the whole sign-off of both
-configurations. `make layout` draws the loads into `build/gds/` and
-`make extract` writes their extracted netlist (Magic's, with each varactor
-finger given its own junction by `layout/junctions.py`), which every
-whole-path bench simulates. `make trim-codes` and `make nodesets` remake the
+bias bit` run a block bench at all three corners; `make signoff` runs the whole sign-off of the
+three configurations. `make layout` draws the loads and the 180 deg bit's
+core into `build/gds/`, and `make extract` writes their extracted netlists
+(Magic's, with each varactor finger of the loads given its own junction by
+`layout/junctions.py`), which every bench that holds them simulates. `make trim-codes` and `make nodesets` remake the
 two generated bench inputs, `benches/trim_codes.inc` (the tester's sixteen
 measurement codes, fixed from the typical design table) and
 `benches/nodesets.inc` with its copy on the chain's node names,
@@ -162,8 +163,8 @@ at that temperature (C) and supply (V).
 | `flow/` | the register's stock-flow configuration, constraints and the `flow` bench script |
 | `benches/` | ngspice testbenches, the tester's measurement (`tester.inc`), the model bench and its decks (`model/`) and design variants |
 | `arrsteer/` | S-parameter, carrier-phase, trim, centring-state, register-frame, model and phase-noise code (Python) |
-| `layout/` | klayout.db script of the drawn loads, its picture and the junction step of the extraction |
+| `layout/` | klayout.db scripts of the drawn loads and bit, their picture and the loads' junction step of the extraction |
 | `tests/` | pytest tests; self-made inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | datasheet, design notes, design review, and the scripts that draw the datasheet's curves |
 | `requirements.txt` | the pinned Python packages that `make setup` installs |
