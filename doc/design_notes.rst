@@ -3324,6 +3324,18 @@ hold every bench to 0. The attempts are listed below.
    CI, 3 of 20 mismatch samples of the ``bias`` bench at tt still fall back
    at 5 points, so the reference is less marginal but not free of it.
 
+#. **A fuller guess in the model's mismatch deck.** The two points that
+   still fall back are -40 C, 1.62 V at code 63 in seed 19 at ff_hot and
+   code 0 in seed 7 at ss_cold. Each converges with no gmin stepping at
+   all from its own exact solution. A guess of the five R-2R ladder nodes
+   from the code (the ideal ladder's node voltages, which match the
+   transistor DAC within 3 mV) cleared seed 19 but made seed 18 fall back
+   at ff_hot, and a guess of the reference's core nodes from tt cleared
+   neither; both together gave seeds 18 and 7. Each variant ran the 20
+   seeds' decks of all three corners, taken from the CI run
+   (``build/lead/lad``). The points stay marginal and move between seeds,
+   so no guess was adopted.
+
 The span cell itself keeps little headroom at -40 C and 1.62 V: XMG7 and
 XMG8 have 55 to 80 mV of VDS above VDSAT, XMG13 11 to 34 mV at VCTL =
 0.10 V, and XMG11 is in triode on purpose (section 4.5). None of them sets
