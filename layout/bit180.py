@@ -2,12 +2,11 @@
 # ----------------------------------------------------------------------
 # bit180.py   arrsteer_bit180 layout, switched 180 deg bit core
 # ----------------------------------------------------------------------
-import os
 import sys
 
 import klayout.db as db
 
-from loads import Canvas, mim, resistor
+from loads import Canvas, mim, resistor, save, tap_ring
 
 #==== sizes (um) =========================================================
 
@@ -106,17 +105,11 @@ def group(canvas, x0, y0, spine_x, a_trunk, b_trunk, last):
     ring_left, ring_right = x0 - 1.2, x0 + width + 1.2
     strips = [y0 - TAP_GAP - TAP_H] + ([y0 + w + TAP_GAP] if last else [])
     for ys in strips:
-        c.box("tap", ring_left, ys, ring_right, ys + TAP_H)
-        c.box("psdm", ring_left - 0.125, ys - 0.125, ring_right + 0.125, ys + TAP_H + 0.125)
-        c.box("li", ring_left, ys, ring_right, ys + TAP_H)
-        c.cuts("licon", ring_left, ys, ring_right, ys + TAP_H, 0.17, 0.17, 0.12)
+        tap_ring(c, ring_left, ys, ring_right, ys + TAP_H)
     top = y0 + w + TAP_GAP + (TAP_H if last else 0.0)
     bottom = y0 - TAP_GAP - TAP_H
     for xs in (ring_left, ring_right - TAP_H):
-        c.box("tap", xs, bottom, xs + TAP_H, top)
-        c.box("psdm", xs - 0.125, bottom - 0.125, xs + TAP_H + 0.125, top + 0.125)
-        c.box("li", xs, bottom, xs + TAP_H, top)
-        c.cuts("licon", xs, bottom + TAP_H, xs + TAP_H, top - TAP_H, 0.17, 0.17, 0.12)
+        tap_ring(c, xs, bottom, xs + TAP_H, top, margin=TAP_H)
 
 
 def switch(canvas, x0, y0):
@@ -355,20 +348,15 @@ def build(path):
     ports_top = draw_drivers(canvas)
     draw_capacitors(canvas, first, second)
 
-    names = {"IN": "IN", "OUT": "OUT"}
-    for key, (layer, x, y) in ports.items():
-        if key in names:
-            canvas.label(layer, names[key], x, y)
     for key, (layer, x, y) in ports.items():
         if key in ("A", "B"):
             canvas.label(layer, "LP" + key, x, y)
             canvas.label(layer, "HP" + key, x, -y)
+        else:
+            canvas.label(layer, key, x, y)
     for name, (layer, x, y) in ports_top.items():
         canvas.label(layer, name, x, y)
-
-    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    layout.write(path)
-    return top.dbbox()
+    return save(layout, top, path)
 
 
 if __name__ == "__main__":

@@ -176,19 +176,25 @@ def varactor(canvas, x0, y0, fingers, last=True):
     if last:
         strips.append(y0 + w + TAP_GAP)
     for ys in strips:
-        c.box("tap", ring_left, ys, ring_right, ys + TAP_H)
-        c.box("psdm", ring_left - 0.125, ys - 0.125, ring_right + 0.125, ys + TAP_H + 0.125)
-        c.box("li", ring_left, ys, ring_right, ys + TAP_H)
-        c.cuts("licon", ring_left, ys, ring_right, ys + TAP_H, 0.17, 0.17, 0.12)
+        tap_ring(c, ring_left, ys, ring_right, ys + TAP_H)
         c.cuts("mcon", ring_left, ys, ring_right, ys + TAP_H, 0.17, 0.19, 0.12)
         c.box("met1", SPINE_VSS[0] + x0, ys + 0.04, ring_right, ys + TAP_H - 0.04)
     top = y0 + w + TAP_GAP + (TAP_H if last else 0.0)
     bottom = y0 - TAP_GAP - TAP_H
     for xs in (ring_left, ring_right - TAP_H):
-        c.box("tap", xs, bottom, xs + TAP_H, top)
-        c.box("psdm", xs - 0.125, bottom - 0.125, xs + TAP_H + 0.125, top + 0.125)
-        c.box("li", xs, bottom, xs + TAP_H, top)
-        c.cuts("licon", xs, bottom + TAP_H, xs + TAP_H, top - TAP_H, 0.17, 0.17, 0.12)
+        tap_ring(c, xs, bottom, xs + TAP_H, top, margin=TAP_H)
+
+
+def tap_ring(canvas, x1, y1, x2, y2, margin=0.0):
+    """One side of a p+ tap ring with li, contacted away from its ends."""
+    c = canvas
+    c.box("tap", x1, y1, x2, y2)
+    c.box("psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    c.box("li", x1, y1, x2, y2)
+    if x2 - x1 > y2 - y1:
+        c.cuts("licon", x1 + margin, y1, x2 - margin, y2, 0.17, 0.17, 0.12)
+    else:
+        c.cuts("licon", x1, y1 + margin, x2, y2 - margin, 0.17, 0.17, 0.12)
 
 
 def varactor_stack(canvas, x0, y0, count, fingers):
@@ -325,6 +331,11 @@ def build(path):
         if name not in ("VCTL", "VRET", "VSS"):
             canvas.label(layer, name.replace("A", "B"), -x, y)
 
+    return save(layout, top, path)
+
+
+def save(layout, top, path):
+    """Writes the GDS and returns the top cell's box in um."""
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     layout.write(path)
     return top.dbbox()
