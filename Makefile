@@ -33,8 +33,9 @@ signoff: setup extract cosim
 #==== drawn loads and bit ==============================================
 # Magic gives one finger of each varactor net the whole net's source
 # junction again; layout/junctions.py gives each finger its own share.
-# The bit's switch fingers have their own strips, so Magic's netlist of
-# the bit is simulated as it is.
+# The bit's switches have source and drain on different nets, where
+# Magic shares each strip between its two fingers, so its netlist of the
+# bit is simulated as it is.
 
 layout: setup
 	$(PYTHON) layout/loads.py

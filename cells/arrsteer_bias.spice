@@ -22,7 +22,7 @@ XR1    RS     VSS    VSS  sky130_fd_pr__res_high_po  W=0.35 L=17.69             
 * The K = 4 device is cascoded from NB2. Unshielded, its drain followed VDD and
 * the branch current rose 5 % from 1.62 to 1.98 V, which the I2 subtraction below
 * magnified to a 15 % change of g at 27 C. With its gate on NC, 0.19 V above NB,
-* every operating point at -40 C, 1.62 V fell back to true gmin stepping.
+* the reference alone fell back to true gmin stepping at -40 C, 1.62 V.
 XRN    NC     NB     VSS  sky130_fd_pr__res_high_po  W=0.35 L=100                                             $ about 100 kohm, holds XMP1 at its old VDS
 XMN2C  PB     NB2    D2     VSS  sky130_fd_pr__nfet_01v8     L=1    W=80    nf=40 ad=11.6  as=12.18 pd=91.6  ps=96.18  $ weak inversion, XMN2 at 0.10 V VDS and 0.29 V left at -40 C, 1.62 V
 

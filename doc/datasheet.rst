@@ -899,7 +899,7 @@ from the clean-clone sign-off run of section 4 unless it says otherwise.
    * - trim_yield (stretch)
      - >= 0.95
      - 0.630 at ff_hot (0.665 at tt, 0.760 at ss_cold, model)
-     - The VRET centre's 27 C offset under mismatch (6.2 mV sigma) and the
+     - The VRET centre's 27 C offset under mismatch (6.1 mV sigma) and the
        span factor's spread move the C-V transition against the codes,
        which the 27 C measurement cannot see (design notes, section 6.8).
    * - yield_6deg (own row)

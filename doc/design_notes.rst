@@ -2713,7 +2713,7 @@ The share of the model's 200 mismatch draws whose eleven states hold 6 deg
 at every end is 0.975 at tt, 0.985 at ss_cold and 0.975 at ff_hot against
 the 0.99 of the own row yield_6deg, and the stretch trim yield is 0.630 to
 0.760 against 0.95 (clean-clone run, model). The VRET centre's 27 C offset
-(6.2 mV sigma) and the span factor's spread under mismatch are what is
+(6.1 mV sigma) and the span factor's spread under mismatch are what is
 left, since the drift to the ends is now 1.4 to 1.7 mV sigma (section
 6.8). The additive phase noise estimate is set by the VRET noise (section
 6.5).
@@ -3047,9 +3047,9 @@ both branches' VSS rails and the drivers' tap.
 
 ``make layout`` runs the script, and ``make extract`` runs
 ``signoff extract signoff/arrsteer_bit180.toml``, whose Magic netlist is
-simulated as it is. Each finger has its own source and drain strips, so
-Magic shares every strip between its two fingers and gives the end strips
-to the end fingers. The bit's own configuration,
+simulated as it is. A switch's source and drain are different nets, so
+Magic shares every inner strip between its two fingers and gives each end
+strip to its end finger, as drawn. The bit's own configuration,
 ``signoff/arrsteer_bit180.toml``, lists ``arrsteer_bit180`` alone, includes
 the locked ``signoff/arrsteer_bit180.limits.toml`` and runs ``chain``,
 whose deck includes the loads' extracted netlist

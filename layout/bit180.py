@@ -131,9 +131,8 @@ def switch(canvas, x0, y0):
     c.box("met2", a_trunk[0], bottom, a_trunk[1], top)
     c.box("met2", b_trunk[0], bottom, b_trunk[1], top)
 
-    # rail over the bottom tap strip
-    ys = y0 - TAP_GAP - TAP_H
-    c.cuts("mcon", x0 - 1.2, ys, x0 + width + 1.2, ys + TAP_H, 0.17, 0.19, 0.12)
+    # rail contacts on the bottom tap strip
+    c.cuts("mcon", x0 - 1.2, bottom, x0 + width + 1.2, bottom + TAP_H, 0.17, 0.19, 0.12)
     return a_trunk, b_trunk, spine
 
 
