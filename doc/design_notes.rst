@@ -1074,7 +1074,7 @@ at ss with res and cap low and 5.06 % at ff with res and cap high after the
 first lever, which is why the second was made. It was then 3.20 % and
 3.10 %, and after the beta multiplier's cascode took its gate from NB2
 (section 11.2) it is 2.97 % at both (``bias``, schematic, run folders
-``build/lead/xb_ss_rclow`` and ``build/lead/xb_ff_rchigh``), inside the row
+``build/crossings/xb_ss_rclow`` and ``build/crossings/xb_ff_rchigh``), inside the row
 by 0.03 %. With the reference current following 1/R, what remains is the spread of the
 nfet threshold, which moves the zero of I2 (up at ss, down at ff), and the
 res corner no longer offsets it. A CTAT term with a smaller process spread
@@ -3164,7 +3164,7 @@ each figure was not separated.
 
 The ``bit`` bench was run once more outside CI at the crossings of the
 specification's ranges with the core extracted (``signoff sim`` with the
-corners of section 10.2, run folders ``build/lead/xbit_CORNER``). Every
+corners of section 10.2, run folders ``build/crossings/xbit_CORNER``). Every
 budget holds, as the following table gives.
 
 .. list-table::
@@ -3333,7 +3333,7 @@ hold every bench to 0. The attempts are listed below.
    at ff_hot, and a guess of the reference's core nodes from tt cleared
    neither; both together gave seeds 18 and 7. Each variant ran the 20
    seeds' decks of all three corners, taken from the CI run
-   (``build/lead/lad``). The points stay marginal and move between seeds,
+   (``build/oppoints/guess``). The points stay marginal and move between seeds,
    so no guess was adopted.
 
 The span cell itself keeps little headroom at -40 C and 1.62 V: XMG7 and

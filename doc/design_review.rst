@@ -455,3 +455,68 @@ are given in the following table. The figures are from the ``flow`` and
        leaves on SDO.
      - ``flow`` prints ``flip_flops`` (154) and ``core_area_um2``
        (12,466 um2).
+
+8 Review of the population's accuracy, the hybrid's drawn core and standby
+=========================================================================
+
+The plan for the trimmed accuracy of the population, the hybrid's drawn
+core and a standby mode was given to one reviewer who had no part in it,
+with the rest of the plan, the specification and the project. The
+reviewer worked from the cells, decks, model code and design notes and by
+hand arithmetic, and ran no simulation. Its cases and their status are
+given in the following table. G1 to G4 guard the drawn core and standby,
+which are not built yet, so no test or run covers them yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - G1
+     - In standby the DAC's VMID divider (XM0 to XM5 and XMT) still runs
+       from VREFH to VREFL at about 2.9 uA whatever the code, so I(VREFH)
+       alone misses the 1 uA standby budget by about three times.
+     - serious, standby current
+     - A switch at the divider's VREFL end, opened in standby.
+     - Not built yet. The ``standby`` bench's current at every corner
+       will cover it.
+   * - G2
+     - The gate pulls take NB2 low, which turns XMS2 off. The always-on
+       pull-up chain (XMS1A to XMS1D) then raises SU, and XMS3 pulls PB
+       down against the standby pull, which is a crowbar current or a
+       restart of the reference inside standby.
+     - serious, standby current and mode change
+     - SU pulled to VSS in standby and the chain's top gate driven from
+       STBY. The reference must be shown to restart on STBY falling at
+       every corner.
+     - Not built yet. The ``standby`` bench's current in standby and the
+       reference current after each of two wake-ups will cover it.
+   * - G3
+     - Magic gives every finger its own instance (382 nfet instances in
+       the extracted bit against 22 in its schematic), and the kit's body
+       resistance is fixed per instance, so the bank's 28 switches would
+       become 672 fingers with a loss that moves for no physical reason and
+       a device count that slows every RF bench.
+     - serious, loss model and sign-off time
+     - The extracted netlist is brought back to one instance per drawn
+       tap ring, as the schematic splits the switches, for the core and
+       for the bit.
+     - Not built yet. The bit's figures before and after the step and the
+       CPU-minutes per bench will cover it.
+   * - G4
+     - The plan set 6.7 dB and 255 deg for the core step, which the design
+       already misses (6.75 dB at ff_hot, 253.8 deg at ss_cold), and a
+       capacitance-only extraction cannot see the port feeds' resistance
+       (0.2 ohm against a 3 pF port capacitor is a Q of about 100 and
+       about 0.2 dB).
+     - serious, loss budget
+     - The budgets are restated against the design (6.85 dB or less,
+       250 deg or more, the 7 dB row unchanged), and the feed and VSS
+       return resistance from the drawn squares are carried as estimate
+       resistors in ``arrsteer_hybrid``.
+     - Not built yet. ``sp`` at every corner with the core extracted and
+       the estimates in will cover it.
