@@ -33,7 +33,8 @@ import skrf
 from scipy.interpolate import RectBivariateSpline
 
 from arrsteer import MeasurementError
-from arrsteer.trim import choose, choose_state, fit, rms_error
+from arrsteer.chain import step_deg
+from arrsteer.trim import chain_errors, choose, choose_chain, choose_state, fit, rms_error
 
 TEMPERATURES = (-40.0, 27.0, 105.0)
 SUPPLIES     = (1.62, 1.8, 1.98)
@@ -52,6 +53,7 @@ BLOCKS       = {"A": ("P2", "A1"), "B": ("P3", "B1")}
 VSB_GRID     = np.round(np.arange(0.0, 1.0001, 0.1), 6)
 VGS_GRID     = np.round(np.arange(-0.3, 1.1001, 0.02), 6)
 CONTROL_KEYS = ("v0", "w0", "w1", "w2", "w3", "w4", "w5", "vos", "eps", "vr0", "g")
+STEP_CODES   = (0, 21, 41, 63)
 
 
 def bits(code):
@@ -416,14 +418,17 @@ def read_passive(path, points):
 # Mismatch
 # ----------------------------------------------------------------------
 
+CONDITIONS = (_key(*NOMINAL),) + tuple(_key(*end) for end in ENDS)
+
+
 @dataclass
 class Mismatch:
     """Spread of the blocks, from their mismatch runs.
 
     control: {(T, VDD): {name: [sample deviations]}} at 27 C, 1.8 V and the
-    four ends, so that a draw keeps each sample's drift with temperature
-    and supply. finger_sigma_v: threshold sigma of one varactor finger;
-    block_sigma_f: DC block capacitance sigma.
+    four ends, each list in the same sample order. finger_sigma_v:
+    threshold sigma of one varactor finger; block_sigma_f: DC block
+    capacitance sigma.
     """
     control:        dict
     finger_sigma_v: float
@@ -447,23 +452,62 @@ class Mismatch:
                         finger_sigma_v=self.finger_sigma_v if varactors else 0.0,
                         block_sigma_f=self.block_sigma_f if varactors else 0.0)
 
-    def draws(self, count, rng, counts):
-        """`count` random deviations: control ones per condition and net shifts."""
-        conditions = [_key(*NOMINAL)] + [_key(*end) for end in ENDS]
-        covariances = {name: np.cov(np.array([self.control[c][name] for c in conditions]))
-                       + 1e-30 * np.eye(len(conditions)) for name in CONTROL_KEYS}
-        result = []
+    def samples(self):
+        """Sample matrix [sample, condition x parameter], CONDITIONS outer, CONTROL_KEYS inner."""
+        if not hasattr(self.control, "get"):
+            raise MeasurementError("mismatch samples must map each condition to its parameters")
+        columns = []
+        for condition in CONDITIONS:
+            entry = self.control.get(condition)
+            if not hasattr(entry, "get"):
+                raise MeasurementError(f"no mismatch samples at {condition[0]} C, {condition[1]} V")
+            for name in CONTROL_KEYS:
+                if name not in entry:
+                    raise MeasurementError(f"no '{name}' samples at {condition[0]} C, {condition[1]} V")
+                try:
+                    values = np.asarray(entry[name], dtype=float)
+                except (TypeError, ValueError) as error:
+                    raise MeasurementError(f"garbled '{name}' samples at {condition}: {error}") from error
+                if values.ndim != 1 or not np.all(np.isfinite(values)):
+                    raise MeasurementError(f"'{name}' at {condition}: a flat list of finite numbers needed")
+                columns.append(values)
+        counts = {column.size for column in columns}
+        if len(counts) != 1:
+            raise MeasurementError(f"mismatch samples of unequal length {sorted(counts)}")
+        if counts.pop() < 2:
+            raise MeasurementError("two or more mismatch samples needed")
+        return np.column_stack(columns)
+
+    def draws(self, count, rng, counts, scale=1.0):
+        """`count` random deviations: control ones per condition and net shifts.
+
+        Every control parameter at every condition comes from one joint
+        normal with the samples' covariance, times `scale` in spread.
+        """
+        if not (np.isfinite(scale) and scale >= 0):
+            raise MeasurementError(f"spread scale {scale} must be finite and not negative")
+        matrix = self.samples()
+        centred = (matrix - matrix.mean(axis=0)) / math.sqrt(matrix.shape[0] - 1)
+
+        # A normal combination of the centred samples has exactly their
+        # covariance, and needs no factorisation of the (singular) 55 x 55 matrix.
+        weights = rng.standard_normal((int(count), matrix.shape[0]))
+        control = scale * weights @ centred
         nets = {net: sum(kind.get(net, 0) for kind in counts) for net in LOADS.values()}
-        for _ in range(count):
-            deviation = {c: {} for c in conditions}
-            for name, covariance in covariances.items():
-                drawn = rng.multivariate_normal(np.zeros(len(conditions)), covariance)
-                for c, value in zip(conditions, drawn):
-                    deviation[c][name] = float(value)
-            shifts = {net: float(rng.normal(0.0, self.finger_sigma_v / math.sqrt(fingers)))
-                      if fingers else 0.0 for net, fingers in nets.items()}
-            blocks = {load: float(rng.normal(0.0, self.block_sigma_f)) for load in BLOCKS}
-            result.append(Draw(control=deviation, shifts=shifts, blocks=blocks))
+        shift_sigma = np.array([self.finger_sigma_v / math.sqrt(fingers) if fingers else 0.0
+                                for fingers in nets.values()])
+        shifts = rng.standard_normal((int(count), len(nets))) * shift_sigma
+        blocks = rng.standard_normal((int(count), len(BLOCKS))) * self.block_sigma_f
+
+        result = []
+        width = len(CONTROL_KEYS)
+        for row, shift_row, block_row in zip(control, shifts, blocks):
+            parts = row.reshape(len(CONDITIONS), width).tolist()
+            deviation = {condition: dict(zip(CONTROL_KEYS, part))
+                         for condition, part in zip(CONDITIONS, parts)}
+            result.append(Draw(control=deviation,
+                               shifts=dict(zip(nets, map(float, shift_row))),
+                               blocks=dict(zip(BLOCKS, map(float, block_row)))))
         return result
 
 
@@ -545,44 +589,58 @@ class PhaseShifter:
         `offsets` adds a DC step (V) to the nets A1..B2 and VRET, for the
         phase sensitivities of the noise estimate.
         """
+        return self.s_states(codes, [state], temp, vdd, frequencies, draw, offsets)[0]
+
+    def s_states(self, codes, states, temp, vdd, frequencies=(CENTRE_HZ,), draw=None,
+                 offsets=None):
+        """S of the two-port in several centring states, [state, code, frequency, 2, 2].
+
+        The loads are stamped once per frequency and shared by the states.
+        """
         codes = np.atleast_1d(np.asarray(codes, dtype=int))
-        if not 0 <= int(state) < STATES:
-            raise MeasurementError(f"centring state {state} must lie in 0..{STATES - 1}")
+        states = [int(state) for state in states]
+        if not all(0 <= state < STATES for state in states):
+            raise MeasurementError(f"centring states {states} must lie in 0..{STATES - 1}")
         vctl, vret = self.voltages(codes, temp, vdd, draw)
         offsets = offsets or {}
         weights = _condition_weights(temp, vdd)
-        result = np.zeros((codes.size, len(frequencies), 2, 2), dtype=complex)
+        result = np.zeros((len(states), codes.size, len(frequencies), 2, 2), dtype=complex)
         for f_out, frequency in enumerate(frequencies):
             hits = np.flatnonzero(np.isclose(FREQUENCIES, frequency, rtol=1e-9))
             if hits.size == 0:
                 raise MeasurementError(f"the model holds {FREQUENCIES}, not {frequency}")
             f = int(hits[0])
-            base = sum(weight * self.passive[key][int(state), f] for key, weight in weights.items())
-            y = np.broadcast_to(base, (codes.size,) + base.shape).copy()
+
+            # loads of every code
+            loads = np.zeros((codes.size, len(PORTS), len(PORTS)), dtype=complex)
             gate = PORTS.index("VRET")
             v_gate = vret + offsets.get("VRET", 0.0)
             for node, net in LOADS.items():
                 v_node = vctl + offsets.get(node, 0.0)
                 n, m = PORTS.index(node), PORTS.index(net)
-                _stamp(y, n, m, 1.0 / self.estimates.resistance(node, v_gate, v_node, temp))
+                _stamp(loads, n, m, 1.0 / self.estimates.resistance(node, v_gate, v_node, temp))
                 shift = draw.shifts[net] if draw is not None else 0.0
                 finger = self.varactors.admittance(net, v_gate - v_node, v_node, temp, f, shift)
                 for (i, a), (j, b) in [((0, m), (0, m)), ((0, m), (1, gate)),
                                        ((1, gate), (0, m)), ((1, gate), (1, gate))]:
-                    y[:, a, b] += finger[:, i, j]
+                    loads[:, a, b] += finger[:, i, j]
             if draw is not None:
                 omega = 2 * math.pi * frequency
                 for load, (hybrid_port, node) in BLOCKS.items():
-                    _stamp(y, PORTS.index(hybrid_port), PORTS.index(node),
+                    _stamp(loads, PORTS.index(hybrid_port), PORTS.index(node),
                            1j * omega * draw.blocks[load])
+
+            # passive network of each state, inner ports eliminated
+            base = sum(weight * self.passive[key][states, f] for key, weight in weights.items())
+            y = base[:, None] + loads[None]
             outer = [0, 1]
             inner = self.internal
-            y_oo = y[:, outer][:, :, outer]
-            y_oi = y[:, outer][:, :, inner]
-            y_io = y[:, inner][:, :, outer]
-            y_ii = y[:, inner][:, :, inner]
+            y_oo = y[..., outer, :][..., outer]
+            y_oi = y[..., outer, :][..., inner]
+            y_io = y[..., inner, :][..., outer]
+            y_ii = y[..., inner, :][..., inner]
             reduced = y_oo - y_oi @ np.linalg.solve(y_ii, y_io)
-            result[:, f_out] = skrf.network.y2s(reduced, z0=Z0)
+            result[:, :, f_out] = skrf.network.y2s(reduced.reshape(-1, 2, 2), z0=Z0).reshape(reduced.shape)
         return result
 
     def phase_deg(self, codes, state, temp, vdd, draw=None, offsets=None):
@@ -595,12 +653,9 @@ class PhaseShifter:
 
     def measurement(self, codes, draw=None):
         """The tester's measurement at 27 C, 1.8 V in every state, as trim.choose_state reads it."""
-        measured = {}
-        for state in range(STATES):
-            s = self.s_parameters(codes, state, *NOMINAL, frequencies=FREQUENCIES, draw=draw)
-            measured[state] = {"frequency_hz": np.array(FREQUENCIES), "s21": s[:, :, 1, 0],
-                               "s11": s[:, :, 0, 0]}
-        return measured
+        s = self.s_states(codes, range(STATES), *NOMINAL, frequencies=FREQUENCIES, draw=draw)
+        return {state: {"frequency_hz": np.array(FREQUENCIES), "s21": s[state, :, :, 1, 0],
+                        "s11": s[state, :, :, 0, 0]} for state in range(STATES)}
 
     def trim(self, codes, draw=None):
         """State, trim table and worst RMS error at the four ends, as the product trims."""
@@ -608,18 +663,24 @@ class PhaseShifter:
         state, _ = choose_state(measured)
         phases = np.degrees(np.angle(measured[state]["s21"][:, FREQUENCIES.index(CENTRE_HZ)]))
         table, _ = choose(fit(codes, phases))
-        every = np.arange(CODES)
-        errors = [rms_error(table, self.phase_deg(every, state, *end, draw=draw)) for end in ENDS]
+
+        # the errors need the table's own codes only
+        wanted = np.array(sorted(set(table.codes)))
+        errors = [rms_error(table, self.phase_deg(wanted, state, *end, draw=draw), wanted)
+                  for end in ENDS]
         return state, table, max(errors)
 
-    def trim_yield(self, codes, count, rng, limit_deg=4.0, mismatch=None):
+    def worst_errors(self, codes, draws):
+        """Worst-end RMS error (deg) of each draw after the eleven-state trim."""
+        return np.array([self.trim(codes, draw)[2] for draw in draws])
+
+    def trim_yield(self, codes, count, rng, limit_deg=4.0, mismatch=None, scale=1.0):
         """Share of `count` mismatch draws whose trimmed worst RMS is within limit."""
         if mismatch is None:
             mismatch = self.mismatch
         if mismatch is None:
             raise MeasurementError("the model has no mismatch data")
-        draws = mismatch.draws(count, rng, self.varactors.counts)
-        worst = np.array([self.trim(codes, draw)[2] for draw in draws])
+        worst = self.worst_errors(codes, mismatch.draws(count, rng, self.varactors.counts, scale))
         return float(np.mean(worst <= limit_deg)), worst
 
     def sensitivities(self, codes, state, temp, vdd, step=1e-3):
@@ -631,3 +692,124 @@ class PhaseShifter:
             difference = (up - down + 180.0) % 360.0 - 180.0
             result[net] = np.radians(difference) / (2 * step)
         return result
+
+
+# ----------------------------------------------------------------------
+# The 180 deg bit and the chain
+# ----------------------------------------------------------------------
+
+def read_bit(path, points):
+    """S of the bit in both states, {(T, VDD): [bit, freq, 2, 2]}.
+
+    `points` are the `(temp, vdd, bit)` of the deck's echo lines, in order.
+    """
+    blocks = _wrdata_blocks(path, len(FREQUENCIES))
+    if len(blocks) != len(points):
+        raise MeasurementError(f"{path}: {len(blocks)} blocks for {len(points)} bias points")
+    names = [f"s_{i}_{j}" for i in (1, 2) for j in (1, 2)]
+    result = {}
+    for (temp, vdd, bit), (header, values) in zip(points, blocks):
+        if bit not in (0, 1):
+            raise MeasurementError(f"{path}: bit state {bit}")
+        frequency = np.asarray(values)[:, 0]
+        if not np.allclose(frequency, FREQUENCIES, rtol=1e-6):
+            raise MeasurementError(f"{path}: frequencies {frequency}")
+        entry = result.setdefault(_key(temp, vdd), np.full((2, len(FREQUENCIES), 2, 2), np.nan,
+                                                           dtype=complex))
+        entry[int(bit)] = _complex_columns(header, values, names).reshape(len(FREQUENCIES), 2, 2)
+    missing = [(t, v) for t in TEMPERATURES for v in SUPPLIES
+               if _key(t, v) not in result or np.isnan(result[_key(t, v)]).any()]
+    if missing:
+        raise MeasurementError(f"{path}: the bit lacks a state at {missing}")
+    return result
+
+
+def cascade(first, second):
+    """S [..., 2, 2] of two two-ports in cascade, first then second."""
+    first, second = np.broadcast_arrays(np.asarray(first, complex), np.asarray(second, complex))
+    a11, a12, a21, a22 = first[..., 0, 0], first[..., 0, 1], first[..., 1, 0], first[..., 1, 1]
+    b11, b12, b21, b22 = second[..., 0, 0], second[..., 0, 1], second[..., 1, 0], second[..., 1, 1]
+    loop = 1.0 - a22 * b11
+    if np.any(np.abs(loop) < 1e-12):
+        raise MeasurementError("the two two-ports resonate in cascade")
+    result = np.empty(first.shape, dtype=complex)
+    result[..., 0, 0] = a11 + a12 * a21 * b11 / loop
+    result[..., 0, 1] = a12 * b12 / loop
+    result[..., 1, 0] = a21 * b21 / loop
+    result[..., 1, 1] = b22 + b21 * b12 * a22 / loop
+    return result
+
+
+class Chain:
+    """The shifter followed by the 180 deg bit, trimmed with sixteen states."""
+
+    def __init__(self, shifter, bit):
+        self.shifter = shifter
+        self.bit = bit
+
+    def bit_s(self, temp, vdd, frequencies=(CENTRE_HZ,)):
+        """S of the bit, [bit, frequency, 2, 2], interpolated between grid conditions."""
+        columns = []
+        for frequency in frequencies:
+            hits = np.flatnonzero(np.isclose(FREQUENCIES, frequency, rtol=1e-9))
+            if hits.size == 0:
+                raise MeasurementError(f"the model holds {FREQUENCIES}, not {frequency}")
+            columns.append(int(hits[0]))
+        weights = _condition_weights(temp, vdd)
+        return sum(weight * self.bit[key][:, columns] for key, weight in weights.items())
+
+    def s_parameters(self, codes, bit, state, temp, vdd, frequencies=(CENTRE_HZ,), draw=None):
+        """S of the chain, [code, frequency, 2, 2], with F180 = bit."""
+        if bit not in (0, 1):
+            raise MeasurementError(f"bit state {bit} must be 0 or 1")
+        shifter = self.shifter.s_parameters(codes, state, temp, vdd, frequencies, draw)
+        return cascade(shifter, self.bit_s(temp, vdd, frequencies)[bit][None])
+
+    def phases(self, entries, state, temp, vdd, draw=None):
+        """S21 phase (deg) at 2.45 GHz of each (bit, code) entry."""
+        entries = sorted(set(entries))
+        codes = sorted({code for _, code in entries})
+        shifter = self.shifter.s_parameters(codes, state, temp, vdd, draw=draw)[:, 0]
+        bits = self.bit_s(temp, vdd)[:, 0]
+        chained = {(bit, code): cascade(shifter[codes.index(code)], bits[bit]) for bit, code in entries}
+        return {entry: float(np.degrees(np.angle(s[1, 0]))) for entry, s in chained.items()}
+
+    def trim(self, codes, draw=None, state=None):
+        """State, sixteen-state table and worst RMS error at the four ends, as the product trims.
+
+        As on the trim16 bench, the state and the curve come from the
+        tester's measurement with F180 = 0 and the bit's step from
+        STEP_CODES measured again with F180 = 1, all at 27 C, 1.8 V. A
+        given `state` replaces the trim's own choice.
+        """
+        codes = np.asarray(codes, dtype=int)
+        if not set(STEP_CODES) <= set(codes.tolist()):
+            raise MeasurementError(f"the step codes {STEP_CODES} must be among the measured codes")
+        shifter = self.shifter.s_states(codes, range(STATES), *NOMINAL, frequencies=FREQUENCIES,
+                                        draw=draw)
+        bits = self.bit_s(*NOMINAL, frequencies=FREQUENCIES)
+        clear = cascade(shifter, bits[0][None, None])
+        measured = {state: {"frequency_hz": np.array(FREQUENCIES), "s21": clear[state, :, :, 1, 0],
+                            "s11": clear[state, :, :, 0, 0]} for state in range(STATES)}
+        if state is None:
+            state, _ = choose_state(measured)
+        elif not 0 <= int(state) < STATES:
+            raise MeasurementError(f"centring state {state} must lie in 0..{STATES - 1}")
+        state = int(state)
+        centre = FREQUENCIES.index(CENTRE_HZ)
+        phases = np.degrees(np.angle(clear[state, :, centre, 1, 0]))
+
+        rows = [int(np.flatnonzero(codes == code)[0]) for code in STEP_CODES]
+        set_ = cascade(shifter[state, rows, centre], bits[1, centre][None])
+        step = step_deg(set_[:, 1, 0], clear[state, rows, centre, 1, 0])
+        table, _ = choose_chain(fit(codes, phases), list(STEP_CODES), step)
+
+        errors = []
+        for end in ENDS:
+            errors.append(float(np.sqrt(np.mean(chain_errors(
+                table, self.phases(table.entries, state, *end, draw=draw)) ** 2))))
+        return state, table, max(errors)
+
+    def worst_errors(self, codes, draws):
+        """Worst-end RMS error (deg) of each draw after the sixteen-state trim."""
+        return np.array([self.trim(codes, draw)[2] for draw in draws])

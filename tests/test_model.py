@@ -248,6 +248,113 @@ def test_draws_follow_the_sample_spread():
     assert np.std(shifts) == pytest.approx(0.004 / 20, rel=0.15)
 
 
+# ----------------------------------------------------------------------
+# Joint draw over every parameter and condition
+# ----------------------------------------------------------------------
+
+KEYS = [m._key(*m.NOMINAL)] + [m._key(*end) for end in m.ENDS]
+
+
+def joint_samples(count=20, seed=11):
+    """Samples with vr0 and g tied (+), vos and eps opposed (-), each end its own drift."""
+    rng = np.random.default_rng(seed)
+    common = rng.normal(0, 1e-3, (len(m.CONTROL_KEYS), count))
+    control = {}
+    for index, key in enumerate(KEYS):
+        drift = rng.normal(0, 0.2e-3, (len(m.CONTROL_KEYS), count))
+        values = dict(zip(m.CONTROL_KEYS, common * (1 + 0.3 * index) + drift))
+        values["g"] = 20 * values["vr0"] + rng.normal(0, 2e-3, count)
+        values["eps"] = -3 * values["vos"] + rng.normal(0, 0.3e-3, count)
+        control[key] = {name: list(values[name]) for name in m.CONTROL_KEYS}
+    return m.Mismatch(control=control, finger_sigma_v=0.0, block_sigma_f=0.0)
+
+
+def drawn_matrix(draws):
+    return np.array([[draw.control[key][name] for key in KEYS for name in m.CONTROL_KEYS]
+                     for draw in draws])
+
+
+def test_joint_draw_recovers_the_sample_covariance():
+    mismatch = joint_samples()
+    expected = np.cov(mismatch.samples(), rowvar=False)
+    count = 20000
+    drawn = drawn_matrix(mismatch.draws(count, np.random.default_rng(2), [{}]))
+    found = np.cov(drawn, rowvar=False)
+
+    # each variance to within 5 of its sampling errors, sqrt(2 / n) relative
+    variance = np.diag(expected)
+    assert np.all(np.abs(np.diag(found) / variance - 1) < 5 * math.sqrt(2 / count))
+
+    # each covariance to within 5 of its sampling errors
+    limit = 5 * np.sqrt((np.outer(variance, variance) + expected ** 2) / count)
+    assert np.all(np.abs(found - expected) < limit)
+
+
+def test_scale_multiplies_every_control_spread():
+    mismatch = joint_samples()
+    plain = drawn_matrix(mismatch.draws(200, np.random.default_rng(4), [{}]))
+    scaled = drawn_matrix(mismatch.draws(200, np.random.default_rng(4), [{}], scale=1.37))
+    assert np.allclose(scaled, 1.37 * plain, rtol=1e-12, atol=1e-18)
+    with pytest.raises(MeasurementError):
+        mismatch.draws(10, np.random.default_rng(4), [{}], scale=np.nan)
+
+
+def test_correlated_parameters_stay_correlated_at_every_condition():
+    mismatch = joint_samples()
+    draws = mismatch.draws(4000, np.random.default_rng(6), [{}])
+    for key in KEYS:
+        vr0, g, vos, eps = (np.array([draw.control[key][name] for draw in draws])
+                            for name in ("vr0", "g", "vos", "eps"))
+        assert np.corrcoef(vr0, g)[0, 1] > 0.9
+        assert np.corrcoef(vos, eps)[0, 1] < -0.9
+        assert abs(np.corrcoef(vr0, vos)[0, 1]) < 0.5
+
+    # the drift from 27 C keeps its own share: an end follows 27 C only in part
+    nominal = np.array([draw.control[KEYS[0]]["vr0"] for draw in draws])
+    hot = np.array([draw.control[KEYS[-1]]["vr0"] for draw in draws])
+    assert 0.5 < np.corrcoef(nominal, hot)[0, 1] < 0.999
+
+
+def test_joint_draw_of_fewer_samples_than_parameters():
+    mismatch = joint_samples(count=5)
+    drawn = drawn_matrix(mismatch.draws(500, np.random.default_rng(8), [{}]))
+    assert np.all(np.isfinite(drawn))
+    assert np.linalg.matrix_rank(drawn - drawn.mean(axis=0), tol=1e-12) == 4
+
+
+def test_one_group_draws_its_own_parameters_only():
+    vret = joint_samples().only("vret")
+    draws = vret.draws(300, np.random.default_rng(9), [{"A1V": 100}])
+    for key in KEYS:
+        assert all(draw.control[key]["vos"] == 0.0 for draw in draws)
+        assert np.std([draw.control[key]["vr0"] for draw in draws]) > 1e-4
+    assert all(draw.shifts["A1V"] == 0.0 for draw in draws)
+
+
+@pytest.mark.parametrize("spoil", ["garbled", "non-finite", "ragged", "no condition", "no name",
+                                   "one sample", "not a list"])
+def test_joint_draw_refuses_bad_samples(spoil):
+    mismatch = joint_samples()
+    entry = mismatch.control[KEYS[2]]
+    if spoil == "garbled":
+        entry["g"][3] = "abc"
+    elif spoil == "non-finite":
+        entry["vr0"][0] = np.inf
+    elif spoil == "ragged":
+        entry["w3"] = entry["w3"][:-1]
+    elif spoil == "no condition":
+        del mismatch.control[KEYS[4]]
+    elif spoil == "no name":
+        del entry["eps"]
+    elif spoil == "one sample":
+        mismatch.control = {key: {name: values[:1] for name, values in item.items()}
+                            for key, item in mismatch.control.items()}
+    else:
+        entry["v0"] = [[1e-3, 2e-3], [3e-3, 4e-3]]
+    with pytest.raises(MeasurementError):
+        mismatch.draws(10, np.random.default_rng(1), [{}])
+
+
 def test_one_group_keeps_its_spread_alone():
     keys = [m._key(*m.NOMINAL)] + [m._key(*end) for end in m.ENDS]
     control = {key: {name: [1e-3, -1e-3, 2e-3] for name in m.CONTROL_KEYS} for key in keys}
@@ -259,3 +366,151 @@ def test_one_group_keeps_its_spread_alone():
     assert mismatch.only("varactors").finger_sigma_v == 0.004
     with pytest.raises(MeasurementError):
         mismatch.only("coils")
+
+
+# ----------------------------------------------------------------------
+# The trim at the table's codes
+# ----------------------------------------------------------------------
+
+def test_trim_at_the_table_codes_equals_every_code():
+    from arrsteer.trim import rms_error
+    model = shifter(slope=2e-12)
+    codes = np.arange(0, m.CODES, 4)
+    state, table, worst = model.trim(codes)
+    every = np.arange(m.CODES)
+    full = max(rms_error(table, model.phase_deg(every, state, *end)) for end in m.ENDS)
+    assert worst == pytest.approx(full, abs=1e-9)
+
+
+def test_several_states_match_one_state_at_a_time():
+    model = shifter()
+    codes = [0, 17, 63]
+    together = model.s_states(codes, [0, 5], 27, 1.8, m.FREQUENCIES)
+    for index, state in enumerate([0, 5]):
+        alone = model.s_parameters(codes, state, 27, 1.8, m.FREQUENCIES)
+        assert np.allclose(together[index], alone, rtol=1e-12, atol=1e-15)
+
+
+# ----------------------------------------------------------------------
+# The bit and the chain
+# ----------------------------------------------------------------------
+
+BIT_POINTS = [(t, v, b) for v in m.SUPPLIES for t in m.TEMPERATURES for b in (0, 1)]
+
+
+def bit_phase(temp, vdd, bit, f):
+    """Phase of the bit.dat case, deg."""
+    return bit * 180 + temp / 10 + 10 * (vdd - 1.8) + f
+
+
+def test_bit_reader_known_answer():
+    bit = m.read_bit(CASES / "bit.dat", BIT_POINTS)
+    s = bit[m._key(105, 1.98)]
+    assert s.shape == (2, len(m.FREQUENCIES), 2, 2)
+    assert np.degrees(np.angle(s[1, 2, 1, 0])) == pytest.approx(bit_phase(105, 1.98, 1, 2) - 360, abs=1e-5)
+    assert np.degrees(np.angle(s[0, 0, 0, 1])) == pytest.approx(bit_phase(105, 1.98, 0, 0), abs=1e-5)
+    assert s[1, 1, 0, 0] == pytest.approx(0.02) and s[0, 1, 1, 1] == pytest.approx(0.02)
+
+
+def test_bit_reader_refuses_missing_or_garbled_data(tmp_path):
+    with pytest.raises(MeasurementError):
+        m.read_bit(CASES / "bit.dat", BIT_POINTS[:-1])
+    with pytest.raises(MeasurementError, match="lacks"):
+        m.read_bit(CASES / "bit.dat", BIT_POINTS[:-2] + [BIT_POINTS[0], BIT_POINTS[1]])
+    with pytest.raises(MeasurementError):
+        m.read_bit(CASES / "bit.dat", [(t, v, 2 if b else 0) for t, v, b in BIT_POINTS])
+    lines = (CASES / "bit.dat").read_text().splitlines()
+    lines[5] = lines[5].replace("e-02", "e-0x", 1)
+    (tmp_path / "garbled.dat").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError):
+        m.read_bit(tmp_path / "garbled.dat", BIT_POINTS)
+    (tmp_path / "short.dat").write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(MeasurementError):
+        m.read_bit(tmp_path / "short.dat", BIT_POINTS)
+
+
+def two_port(s11, s21, s12, s22):
+    return np.array([[s11, s12], [s21, s22]], dtype=complex)
+
+
+def test_cascade_against_the_abcd_product():
+    import skrf
+    first = two_port(0.2 + 0.1j, 0.7 - 0.3j, 0.69 - 0.31j, -0.15 + 0.05j)
+    second = two_port(-0.1 + 0.3j, 0.5 + 0.6j, 0.5 + 0.6j, 0.25 - 0.2j)
+    for a, b in ((first, second), (second, first)):
+        expected = skrf.network.a2s(skrf.network.s2a(a[None], 50) @ skrf.network.s2a(b[None], 50), 50)[0]
+        assert np.allclose(m.cascade(a, b), expected, atol=1e-12)
+    assert not np.allclose(m.cascade(first, second)[0, 0], m.cascade(second, first)[0, 0])
+
+
+def test_cascade_of_matched_parts_multiplies_s21():
+    thru = two_port(0, 1, 1, 0)
+    part = two_port(0.3j, 0.8 * np.exp(0.4j), 0.8 * np.exp(0.4j), -0.2)
+    assert np.allclose(m.cascade(thru, part), part)
+    assert np.allclose(m.cascade(part, thru), part)
+    line = two_port(0, np.exp(-1j), np.exp(-1j), 0)
+    assert m.cascade(line, line)[1, 0] == pytest.approx(np.exp(-2j))
+    assert np.allclose(m.cascade(np.stack([part, line]), thru[None]), np.stack([part, line]))
+
+
+class LinearShifter:
+    """Matched-in-S21 shifter of -4.5 deg per code; state 3 has the least loss."""
+
+    def s_states(self, codes, states, temp, vdd, frequencies=(m.CENTRE_HZ,), draw=None, offsets=None):
+        codes = np.atleast_1d(np.asarray(codes))
+        phase = np.radians(-4.5 * codes)
+        result = np.zeros((len(list(states)), codes.size, len(frequencies), 2, 2), dtype=complex)
+        for index, state in enumerate(states):
+            gain = 0.6 if state == 3 else 0.5
+            result[index, :, :, 1, 0] = (gain * np.exp(1j * phase))[:, None]
+            result[index, :, :, 0, 1] = result[index, :, :, 1, 0]
+            result[index, :, :, 0, 0] = 0.1
+        return result
+
+    def s_parameters(self, codes, state, temp, vdd, frequencies=(m.CENTRE_HZ,), draw=None, offsets=None):
+        return self.s_states(codes, [state], temp, vdd, frequencies, draw)[0]
+
+
+def chain_of(steps):
+    """A chain whose matched bit steps by steps[(T, VDD)] deg, 180 elsewhere."""
+    bit = {}
+    for t in m.TEMPERATURES:
+        for v in m.SUPPLIES:
+            step = steps.get(m._key(t, v), 180.0)
+            s = np.zeros((2, len(m.FREQUENCIES), 2, 2), dtype=complex)
+            for state, phase in ((0, 10.0), (1, 10.0 + step)):
+                s[state, :, 1, 0] = s[state, :, 0, 1] = 0.9 * np.exp(1j * np.radians(phase))
+            bit[m._key(t, v)] = s
+    return m.Chain(LinearShifter(), bit)
+
+
+def test_chain_phase_adds_the_bit_phase():
+    chain = chain_of({m._key(105, 1.98): 186.0})
+    phases = chain.phases([(0, 10), (1, 10)], 3, 105, 1.98)
+    assert phases[(0, 10)] == pytest.approx(-45.0 + 10.0)
+    assert phases[(1, 10)] == pytest.approx(-45.0 + 10.0 + 186.0)
+
+
+@pytest.mark.parametrize("first, second", [(6.0, 3.0), (3.0, 6.0)])
+def test_chain_trim_worst_end_known_answer(first, second):
+    hot, cold = m._key(105, 1.98), m._key(-40, 1.62)
+    chain = chain_of({hot: 180.0 + first, cold: 180.0 - second})
+    codes = [0, 6, 11, 16, 21, 24, 28, 31, 34, 37, 41, 44, 48, 52, 57, 63]
+    state, table, worst = chain.trim(codes)
+    assert state == 3
+    assert len(table.entries) == 16 and set(table.bits) == {0, 1}
+
+    # 4.5 deg per code and a 180 deg step put every state exactly on target
+    # at 27 C; a state in the other bit state than state 0 then errs by the step's change
+    other = sum(bit != table.bits[0] for bit in table.bits)
+    assert worst == pytest.approx(max(first, second) * math.sqrt(other / 16), rel=1e-6)
+
+
+def test_chain_trim_needs_the_step_codes_and_a_state():
+    chain = chain_of({})
+    with pytest.raises(MeasurementError, match="step codes"):
+        chain.trim([0, 6, 11, 16, 22, 24, 28, 31, 34, 37, 41, 44, 48, 52, 57, 63])
+    with pytest.raises(MeasurementError):
+        chain.trim([0, 6, 11, 16, 21, 24, 28, 31, 34, 37, 41, 44, 48, 52, 57, 63], state=8)
+    with pytest.raises(MeasurementError):
+        chain.s_parameters([0], 2, 3, 27, 1.8)
