@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------
-# model_bench.py   model bench: blocks, fit, agreement, yield, noise
+# model_bench.py   model bench: blocks, fit, agreement, yields, chain, noise
 # ----------------------------------------------------------------------
 """Command bench `model`: python3 benches/model_bench.py
 
@@ -35,9 +35,13 @@ SEEDS       = range(1, 21)
 FINGERS     = 40
 BLOCKS      = 20
 DRAWS       = 200
+SPEC_DRAWS  = 2000
 YIELD_SEED  = 1
 YIELD_LIMIT = 4.0
 SPEC_LIMIT  = 6.0
+
+# upper 95 % bound of a sigma taken from 20 samples, sqrt(19 / chi2(0.05, 19))
+SPEC_SCALE  = 1.37
 DROPPED     = ("Rest_", "Xdac", "Xbuf", "Xbias", "Cwire_vdac", "Cwire_vmid")
 SPICEINIT   = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 INCLUDE     = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
@@ -150,7 +154,7 @@ def echo_points(lines, tag, count):
         if words and words[0] == tag:
             if len(words) != count + 1:
                 raise MeasurementError(f"garbled '{tag}' line: {line!r}")
-            points.append(tuple(float(word) for word in words[1:]))
+            points.append(tuple(m._numbers(words[1:], f"'{tag}' line")))
     if not points:
         raise MeasurementError(f"no '{tag}' lines in the log")
     return points
@@ -243,6 +247,55 @@ def mismatch_block(folder, header, netlist_path, text, kinds, counted, nominal_p
                       block_sigma_f=float(np.std(block_values, ddof=1))), shifts, block_values
 
 
+def join_include(chain_text):
+    """The chain's route load at the bit's input, from the chain cell's own line."""
+    match = re.search(r"^Cwire_join\s+JOIN\s+VSS\s+(\S+)\s*$", chain_text, re.IGNORECASE | re.MULTILINE)
+    if match is None:
+        raise MeasurementError("the chain cell has no Cwire_join JOIN VSS line")
+    return f"Cjoin IN 0 {match.group(1)}\n"
+
+
+def bit_block(folder, header, netlist_path):
+    place(folder / "bit" / "join.inc", join_include((ROOT / "cells/arrsteer360.spice").read_text()))
+    lines = simulate(folder / "bit", "bit", deck_text(ROOT / "benches/model/bit.sp", header, netlist_path))
+    return m.read_bit(folder / "bit" / "bit.dat", echo_points(lines, "point", 3))
+
+
+def entries_include(state, entries):
+    words = " ".join(str(m.CODES * bit + code) for bit, code in sorted(set(entries)))
+    return f".control\nset chosen = {int(state)}\nset entries = ( {words} )\n.endc\n"
+
+
+def read_entries(path, lines):
+    """S21 at 2.45 GHz of each simulated entry, {(bit, code): S21}."""
+    entries = [entry for entry, in echo_points(lines, "entry", 1)]
+    if any(entry != int(entry) or not 0 <= entry < 2 * m.CODES for entry in entries):
+        raise MeasurementError(f"entries {entries}: each must be 64 x bit + code")
+    entries = [int(entry) for entry in entries]
+    blocks = m._wrdata_blocks(path, 1)
+    if len(blocks) != len(entries):
+        raise MeasurementError(f"{path}: {len(blocks)} blocks for {len(entries)} entries")
+    result = {}
+    for entry, (header, values) in zip(entries, blocks):
+        if not np.isclose(values[0][0], m.CENTRE_HZ, rtol=1e-6):
+            raise MeasurementError(f"{path}: entry {entry} at {values[0][0]} Hz")
+        result[divmod(entry, m.CODES)] = complex(m._complex_columns(header, values, ["s_2_1"])[0, 0])
+    return result
+
+
+def chain_block(folder, header, netlist_path, chain, codes, state):
+    """The model's sixteen-state table in `state` and the chain simulated at its entries."""
+    _, table, _ = chain.trim(codes, state=state)
+    place(folder / "chain16" / "entries.inc", entries_include(state, table.entries))
+    lines = simulate(folder / "chain16", "chain16",
+                     deck_text(ROOT / "benches/model/chain16.sp", header, netlist_path))
+    simulated = read_entries(folder / "chain16" / "chain16.dat", lines)
+    if sorted(simulated) != sorted(set(table.entries)):
+        raise MeasurementError(f"chain16: entries {sorted(simulated)} simulated, the table holds "
+                               f"{sorted(set(table.entries))}")
+    return table, {entry: float(np.degrees(np.angle(value))) for entry, value in simulated.items()}
+
+
 def path_block(folder, header, netlist_path):
     """The transistor path: the sp bench itself, run here."""
     simulate(folder / "path", "sp", deck_text(ROOT / "benches/sp.sp", header, netlist_path))
@@ -283,6 +336,20 @@ def share_within(worst, limit):
     if worst.ndim != 1 or worst.size == 0 or not np.all(np.isfinite(worst)):
         raise MeasurementError("worst-end RMS must be a non-empty list of finite numbers")
     return float(np.mean(worst <= limit))
+
+
+def phase_difference(model, simulated, entries):
+    """Model less simulation (deg), wrapped to [-180, 180), at each (bit, code) entry."""
+    missing = [entry for entry in entries if entry not in model or entry not in simulated]
+    if missing or not entries:
+        raise MeasurementError(f"no model or simulated phase at the entries {missing}")
+    try:
+        pairs = np.array([[model[entry], simulated[entry]] for entry in entries], dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"garbled phase ({error})") from error
+    if not np.all(np.isfinite(pairs)):
+        raise MeasurementError("non-finite phase")
+    return (pairs[:, 0] - pairs[:, 1] + 180.0) % 360.0 - 180.0
 
 
 def drift_sigma(control, name):
@@ -386,15 +453,35 @@ def main():
             writer.writerow([code, state, f"{path_phase[code]:.4f}", f"{model_phase[code]:.4f}",
                              f"{model_loss[code]:.4f}"])
 
-    # the product's trim on the model, nominal and in mismatch draws
+    # the product's trims on the model, nominal and in mismatch draws
     codes = read_codes(ROOT / "benches" / "trim_codes.inc")
+    chain = m.Chain(shifter, bit_block(folder, header, netlist_path))
+    counts = shifter.varactors.counts
     model_state, _, nominal_rms = shifter.trim(codes)
-    share, worst = shifter.trim_yield(codes, DRAWS, np.random.default_rng(YIELD_SEED), YIELD_LIMIT)
-    np.savetxt(folder / "trim_yield_rms.txt", worst, fmt="%.4f", header="worst-end RMS error per draw, deg")
+    _, _, nominal16_rms = chain.trim(codes)
+    draws = mismatch.draws(DRAWS, np.random.default_rng(YIELD_SEED), counts)
+    worst = shifter.worst_errors(codes, draws)
+    worst16 = chain.worst_errors(codes, draws)
+    np.savetxt(folder / "trim_yield_rms.txt", np.column_stack([worst, worst16]), fmt="%.4f",
+               header="worst-end RMS error per draw, deg: eleven states, sixteen states")
     groups = {}
     for group in m.Mismatch.GROUPS:
-        groups[f"trim_yield_{group}_only"], _ = shifter.trim_yield(
-            codes, DRAWS, np.random.default_rng(YIELD_SEED), YIELD_LIMIT, mismatch.only(group))
+        group_draws = mismatch.only(group).draws(DRAWS, np.random.default_rng(YIELD_SEED), counts)
+        groups[f"trim_yield_{group}_only"] = share_within(shifter.worst_errors(codes, group_draws),
+                                                          YIELD_LIMIT)
+
+    # every one of the scaled draws must hold the specification
+    scaled = mismatch.draws(SPEC_DRAWS, np.random.default_rng(YIELD_SEED), counts, SPEC_SCALE)
+    worst_scaled = shifter.worst_errors(codes, scaled)
+    worst16_scaled = chain.worst_errors(codes, scaled)
+    np.savetxt(folder / "spec_yield_rms.txt", np.column_stack([worst_scaled, worst16_scaled]),
+               fmt="%.4f", header=f"worst-end RMS error per draw at x{SPEC_SCALE} spread, deg: "
+                                  "eleven states, sixteen states")
+
+    # the sixteen trimmed states against the chain's transistors
+    table16, chain_phase = chain_block(folder, header, netlist_path, chain, codes, state)
+    difference16 = phase_difference(chain.phases(table16.entries, state, temp, vdd), chain_phase,
+                                    table16.entries)
 
     # additive phase noise from control-voltage noise
     spectra, ratio, _ = noise_block(folder, header, netlist_path, shifter, state, temp, vdd)
@@ -417,9 +504,19 @@ def main():
         "state":                state,
         "model_state":          model_state,
         "model_trim_rms_deg":   nominal_rms,
-        "trim_yield":           share,
-        "yield_6deg":           share_within(worst, SPEC_LIMIT),
+        "agree16_deg":          float(np.max(np.abs(difference16))),
+        "agree16_mean_deg":     float(np.mean(difference16)),
+        "model_trim16_rms_deg": nominal16_rms,
+        "trim_yield":           share_within(worst, YIELD_LIMIT),
+        "yield_6deg":           share_within(worst_scaled, SPEC_LIMIT),
+        "yield_6deg_200":       share_within(worst, SPEC_LIMIT),
         "trim_rms_p95_deg":     float(np.percentile(worst, 95)),
+        "trim16_yield":         share_within(worst16, YIELD_LIMIT),
+        "yield16_6deg":         share_within(worst16_scaled, SPEC_LIMIT),
+        "yield16_6deg_200":     share_within(worst16, SPEC_LIMIT),
+        "trim16_rms_p95_deg":   float(np.percentile(worst16, 95)),
+        "trim_rms_max_deg":     float(np.max(worst_scaled)),
+        "trim16_rms_max_deg":   float(np.max(worst16_scaled)),
         **groups,
         "model_inl_max_lsb":    float(np.max(np.abs(fits[nominal].inl_lsb()))),
         "vos_sigma_mv":         1e3 * float(np.std(mismatch.control[nominal]["vos"], ddof=1)),

@@ -36,6 +36,32 @@ def test_share_within_refuses_bad_input(worst):
 
 
 # ----------------------------------------------------------------------
+# Agreement of the chain's states
+# ----------------------------------------------------------------------
+
+def test_phase_difference_known_answer_sign_and_wrap():
+    entries = [(0, 5), (1, 5), (1, 40)]
+    model = {(0, 5): 10.0, (1, 5): -178.0, (1, 40): 30.0}
+    simulated = {(0, 5): 7.5, (1, 5): 179.0, (1, 40): 31.0}
+    difference = model_bench.phase_difference(model, simulated, entries)
+    assert np.allclose(difference, [2.5, 3.0, -1.0])
+    assert np.allclose(model_bench.phase_difference(simulated, model, entries), [-2.5, -3.0, 1.0])
+    assert np.max(np.abs(difference)) == pytest.approx(3.0)
+
+
+def test_phase_difference_refuses_missing_or_garbled_phases():
+    entries = [(0, 5), (1, 5)]
+    with pytest.raises(MeasurementError):
+        model_bench.phase_difference({(0, 5): 1.0}, {(0, 5): 1.0, (1, 5): 2.0}, entries)
+    with pytest.raises(MeasurementError):
+        model_bench.phase_difference({(0, 5): 1.0, (1, 5): "x"}, {(0, 5): 1.0, (1, 5): 2.0}, entries)
+    with pytest.raises(MeasurementError):
+        model_bench.phase_difference({(0, 5): 1.0, (1, 5): np.nan}, {(0, 5): 1.0, (1, 5): 2.0}, entries)
+    with pytest.raises(MeasurementError):
+        model_bench.phase_difference({}, {}, [])
+
+
+# ----------------------------------------------------------------------
 # Drift sigma
 # ----------------------------------------------------------------------
 
@@ -121,3 +147,56 @@ def test_fallbacks_refuse_a_garbled_log(tmp_path, monkeypatch):
     (tmp_path / "control.log").write_text((CASES / "oplog" / "garbled" / "run.log").read_text())
     with pytest.raises(MeasurementError, match="not an ngspice log"):
         model_bench.simulate(tmp_path, "control", "")
+
+
+# ----------------------------------------------------------------------
+# Spread scale
+# ----------------------------------------------------------------------
+
+def test_spec_scale_is_the_upper_bound_of_a_sigma_from_twenty_samples():
+    from scipy.stats import chi2
+    assert model_bench.SPEC_SCALE == pytest.approx(np.sqrt(19 / chi2.ppf(0.05, 19)), abs=0.005)
+
+
+# ----------------------------------------------------------------------
+# The bit's and the chain's decks
+# ----------------------------------------------------------------------
+
+def test_join_include_copies_the_chain_cells_route_load():
+    text = (Path(model_bench.ROOT) / "cells" / "arrsteer360.spice").read_text()
+    assert model_bench.join_include(text).split()[:3] == ["Cjoin", "IN", "0"]
+    assert model_bench.join_include("Cwire_join JOIN VSS 55f\n") == "Cjoin IN 0 55f\n"
+    with pytest.raises(MeasurementError):
+        model_bench.join_include("Cwire_vret VRET VSS 200f\n")
+
+
+def test_entries_include_lists_bit_and_code():
+    text = model_bench.entries_include(2, [(1, 5), (0, 63), (0, 7), (1, 5)])
+    assert "set chosen = 2" in text
+    assert "set entries = ( 7 63 69 )" in text
+    assert text.startswith(".control") and text.rstrip().endswith(".endc")
+
+
+def test_chain_entries_read_in_log_order():
+    lines = ["entry 69", "noise", "entry 7", "entry 63"]
+    read = model_bench.read_entries(CASES / "model" / "chain16.dat", lines)
+    assert read[(1, 5)] == pytest.approx(0.3 + 0.4j)
+    assert read[(0, 7)] == pytest.approx(-0.5)
+    assert read[(0, 63)] == pytest.approx(-0.2j)
+
+
+def test_chain_entries_refuse_a_count_mismatch_or_garbled_line(tmp_path):
+    with pytest.raises(MeasurementError):
+        model_bench.read_entries(CASES / "model" / "chain16.dat", ["entry 69", "entry 7"])
+    with pytest.raises(MeasurementError):
+        model_bench.read_entries(CASES / "model" / "chain16.dat", ["entry 69 70", "entry 7", "entry 6"])
+    with pytest.raises(MeasurementError):
+        model_bench.read_entries(CASES / "model" / "chain16.dat", ["entry 69", "entry x", "entry 6"])
+    with pytest.raises(MeasurementError):
+        model_bench.read_entries(CASES / "model" / "chain16.dat", ["entry 69", "entry 7.5", "entry 6"])
+    with pytest.raises(MeasurementError):
+        model_bench.read_entries(tmp_path / "none.dat", ["entry 69"])
+    text = (CASES / "model" / "chain16.dat").read_text().replace("2.45000000e+09", "2.40000000e+09", 1)
+    (tmp_path / "off.dat").write_text(text)
+    with pytest.raises(MeasurementError, match="Hz"):
+        model_bench.read_entries(tmp_path / "off.dat", ["entry 69", "entry 7", "entry 63"])
