@@ -75,8 +75,20 @@ PARAMETERS = {
     # model
     "model_agreement":      Parameter("Largest difference of model and transistor phase at "
                                       "2.45 GHz", "model", "model"),
-    "yield_6deg":           Parameter("Share of 200 mismatch draws trimmed to 6 deg RMS or better "
-                                      "at every end", "model", "model"),
+    "yield_6deg":           Parameter("Share of 2000 mismatch draws, spreads x1.37, trimmed to "
+                                      "6 deg RMS or better at every end", "model", "model"),
+    "trim_yield_vret_only": Parameter("Share of 200 draws of the VRET driver's mismatch alone "
+                                      "trimmed to 4 deg RMS or better at every end", "model",
+                                      "model"),
+    "yield16_6deg":         Parameter("Share of 2000 mismatch draws, spreads x1.37, of the chain "
+                                      "trimmed to 6 deg RMS or better at every end",
+                                      "model, bit extracted", "model"),
+    "trim16_yield":         Parameter("Share of 200 mismatch draws of the chain trimmed to 4 deg "
+                                      "RMS or better at every end", "model, bit extracted",
+                                      "model"),
+    "agree16_deg":          Parameter("Largest difference of model and transistor phase of the "
+                                      "chain at its sixteen trimmed states, 2.45 GHz",
+                                      "model, bit extracted", "model"),
 
     # blocks
     "hybrid_return_loss":   Parameter("Return loss of the hybrid with reflecting loads, best "
