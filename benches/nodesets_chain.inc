@@ -2,7 +2,7 @@
 * Written by benches/nodesets.py from the operating point of the sp
 * deck at tt, -40 C, 1.62 V, code 0, with the shifter
 * at xdut.xshift; do not edit by hand.
-.nodeset v(xdut.xshift.vret) = 0.89022
+.nodeset v(xdut.xshift.vret) = 0.896377
 .nodeset v(xdut.xshift.vctl) = 0.100525
 .nodeset v(xdut.xshift.vdac) = 0.100299
 .nodeset v(xdut.xshift.vmid) = 0.449447
@@ -35,18 +35,24 @@
 .nodeset v(xdut.xshift.xbias.da) = 0.485387
 .nodeset v(xdut.xshift.xbias.db) = 0.529098
 .nodeset v(xdut.xshift.xbias.xrs.rb) = 1.0478
-.nodeset v(xdut.xshift.xbias.ca) = 0.172322
-.nodeset v(xdut.xshift.xbias.gt) = 0.0374971
-.nodeset v(xdut.xshift.xbias.cb) = 0.125588
-.nodeset v(xdut.xshift.xbias.x) = 1.04978
-.nodeset v(xdut.xshift.xbias.gm) = 0.182382
+.nodeset v(xdut.xshift.xbias.ca) = 0.172359
+.nodeset v(xdut.xshift.xbias.gt) = 0.0374972
+.nodeset v(xdut.xshift.xbias.cb) = 0.125589
+.nodeset v(xdut.xshift.xbias.x) = 1.05592
+.nodeset v(xdut.xshift.xbias.gm) = 0.182383
 .nodeset v(xdut.xshift.xbias.s9) = 1.38007
-.nodeset v(xdut.xshift.xbias.s10) = 1.38092
+.nodeset v(xdut.xshift.xbias.s10) = 1.38093
 .nodeset v(xdut.xshift.xbias.xrg9.rb) = 1.61959
 .nodeset v(xdut.xshift.xbias.xrg10.rb) = 1.61959
 .nodeset v(xdut.xshift.xbias.q) = 0.61915
 .nodeset v(xdut.xshift.xbias.dp) = 0.558106
 .nodeset v(xdut.xshift.xbias.xrp.rb) = 0.556926
-.nodeset v(xdut.xshift.xbias.dt) = 0.3281
-.nodeset v(xdut.xshift.xbias.dd) = 0.420679
-.nodeset v(xdut.xshift.xbias.xrf.rb) = 0.890533
+.nodeset v(xdut.xshift.xbias.dt) = 0.329047
+.nodeset v(xdut.xshift.xbias.dc1) = 0.44176
+.nodeset v(xdut.xshift.xbias.dc2) = 0.441085
+.nodeset v(xdut.xshift.xbias.dg) = 0.798253
+.nodeset v(xdut.xshift.xbias.ds3) = 1.45654
+.nodeset v(xdut.xshift.xbias.dd) = 0.943563
+.nodeset v(xdut.xshift.xbias.ds4) = 1.45585
+.nodeset v(xdut.xshift.xbias.xrd.rb) = 0.938424
+.nodeset v(xdut.xshift.xbias.xrf.rb) = 0.896689

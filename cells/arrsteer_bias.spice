@@ -116,11 +116,25 @@ XMT5   Q      Q      VSS    VSS  sky130_fd_pr__nfet_01v8     L=2    W=8     nf=2
 *--------------------------------------------------------------------
 * VRET driver, VRET = VREP + RF x (I(XMG7) - I(XMG8))
 *--------------------------------------------------------------------
+* Both sides of the pair are cascoded, and so is the load. With the plain
+* five-device stage DD followed VDD while VRET did not, and the pair's drain
+* voltage difference moved VRET by 14 mV/V at -40 C and 9.5 mV/V at 27 C.
 XMD5   DT     NB2    VSS    VSS  sky130_fd_pr__nfet_01v8     L=2    W=16    nf=8  ad=2.32  as=2.9   pd=18.32 ps=22.9   $ 20 uA tail, slews 40 pF at 0.5 V/us
-XMD1   DD     VREP   DT     VSS  sky130_fd_pr__nfet_01v8     L=1    W=20    nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74  $ L=1 halves the offset from the DD-VRET mismatch
-XMD2   VRET   X      DT     VSS  sky130_fd_pr__nfet_01v8     L=1    W=20    nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74
-XMD3   DD     DD     VDD    VDD  sky130_fd_pr__pfet_01v8     L=2    W=40    nf=8  ad=5.8   as=7.25  pd=42.32 ps=52.9   $ wide loads keep DD up at 1.62 V, -40 C
-XMD4   VRET   DD     VDD    VDD  sky130_fd_pr__pfet_01v8     L=2    W=40    nf=8  ad=5.8   as=7.25  pd=42.32 ps=52.9
+XMD1   DC1    VREP   DT     VSS  sky130_fd_pr__nfet_01v8     L=1    W=20    nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74  $ L=1 halves the offset from the DD-VRET mismatch
+XMD2   DC2    X      DT     VSS  sky130_fd_pr__nfet_01v8     L=1    W=20    nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74
+
+* The cascodes take their gate from VREP, so the pair's drains sit one lvt VGS
+* below it on both sides (0.10 V of VDS left at ss_cold, -40 C) and need no bias.
+XMD1C  DG     VREP   DC1    VSS  sky130_fd_pr__nfet_01v8_lvt L=0.5  W=20    nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74
+XMD2C  VRET   VREP   DC2    VSS  sky130_fd_pr__nfet_01v8_lvt L=0.5  W=20    nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74
+
+* Self-biased cascode load. The lvt loads make room for the cascode and the
+* 0.2 V across XRD at 1.62 V, -40 C; XMD4 and XMD3 then see equal VDS.
+XMD3   DS3    DD     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt L=2    W=40    nf=8  ad=5.8   as=7.25  pd=42.32 ps=52.9   $ 5 um fingers
+XMD4   DS4    DD     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt L=2    W=40    nf=8  ad=5.8   as=7.25  pd=42.32 ps=52.9
+XMD3C  DD     DG     DS3    VDD  sky130_fd_pr__pfet_01v8_lvt L=1    W=40    nf=8  ad=5.8   as=7.25  pd=42.32 ps=52.9
+XMD4C  VRET   DG     DS4    VDD  sky130_fd_pr__pfet_01v8_lvt L=1    W=40    nf=8  ad=5.8   as=7.25  pd=42.32 ps=52.9
+XRD    DD     DG     VSS  sky130_fd_pr__res_high_po  W=0.35 L=20                                              $ about 20 kohm, 0.2 V at 10 uA
 XRF    VRETS  X      VSS  sky130_fd_pr__res_high_po  W=0.35 L=377.7                                            $ about 377 kohm, sets g = 0.246 at 27 C as before
 
 .ends arrsteer_bias
