@@ -46,9 +46,13 @@ XMP3   IBUF   PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=2    W=16    nf=8  
 * Threshold replica and VMID follower
 *--------------------------------------------------------------------
 XMP4   VREP   PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=4    W=4     nf=2  ad=0.58 as=1.16 pd=4.58 ps=9.16   $ about 0.6 uA replica current, one unit; L=4 W=4 for its share of the 27 C VRET offset
-* Replica at about 0.013 uA/um. With the beta current's own drift this density follows
-* the varactor C-V centre's temperature slope (within 1 mV at tt and 1.8 V, -40 to 105 C).
-XMR    VREP   VREP   VREPL  VSS  sky130_fd_pr__nfet_01v8   L=0.55 W=66    nf=12 ad=9.57 as=11.1 pd=69.48 ps=81.06  $ the varactor's L
+* Replica at about 0.0046 uA per square. With the beta current's own drift this density
+* follows the varactor C-V centre's temperature slope. At the varactor's own geometry
+* (L=0.55, 5 um fingers) the replica put VRET 35 mV above the C-V centre at every
+* temperature, and because the span is scaled about VMID that constant offset moved
+* the transition by about 1 LSB between 27 C and -40 C. L=1 with 0.65 um fingers sits
+* 23 mV lower at every temperature and corner (within 1.5 mV).
+XMR    VREP   VREP   VREPL  VSS  sky130_fd_pr__nfet_01v8   L=1    W=120  nf=184 ad=17.4 as=17.59 pd=173.3 ps=175.2
 
 XMP5   FT     PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=4    W=4     nf=2  ad=0.58 as=1.16 pd=4.58 ps=9.16   $ tail of two units, each half matches the replica
 XMP5B  FT     PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=4    W=4     nf=2  ad=0.58 as=1.16 pd=4.58 ps=9.16
