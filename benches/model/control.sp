@@ -38,7 +38,8 @@ Xbias VMID VCTL VRET IB vdd 0 VRET VREPL VREPL arrsteer_bias
 
 * First guess at the point's temperature, from tt and code 31. Only the loops'
 * outputs, the beta multiplier (PB, from the supply), the g(T) pair's drains
-* (CA, CB) and each bit's driver and switch leg at its code are guessed. A
+* (CA, CB), the VRET driver's load gates (DD, DG, from the supply) and each
+* bit's driver and switch leg at its code are guessed. A
 * guess of every node fails at the other codes, and without the bits' guess
 * the -40 C points at ff fail dynamic gmin stepping. Some points at ff and in
 * the mismatch samples still fall back.
@@ -46,13 +47,16 @@ Xbias VMID VCTL VRET IB vdd 0 VRET VREPL VREPL arrsteer_bias
 * guesses that both converge, which moved the model's figures
 .option reltol=1e-5
 .param tguess = 27
-.param gret = {tguess < 0 ? 1.045 : (tguess < 60 ? 0.981 : 0.908)}
+.param gret = {tguess < 0 ? 1.029 : (tguess < 60 ? 0.962 : 0.887)}
 .param gib  = {tguess < 0 ? 0.712 : (tguess < 60 ? 0.691 : 0.674)}
 .param gpb  = {tguess < 0 ? 1.191 : (tguess < 60 ? 1.106 : 1.008)}
 .param gca  = {tguess < 0 ? 0.148 : (tguess < 60 ? 0.202 : 0.365)}
 .param gcb  = {tguess < 0 ? 0.142 : (tguess < 60 ? 0.200 : 0.366)}
+.param gdd  = {tguess < 0 ? 0.678 : (tguess < 60 ? 0.584 : 0.477)}
+.param gdg  = {tguess < 0 ? 0.828 : (tguess < 60 ? 0.775 : 0.716)}
 .nodeset v(vret) = {gret} v(vctl) = 0.444 v(vdac) = 0.444 v(vmid) = 0.449 v(ib) = {gib}
 .nodeset v(xbias.pb) = {vlogic-gpb} v(xbias.ca) = {gca} v(xbias.cb) = {gcb}
+.nodeset v(xbias.dd) = {vlogic-gdd} v(xbias.dg) = {vlogic-gdg}
 .nodeset v(xdac.xb5.dn) = {vlogic*(1-b5)} v(xdac.xb5.dp) = {vlogic*b5} v(xdac.xb5.leg) = {vrefl+(vrefh-vrefl)*b5}
 .nodeset v(xdac.xb4.dn) = {vlogic*(1-b4)} v(xdac.xb4.dp) = {vlogic*b4} v(xdac.xb4.leg) = {vrefl+(vrefh-vrefl)*b4}
 .nodeset v(xdac.xb3.dn) = {vlogic*(1-b3)} v(xdac.xb3.dp) = {vlogic*b3} v(xdac.xb3.leg) = {vrefl+(vrefh-vrefl)*b3}
