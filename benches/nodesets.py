@@ -29,6 +29,8 @@ from pathlib import Path
 ROOT    = Path(__file__).resolve().parents[1]
 OUTPUT  = ROOT / "benches" / "nodesets.inc"
 CHAIN   = ROOT / "benches" / "nodesets_chain.inc"
+STB     = ROOT / "benches" / "nodesets_stb.inc"
+STB_COPIES = ("buf", "vret", "fol")
 KEEP    = re.compile(r"^v\(xdut\.(xbias\.|xbuf\.|vctl\)|vret\)|vmid\)|vdac\)|ib\))")
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 GUESS_TEMP = -40
@@ -43,6 +45,11 @@ CHAIN_HEADER = f"""* nodesets_chain.inc   first guess for the chain's control lo
 * deck at tt, {GUESS_TEMP} C, {GUESS_VDD} V, code 0, with the shifter
 * at xdut.xshift; do not edit by hand.
 """
+STB_HEADER = f"""* nodesets_stb.inc   first guess for the stb bench's bias copies (generated)
+* Written by benches/nodesets.py from the operating point of the sp
+* deck at tt, {GUESS_TEMP} C, {GUESS_VDD} V, code 0, for the copies
+* xbias_{", xbias_".join(STB_COPIES)}; do not edit by hand.
+"""
 
 
 def main(argv=None):
@@ -51,6 +58,8 @@ def main(argv=None):
     parser.add_argument("--output", default=str(OUTPUT))
     parser.add_argument("--chain-output", default=str(CHAIN),
                         help="the same guess for decks of the chain, whose shifter is xdut.xshift")
+    parser.add_argument("--stb-output", default=str(STB),
+                        help="the bias block's guess for each of the stb bench's three copies")
     arguments = parser.parse_args(argv)
 
     deck = Path(arguments.run_deck).resolve()
@@ -96,6 +105,13 @@ def main(argv=None):
     chained = [line.replace("v(xdut.", "v(xdut.xshift.", 1) for line in lines]
     Path(arguments.chain_output).write_text(CHAIN_HEADER + "\n".join(chained) + "\n")
     print(f"{len(chained)} nodesets written to {arguments.chain_output}")
+
+    # stb has three bias copies and no top cell; without a guess the ss_cold
+    # operating point fell back to true gmin stepping once
+    copies = [line.replace("v(xdut.xbias.", f"v(xbias_{copy}.", 1)
+              for copy in STB_COPIES for line in lines if line.startswith(".nodeset v(xdut.xbias.")]
+    Path(arguments.stb_output).write_text(STB_HEADER + "\n".join(copies) + "\n")
+    print(f"{len(copies)} nodesets written to {arguments.stb_output}")
 
 
 if __name__ == "__main__":

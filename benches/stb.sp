@@ -10,6 +10,7 @@ arrsteer stb: phase margin of every feedback loop with its real load
 * 1 Hz to the unity crossing.
 
 .include cells/arrsteer_hybrid.spice
+.include benches/nodesets_stb.inc
 
 Vdd    vdd 0 {vdd}
 Vrefh  refh 0 {vrefh}
