@@ -124,7 +124,7 @@ XMT5   Q      Q      VSS    VSS  sky130_fd_pr__nfet_01v8     L=2    W=8     nf=2
 * five-device stage DD followed VDD while VRET did not, and the pair's drain
 * voltage difference moved VRET by 14 mV/V at -40 C and 9.5 mV/V at 27 C.
 XMD5   DT     NB2    VSS    VSS  sky130_fd_pr__nfet_01v8     L=2    W=16    nf=8  ad=2.32  as=2.9   pd=18.32 ps=22.9   $ 20 uA tail, slews 40 pF at 0.5 V/us
-XMD1   DC1    VREP   DT     VSS  sky130_fd_pr__nfet_01v8     L=1    W=20    nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74  $ L=1 halves the offset from the DD-VRET mismatch
+XMD1   DC1    VREP   DT     VSS  sky130_fd_pr__nfet_01v8     L=1    W=20    nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74  $ L=1, W=20 for the offset; the cascodes hold both drains equal
 XMD2   DC2    X      DT     VSS  sky130_fd_pr__nfet_01v8     L=1    W=20    nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74
 
 * The cascodes take their gate from VREP, so the pair's drains sit one lvt VGS

@@ -1580,6 +1580,239 @@ the part-to-part spread that the trim already takes. Its loop margin is
 96 to 98 deg at tt and the start-up at ss_cold is 2.99 us (``stb`` and
 ``startup`` at ss_cold before the sign-off run).
 
+4.6 VRET against supply and temperature
+---------------------------------------
+
+The trim at 27 C, 1.8 V left its worst end at -40 C, 1.98 V at every
+corner (3.86, 3.38 and 3.00 deg at tt, ss_cold and ff_hot), and VRET's
+tracking moved with the supply by 9.5 mV/V at 27 C and 14 mV/V at
+-40 C. Two causes were found and each was removed in the cell: the
+driver's pair saw VDD on one side only, and the replica set VRET a
+constant 35 mV above the C-V centre, which the span scaling turned into
+a drift of the transition. The ``bias`` bench now also prints
+``track_supply_max_mv_per_v``, the largest change of the tracking error
+between 1.62 and 1.98 V divided by 0.36 V at any of its temperatures,
+and ``track_end_max_mv``, the largest tracking drift at the four ends
+(``arrsteer.tracking``, run by the bench's post script).
+
+4.6.1 Split at -40 C
+~~~~~~~~~~~~~~~~~~~~
+
+A copy of the ``trim`` deck at tt (not committed) replayed the trim's
+table and state at -40 C, with one block, or one group of the bias cell,
+fed from its own 1.62 V source and the rest from 1.98 V. In the bias
+cell the pfet gates on PB were moved with their group's supply by an
+ideal source, so that only the drain voltages, and the body of the lvt
+pair XMG1, XMG2, saw the split. The runs are given in the following
+table: the RMS error of the eleven states, the error of each state
+(deg, state 0 to 10) and VRET - VMID at code 30.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 50 10
+
+   * - At 1.62 V (the rest at 1.98 V)
+     - RMS
+     - State errors, 0 to 10
+     - VRET - VMID (mV)
+   * - every block (plain 1.62 V run)
+     - 2.11
+     - 0, -1.63, -3.10, -0.83, -2.96, -4.56, 1.28, -1.59, -1.42, 0.62, -0.22
+     - 589.91
+   * - none (plain 1.98 V run)
+     - 3.86
+     - 0, -2.46, -4.69, -3.18, -5.72, -7.62, -1.79, -4.38, -3.49, -0.15, 0.50
+     - 594.83
+   * - bias cell
+     - 2.18
+     - 0, -1.70, -3.22, -0.99, -3.08, -4.68, 1.20, -1.65, -1.44, 0.67, -0.14
+     - 589.92
+   * - buffer
+     - 3.86
+     - 0, -2.46, -4.69, -3.18, -5.72, -7.61, -1.79, -4.38, -3.49, -0.15, 0.50
+     - 594.83
+   * - DAC and code inputs
+     - 3.88
+     - 0, -2.46, -4.70, -3.18, -5.77, -7.67, -1.84, -4.42, -3.51, -0.16, 0.51
+     - 594.82
+   * - hybrid bank and centring inputs
+     - 3.75
+     - 0, -2.39, -4.57, -3.02, -5.53, -7.43, -1.64, -4.27, -3.44, -0.18, 0.41
+     - 594.83
+   * - beta multiplier and start-up
+     - 3.99
+     - 0, -2.45, -4.71, -3.24, -5.83, -7.80, -2.06, -4.70, -3.86, -0.51, 0.20
+     - 594.64
+   * - replica source and follower tail
+     - 3.81
+     - 0, -2.43, -4.65, -3.12, -5.64, -7.54, -1.71, -4.32, -3.46, -0.15, 0.45
+     - 594.66
+   * - g(T) stage and I2 cell
+     - 3.51
+     - 0, -2.50, -4.68, -3.01, -5.36, -7.04, -0.89, -3.29, -2.25, 1.10, 1.52
+     - 595.54
+   * - VRET driver loads
+     - 2.45
+     - 0, -1.69, -3.26, -1.17, -3.41, -5.16, 0.49, -2.49, -2.37, -0.23, -0.85
+     - 589.53
+   * - buffer bias source XMP3
+     - 3.86
+     - 0, -2.46, -4.69, -3.18, -5.72, -7.62, -1.79, -4.38, -3.49, -0.15, 0.50
+     - 594.83
+
+The driver's loads carry the whole supply effect on VRET (-5.30 mV of
+-4.92 mV). The varactors' C-V sees VDD only through VRET and VCTL, and
+VCTL moved by 0.03 mV. In a DC copy of the ``bias`` bench, holding the
+drain of XMD1 at a fixed voltage took the supply slope at VCTL = VMID
+from 13.9 to 0.3 mV/V at -40 C and from 9.6 to 1.0 mV/V at 27 C, while
+an ideal cascode that gave XMD4 the VDS of XMD3 moved it only to
+12.8 mV/V. The pair's drain DD follows VDD and XMD2's drain is VRET, and
+at -40 C, 1.62 V XMD1 had only 0.09 V of VDS.
+
+With the supply effect removed (attempt 1 below) the error at -40 C
+stayed at both supplies (2.78 and 3.38 deg at tt), with every state
+below its target. The replica put VRET - VMID 34.5 mV above the C-V
+centre at 27 C and by the same amount at every temperature. Because the
+span is scaled about VMID, the varactors reach their centre at VCTL =
+VMID + offset / (1 - g + h), and 1 - g + h is proportional to absolute
+temperature, so the transition sits 37 mV above VMID at 27 C and 47 mV
+at -40 C, about one LSB apart. An ideal -35 mV source in series with
+VRET in a copy of the ``trim`` deck gave 1.43, 1.43, 1.41, 1.71 and
+1.52 deg (27 C 1.8 V, -40 C 1.62 V, 105 C 1.62 V, -40 C 1.98 V,
+105 C 1.98 V) at tt.
+
+4.6.2 Attempts
+~~~~~~~~~~~~~~
+
+Each attempt is given in the following table. The ``trim`` figures are
+with the loads extracted and the control blocks as schematics, and the
+``bias`` figures on the schematic, with
+``signoff sim signoff/arrsteer.toml BENCH --corner CORNER --samples 0``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Attempt
+     - Change and reason
+     - Cost
+   * - 1, driver cascodes
+     - XMD1C, XMD2C (nfet_01v8_lvt, L 0.5, W 20) cascode the pair, with
+       their gates on VREP so that both drains sit one lvt VGS below it.
+       The loads become pfet_01v8_lvt with a self-biased cascode (XMD3C,
+       XMD4C, L 1, W 40, and XRD, 20 kohm), which makes room for the
+       cascodes at 1.62 V, -40 C and gives XMD3 and XMD4 equal VDS.
+     - 100 um2 of gate and one resistor; no current; VRET loop margin
+       about 3 deg lower (``bias`` 74 to 76 deg); ``settle`` at ss_cold
+       1.45 to 1.49 us.
+   * - 2, replica geometry
+     - XMR from L 0.55, W 66 (5.5 um fingers) to L 1, W 120 in 184
+       fingers of 0.65 um, at the same current per square. Its VGS is
+       23 mV lower at every temperature and corner (within 1.5 mV), so
+       VRET sits 11.9 mV above the C-V centre at tt instead of 34.5 mV.
+       A longer L alone (5.5 um fingers) gave 18 mV with a slope at
+       ss_cold, and a mismatched driver pair gave an offset that moved
+       with temperature.
+     - 84 um2 more gate; no current; ``settle`` at ss_cold 1.50 us;
+       ``startup`` at ff_hot 1.24 to 1.73 us.
+   * - 3, follower and replica area (not taken)
+     - On top of attempt 2, XMP4, XMP5, XMP5B, XMF3, XMF4 and XMK from
+       L 4, W 4 to L 8, W 8, and the pair XMF1, XMF2 from W 16 to W 64,
+       to cut the 27 C spread of VR0 by the square root of the area.
+     - About 380 um2 more gate; no current. In the ``model`` bench at tt
+       VR0's sigma fell from 6.55 to 3.82 mV, but trim_yield_vret_only
+       rose only from 0.850 to 0.875, because the drift of 1.56 mV sigma
+       to the ends did not change.
+
+The figures of each step are given in the following table, as tt /
+ss_cold / ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - Before
+     - Attempt 1
+     - Attempt 2
+   * - trim: rms_worst_deg
+     - 3.86 / 3.38 / 3.00
+     - 3.38 / 3.49 / 3.80
+     - 1.75 / 2.26 / 2.21
+   * - bias: track_supply_max_mv_per_v
+     - 13.93 / 14.90 / 13.44
+     - 2.54 / 2.63 / 2.58
+     - 2.50 / 2.60 / 2.51
+   * - bias: track_end_max_mv
+     - 3.88 / 3.15 / 5.22
+     - 0.93 / 2.06 / 2.87
+     - 0.79 / 2.03 / 2.75
+   * - bias: span_err_max_pct
+     - 1.19 / 2.25 / 2.32
+     - 1.20 / 2.48 / 1.91
+     - 1.20 / 2.47 / 1.91
+   * - bias: track_err_27c_1v80_mv
+     - 31.96 / 26.53 / 39.30
+     - 34.52 / 29.11 / 41.87
+     - 11.90 / 7.82 / 18.10
+   * - settle: t_settle_us
+     - not run
+     - 0.89 / 1.49 / 0.70
+     - 0.90 / 1.50 / 0.70
+   * - stb: pm_min_deg
+     - not run
+     - 76.1 / 77.4 / 74.9
+     - 76.4 / 77.7 / 75.3
+   * - startup: t_start_us
+     - not run
+     - 1.80 / 2.82 / 1.24
+     - 1.75 / 2.87 / 1.73
+   * - idd: total_ua (tt)
+     - not run
+     - 161.9
+     - 161.9
+
+The ``model`` bench (``signoff sim signoff/arrsteer.toml model --corner
+CORNER -j 1``, loads extracted) on attempt 2 gives trim_yield_vret_only
+0.850, 0.925 and 0.795 at tt, ss_cold and ff_hot, against 0.705 at tt
+before, with a VR0 sigma of 6.5 to 6.6 mV at 27 C and 1.57 to 1.61 mV
+of drift to the ends. trim_yield is 0.865, 0.935 and 0.800 and
+yield_6deg 0.995, 0.995 and 0.990.
+
+4.6.3 Open items
+~~~~~~~~~~~~~~~~
+
+``track_end_max_mv`` is 2.03 mV at ss_cold and 2.75 mV at ff_hot against
+2 mV. At 27 C the replica's offset from the C-V centre differs by
+corner (7.8, 11.9 and 18.1 mV at ss_cold, tt and ff_hot), because the
+replica current scales as 1/R with the res_high_po corner while the
+varactor does not see it. In weak inversion that part of the offset is
+proportional to absolute temperature, so it drifts by about a quarter
+of itself to either end, with opposite signs at ss_cold and ff_hot.
+The rest of ``track_supply_max_mv_per_v`` (2.5 mV/V, at 105 C) is
+outside the driver: an ideal driver leaves 2.0 mV/V there.
+
+The VRET driver's own mismatch still gives 0.85 of the model's draws
+within 4 deg at tt against 0.98. A constant VR0 offset of a part is
+turned into drift by the same 1 / (1 - g + h) as the nominal offset, so
+a scaling about the replica's own level, or a smaller VR0 spread, is
+still needed.
+
+After attempt 2 the model's control decks fell back to true gmin
+stepping at 6, 34 and 2 points (tt, ss_cold, ff_hot), because their
+guess of VRET was 20 mV off and the driver's new load gates had none.
+With the guess of section 11.2 updated and DD and DG guessed, the nominal
+decks have none and the mismatch decks one each at ss_cold (seed 13)
+and ff_hot (seed 12), the count that stands in the pending list. The
+``stb`` bench at ss_cold fell back once at its operating point; it now
+takes the bias copies' guess from ``benches/nodesets_stb.inc``, which
+``benches/nodesets.py`` writes with the other nodesets.
+
+The trim's measurement codes were kept. Made again from the new typical
+curve (``benches/trim_codes.py``) they move by one code at seven of the
+sixteen points, which put the ``trim`` bench at ss_cold at 2.61 deg and
+left the ``trim16`` bench without its step codes 21 and 41.
+
 5 Drawn loads
 =============
 
