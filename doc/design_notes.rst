@@ -1801,9 +1801,11 @@ still needed.
 After attempt 2 the model's control decks fell back to true gmin
 stepping at 6, 34 and 2 points (tt, ss_cold, ff_hot), because their
 guess of VRET was 20 mV off and the driver's new load gates had none.
-With the guess of section 11.2 updated and DD and DG guessed, the nominal
-decks have none and the mismatch decks one each at ss_cold (seed 13)
-and ff_hot (seed 12), the count that stands in the pending list. The
+With the guess of section 11.2 updated and DD and DG guessed, the
+``model`` bench counts 0, 1 and 2 fallbacks (tt, ss_cold, ff_hot),
+against 0, 1 and 1 before: one point in the mismatch deck of seed 13 at
+ss_cold, one in that of seed 12 at ff_hot and one in the nominal control
+deck at ff_hot (-40 C, 1.62 V, code 51). The
 ``stb`` bench at ss_cold fell back once at its operating point; it now
 takes the bias copies' guess from ``benches/nodesets_stb.inc``, which
 ``benches/nodesets.py`` writes with the other nodesets.
