@@ -46,9 +46,13 @@ XMP3   IBUF   PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=2    W=16    nf=8  
 * Threshold replica and VMID follower
 *--------------------------------------------------------------------
 XMP4   VREP   PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=4    W=4     nf=2  ad=0.58 as=1.16 pd=4.58 ps=9.16   $ about 0.6 uA replica current, one unit; L=4 W=4 for its share of the 27 C VRET offset
-* Replica at about 0.013 uA/um. With the beta current's own drift this density follows
-* the varactor C-V centre's temperature slope (within 1 mV at tt and 1.8 V, -40 to 105 C).
-XMR    VREP   VREP   VREPL  VSS  sky130_fd_pr__nfet_01v8   L=0.55 W=66    nf=12 ad=9.57 as=11.1 pd=69.48 ps=81.06  $ the varactor's L
+* Replica at about 0.0046 uA per square. With the beta current's own drift this density
+* follows the varactor C-V centre's temperature slope. At the varactor's own geometry
+* (L=0.55, 5 um fingers) the replica put VRET 35 mV above the C-V centre at every
+* temperature, and because the span is scaled about VMID that constant offset moved
+* the transition by about 1 LSB between 27 C and -40 C. L=1 with 0.65 um fingers sits
+* 23 mV lower at every temperature and corner (within 1.5 mV).
+XMR    VREP   VREP   VREPL  VSS  sky130_fd_pr__nfet_01v8   L=1    W=120  nf=184 ad=17.4 as=17.59 pd=173.3 ps=175.2
 
 XMP5   FT     PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=4    W=4     nf=2  ad=0.58 as=1.16 pd=4.58 ps=9.16   $ tail of two units, each half matches the replica
 XMP5B  FT     PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=4    W=4     nf=2  ad=0.58 as=1.16 pd=4.58 ps=9.16
@@ -116,11 +120,25 @@ XMT5   Q      Q      VSS    VSS  sky130_fd_pr__nfet_01v8     L=2    W=8     nf=2
 *--------------------------------------------------------------------
 * VRET driver, VRET = VREP + RF x (I(XMG7) - I(XMG8))
 *--------------------------------------------------------------------
+* Both sides of the pair are cascoded, and so is the load. With the plain
+* five-device stage DD followed VDD while VRET did not, and the pair's drain
+* voltage difference moved VRET by 14 mV/V at -40 C and 9.5 mV/V at 27 C.
 XMD5   DT     NB2    VSS    VSS  sky130_fd_pr__nfet_01v8     L=2    W=16    nf=8  ad=2.32  as=2.9   pd=18.32 ps=22.9   $ 20 uA tail, slews 40 pF at 0.5 V/us
-XMD1   DD     VREP   DT     VSS  sky130_fd_pr__nfet_01v8     L=1    W=20    nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74  $ L=1 halves the offset from the DD-VRET mismatch
-XMD2   VRET   X      DT     VSS  sky130_fd_pr__nfet_01v8     L=1    W=20    nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74
-XMD3   DD     DD     VDD    VDD  sky130_fd_pr__pfet_01v8     L=2    W=40    nf=8  ad=5.8   as=7.25  pd=42.32 ps=52.9   $ wide loads keep DD up at 1.62 V, -40 C
-XMD4   VRET   DD     VDD    VDD  sky130_fd_pr__pfet_01v8     L=2    W=40    nf=8  ad=5.8   as=7.25  pd=42.32 ps=52.9
+XMD1   DC1    VREP   DT     VSS  sky130_fd_pr__nfet_01v8     L=1    W=20    nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74  $ L=1, W=20 for the offset; the cascodes hold both drains equal
+XMD2   DC2    X      DT     VSS  sky130_fd_pr__nfet_01v8     L=1    W=20    nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74
+
+* The cascodes take their gate from VREP, so the pair's drains sit one lvt VGS
+* below it on both sides (0.10 V of VDS left at ss_cold, -40 C) and need no bias.
+XMD1C  DG     VREP   DC1    VSS  sky130_fd_pr__nfet_01v8_lvt L=0.5  W=20    nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74
+XMD2C  VRET   VREP   DC2    VSS  sky130_fd_pr__nfet_01v8_lvt L=0.5  W=20    nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74
+
+* Self-biased cascode load. The lvt loads make room for the cascode and the
+* 0.2 V across XRD at 1.62 V, -40 C; XMD4 and XMD3 then see equal VDS.
+XMD3   DS3    DD     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt L=2    W=40    nf=8  ad=5.8   as=7.25  pd=42.32 ps=52.9   $ 5 um fingers
+XMD4   DS4    DD     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt L=2    W=40    nf=8  ad=5.8   as=7.25  pd=42.32 ps=52.9
+XMD3C  DD     DG     DS3    VDD  sky130_fd_pr__pfet_01v8_lvt L=1    W=40    nf=8  ad=5.8   as=7.25  pd=42.32 ps=52.9
+XMD4C  VRET   DG     DS4    VDD  sky130_fd_pr__pfet_01v8_lvt L=1    W=40    nf=8  ad=5.8   as=7.25  pd=42.32 ps=52.9
+XRD    DD     DG     VSS  sky130_fd_pr__res_high_po  W=0.35 L=20                                              $ about 20 kohm, 0.2 V at 10 uA
 XRF    VRETS  X      VSS  sky130_fd_pr__res_high_po  W=0.35 L=377.7                                            $ about 377 kohm, sets g = 0.246 at 27 C as before
 
 .ends arrsteer_bias
