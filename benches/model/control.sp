@@ -17,14 +17,15 @@ Rrefh  refh VREFH 100
 Vrefl  refl 0 {vrefl}
 Rrefl  refl VREFL 100
 
-* code inputs through 1 kohm, set by parameter so that the driver guess follows them
+* code inputs through 1 kohm at the supply, which a sweep of VDD carries along;
+* the bits are parameters so that the driver guess follows them
 .param vlogic = {vdd} b5 = 0 b4 = 0 b3 = 0 b2 = 0 b1 = 0 b0 = 0
-Vd5   d5s   0 {vlogic*b5}
-Vd4   d4s   0 {vlogic*b4}
-Vd3   d3s   0 {vlogic*b3}
-Vd2   d2s   0 {vlogic*b2}
-Vd1   d1s   0 {vlogic*b1}
-Vd0   d0s   0 {vlogic*b0}
+Ed5   d5s    0 vdd 0 {b5}
+Ed4   d4s    0 vdd 0 {b4}
+Ed3   d3s    0 vdd 0 {b3}
+Ed2   d2s    0 vdd 0 {b2}
+Ed1   d1s    0 vdd 0 {b1}
+Ed0   d0s    0 vdd 0 {b0}
 Rd5   d5s   D5   1k
 Rd4   d4s   D4   1k
 Rd3   d3s   D3   1k
@@ -72,7 +73,11 @@ foreach vcond 1.62 1.8 1.98
  foreach tcond -40 27 105
   foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
     * reset takes the new guess and drops temp and the supply, so set them again
-    alterparam vlogic = $vcond
+    set start = $vcond
+    if $tcond = -40 & $vcond = 1.62
+      set start = 1.8
+    end
+    alterparam vlogic = $start
     alterparam tguess = $tcond
     let b5 = floor($code/32) % 2
     let b4 = floor($code/16) % 2
@@ -88,12 +93,22 @@ foreach vcond 1.62 1.8 1.98
     alterparam b0 = $&b0
     reset
     option temp=$tcond
-    alter vdd dc = $vcond
-    op
-    let vdac = v(vdac)
-    let vctl = v(vctl)
-    let vret = v(vret)
-    let vmid = v(vmid)
+    alter vdd dc = $start
+    * -40 C, 1.62 V is reached from 1.8 V in three supply steps: a direct op from
+    * the guess fell back to true gmin stepping in some mismatch samples
+    if $start = $vcond
+      op
+      let vdac = v(vdac)
+      let vctl = v(vctl)
+      let vret = v(vret)
+      let vmid = v(vmid)
+    else
+      dc vdd $start $vcond -0.06
+      let vdac = v(vdac)[3]
+      let vctl = v(vctl)[3]
+      let vret = v(vret)[3]
+      let vmid = v(vmid)[3]
+    end
     echo "control $tcond $vcond $code $&vdac $&vctl $&vret $&vmid"
     destroy all
   end
