@@ -93,6 +93,12 @@ PARAMETERS = {
     # blocks
     "hybrid_return_loss":   Parameter("Return loss of the hybrid with reflecting loads, best "
                                       "centring state", "schematic", "hybrid"),
+    "trim_rms_nominal":     Parameter("RMS error of the eleven trimmed states of the nominal part, "
+                                      "worst end, against the 2.5 deg budget", "extracted", "trim"),
+    "vret_supply":          Parameter("VRET tracking error against supply, worst temperature",
+                                      "schematic", "bias"),
+    "vret_centre":          Parameter("VRET tracking error at the four ends from 27 C, 1.8 V",
+                                      "schematic", "bias"),
     "span_scaling":         Parameter("Span factor error over -40..105 C and 1.62..1.98 V",
                                       "schematic", "bias"),
     "dac_inl":              Parameter("Endpoint INL of the control DAC", "schematic", "dac"),
