@@ -34,6 +34,7 @@ from scipy.interpolate import RectBivariateSpline
 
 from arrsteer import MeasurementError
 from arrsteer.chain import step_deg
+from arrsteer.trim import BIT_STEP_CODES as STEP_CODES
 from arrsteer.trim import chain_errors, choose, choose_chain, choose_state, fit, rms_error
 
 TEMPERATURES = (-40.0, 27.0, 105.0)
@@ -53,7 +54,6 @@ BLOCKS       = {"A": ("P2", "A1"), "B": ("P3", "B1")}
 VSB_GRID     = np.round(np.arange(0.0, 1.0001, 0.1), 6)
 VGS_GRID     = np.round(np.arange(-0.3, 1.1001, 0.02), 6)
 CONTROL_KEYS = ("v0", "w0", "w1", "w2", "w3", "w4", "w5", "vos", "eps", "vr0", "g")
-STEP_CODES   = (0, 21, 41, 63)
 
 
 def bits(code):

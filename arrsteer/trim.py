@@ -15,6 +15,9 @@ MIN_POINTS = 12
 STATES     = 11
 STEP_DEG   = 22.5
 
+# codes at which the tester measures the 180 deg bit's step (trim16.sp)
+BIT_STEP_CODES = (0, 21, 41, 63)
+
 CENTRING_STATES = 8
 BAND_EDGES_HZ   = (2.40e9, 2.50e9)
 TIE_DB          = 1e-3
@@ -207,15 +210,16 @@ def read_codes(path):
 # Measurement codes
 # ----------------------------------------------------------------------
 
-def measurement_codes(nominal_phase, count=16):
-    """Codes at equal steps along the nominal curve, with 0 and 63, sorted.
+def measurement_codes(nominal_phase, count=16, required=BIT_STEP_CODES):
+    """Codes at equal steps along the nominal curve, with `required` (0 and 63 always), sorted.
 
     Steps are taken along the curve's length with code and phase each
     scaled to 0..1, so codes fall closer together where the curve is
     steep and its bends are still sampled.
 
     `nominal_phase` is the design table of phase against all 64 codes.
-    Returns a sorted numpy array of `count` unique codes.
+    Returns a sorted numpy array of `count` unique codes, more where a
+    required code is not among them.
     """
     nominal = np.degrees(np.unwrap(np.radians(_array(nominal_phase, "nominal phases"))))
     if nominal.size != CODES:
@@ -230,7 +234,8 @@ def measurement_codes(nominal_phase, count=16):
     length = np.concatenate(([0.0], np.cumsum(np.hypot(np.diff(scaled), 1.0 / (CODES - 1)))))
     targets = np.linspace(0.0, length[-1], count)
     chosen = {int(np.argmin(np.abs(length - target))) for target in targets}
-    chosen |= {0, CODES - 1}
+    required = _codes(list(required) + [0, CODES - 1], "required codes")
+    chosen |= {int(code) for code in required}
 
     # steep parts can claim one code twice, so fill the widest code gaps
     for _ in range(CODES):

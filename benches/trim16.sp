@@ -71,6 +71,7 @@ alter vcen2 dc = $&c2
 alter vcen1 dc = $&c1
 alter vcen0 dc = $&c0
 alter vf180 dc = 1.8
+* BIT_STEP_CODES of arrsteer/trim.py, which trim_codes.py keeps among the measured codes
 foreach code 0 21 41 63
   let b5 = 1.8*(floor($code/32) % 2)
   let b4 = 1.8*(floor($code/16) % 2)

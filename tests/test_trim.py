@@ -10,7 +10,7 @@ from scipy.interpolate import interp1d
 
 from arrsteer import MeasurementError
 from arrsteer import trim
-from arrsteer.trim import (Candidate, TrimTable, candidates, choose, fit, measurement_codes, pick,
+from arrsteer.trim import (BIT_STEP_CODES, Candidate, TrimTable, candidates, choose, fit, measurement_codes, pick,
                            read_codes, rms_error, state_errors, worst_rms)
 
 CODES   = np.arange(64)
@@ -56,6 +56,20 @@ def test_measurement_codes_ignore_direction_and_wrapping():
     codes = measurement_codes(nominal)
     assert list(measurement_codes(-nominal)) == list(codes)
     assert list(measurement_codes(wrap(nominal - 100))) == list(codes)
+
+
+def test_measurement_codes_keep_the_bit_step_codes():
+    nominal = s_curve()
+    assert set(BIT_STEP_CODES) <= set(measurement_codes(nominal, 12))
+    codes = measurement_codes(nominal, 12, required=(5, 58))
+    assert {0, 5, 58, 63} <= set(codes)
+    assert not {21, 41} <= set(measurement_codes(nominal, 12, required=()))
+
+
+@pytest.mark.parametrize("required", [(64,), (-1,), (2.5,), ("x",)])
+def test_measurement_codes_refuse_bad_required_codes(required):
+    with pytest.raises(MeasurementError):
+        measurement_codes(s_curve(), 16, required=required)
 
 
 @pytest.mark.parametrize("nominal, count", [(s_curve()[:63], 16), (s_curve(), 8),
