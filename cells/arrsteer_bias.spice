@@ -110,12 +110,29 @@ XRG10  VDD    S10    VSS  sky130_fd_pr__res_high_po  W=0.35 L=430
 XMG11  GT     Q      VSS    VSS  sky130_fd_pr__nfet_01v8     L=2    W=8     nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16  $ tail I2
 
 * I2 = I(XMT3) - 1.5 x I(XMT2), falls to zero near 105 C
-XMT1   DP     PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=2    W=8     nf=4  ad=1.16 as=1.74 pd=9.16 ps=13.74
-XMT2   DP     DP     VSS    VSS  sky130_fd_pr__nfet_01v8     L=1    W=8     nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16
-XRP    DP     VSS    VSS  sky130_fd_pr__res_high_po  W=0.35 L=350                                             $ about 350 kohm, takes VGS/R and puts the zero of I2 near 105 C
-XMT3   Q      PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=2    W=6     nf=3  ad=1.16 as=1.16 pd=9.16 ps=9.16     $ 3 : 4 of the PB diode
-XMT4   Q      DP     VSS    VSS  sky130_fd_pr__nfet_01v8     L=1    W=12    nf=3  ad=2.32  as=2.32  pd=17.16 ps=17.16  $ 1.5 : 1; this pair of ratios gave the least span error over process
-XMT5   Q      Q      VSS    VSS  sky130_fd_pr__nfet_01v8     L=2    W=8     nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16
+* I2 is a small difference of two larger currents, so the threshold mismatch of
+* XMT1 to XMT4 is magnified in g. Each is two strings of two of its first units
+* in series: the same W/L at four times the gate area, with each unit at its
+* old L so that g(T) keeps its shape. A single device of twice the W and L
+* shifted the I2 terms and took 40 % off g at 27 C.
+XMT1A1 DP     PB     ST1A   VDD  sky130_fd_pr__pfet_01v8   L=2    W=8     nf=4  ad=1.16 as=1.74 pd=9.16 ps=13.74   $ 1 : 1 of the PB diode
+XMT1A2 ST1A   PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=2    W=8     nf=4  ad=1.16 as=1.74 pd=9.16 ps=13.74
+XMT1B1 DP     PB     ST1B   VDD  sky130_fd_pr__pfet_01v8   L=2    W=8     nf=4  ad=1.16 as=1.74 pd=9.16 ps=13.74
+XMT1B2 ST1B   PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=2    W=8     nf=4  ad=1.16 as=1.74 pd=9.16 ps=13.74
+XMT2A1 DP     DP     ST2A   VSS  sky130_fd_pr__nfet_01v8     L=1    W=8     nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16
+XMT2A2 ST2A   DP     VSS    VSS  sky130_fd_pr__nfet_01v8     L=1    W=8     nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16
+XMT2B1 DP     DP     ST2B   VSS  sky130_fd_pr__nfet_01v8     L=1    W=8     nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16
+XMT2B2 ST2B   DP     VSS    VSS  sky130_fd_pr__nfet_01v8     L=1    W=8     nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16
+XRP    DP     VSS    VSS  sky130_fd_pr__res_high_po  W=0.35 L=356                                             $ about 356 kohm, takes VGS/R and puts the zero of I2 near 105 C; 350 before the stacks
+XMT3A1 Q      PB     ST3A   VDD  sky130_fd_pr__pfet_01v8   L=2    W=6     nf=3  ad=1.16 as=1.16 pd=9.16 ps=9.16     $ 3 : 4 of the PB diode
+XMT3A2 ST3A   PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=2    W=6     nf=3  ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMT3B1 Q      PB     ST3B   VDD  sky130_fd_pr__pfet_01v8   L=2    W=6     nf=3  ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMT3B2 ST3B   PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=2    W=6     nf=3  ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMT4A1 Q      DP     ST4A   VSS  sky130_fd_pr__nfet_01v8     L=1    W=12    nf=3  ad=2.32  as=2.32  pd=17.16 ps=17.16  $ 1.5 : 1; this pair of ratios gave the least span error over process
+XMT4A2 ST4A   DP     VSS    VSS  sky130_fd_pr__nfet_01v8     L=1    W=12    nf=3  ad=2.32  as=2.32  pd=17.16 ps=17.16
+XMT4B1 Q      DP     ST4B   VSS  sky130_fd_pr__nfet_01v8     L=1    W=12    nf=3  ad=2.32  as=2.32  pd=17.16 ps=17.16
+XMT4B2 ST4B   DP     VSS    VSS  sky130_fd_pr__nfet_01v8     L=1    W=12    nf=3  ad=2.32  as=2.32  pd=17.16 ps=17.16
+XMT5   Q      Q      VSS    VSS  sky130_fd_pr__nfet_01v8     L=2    W=8     nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16  $ left single, it must match the tail XMG11
 
 *--------------------------------------------------------------------
 * VRET driver, VRET = VREP + RF x (I(XMG7) - I(XMG8))
