@@ -9,8 +9,18 @@
 *--------------------------------------------------------------------
 * Beta multiplier, 2.4 uA per branch
 *--------------------------------------------------------------------
-XMP1   NC     PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=2    W=8     nf=4  ad=1.16 as=1.74 pd=9.16 ps=13.74   $ 2 um fingers, 1 um fingers at L=2 hit a bad model bin
-XMP2   PB     PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=2    W=8     nf=4  ad=1.16 as=1.74 pd=9.16 ps=13.74
+* Both pfets have four times their first gate area at the same W/L, because
+* the threshold mismatch of the PB diode reaches g through every copy in the I2
+* cell. XMP2 is stacked as XMT1 so that the copies keep their ratio. XMP1 is one
+* long device: stacked as well, it left every operating point at ss, -40 C,
+* 1.62 V to true gmin stepping. Its L=4 also takes back most of the 4 % that
+* the stacked diode added to the single L=2 copies (IBUF, NB2): they are within
+* 0.3 % of their old currents at 27 C, 1 % at 105 C and 2.6 % at -40 C.
+XMP1   NC     PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=4    W=16    nf=8  ad=2.32 as=2.9 pd=18.32 ps=22.9
+XMP2A1 PB     PB     SP2A   VDD  sky130_fd_pr__pfet_01v8   L=2    W=8     nf=4  ad=1.16 as=1.74 pd=9.16 ps=13.74   $ 2 um fingers, 1 um fingers at L=2 hit a bad model bin
+XMP2A2 SP2A   PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=2    W=8     nf=4  ad=1.16 as=1.74 pd=9.16 ps=13.74
+XMP2B1 PB     PB     SP2B   VDD  sky130_fd_pr__pfet_01v8   L=2    W=8     nf=4  ad=1.16 as=1.74 pd=9.16 ps=13.74
+XMP2B2 SP2B   PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=2    W=8     nf=4  ad=1.16 as=1.74 pd=9.16 ps=13.74
 
 * The core pair runs in weak inversion, so that the current is n kT/q ln 4 / R
 * and scales with the other res_high_po parts. In moderate inversion it went as
@@ -115,7 +125,7 @@ XMG11  GT     Q      VSS    VSS  sky130_fd_pr__nfet_01v8     L=2    W=8     nf=2
 * in series: the same W/L at four times the gate area, with each unit at its
 * old L so that g(T) keeps its shape. A single device of twice the W and L
 * shifted the I2 terms and took 40 % off g at 27 C.
-XMT1A1 DP     PB     ST1A   VDD  sky130_fd_pr__pfet_01v8   L=2    W=8     nf=4  ad=1.16 as=1.74 pd=9.16 ps=13.74   $ 1 : 1 of the PB diode
+XMT1A1 DP     PB     ST1A   VDD  sky130_fd_pr__pfet_01v8   L=2    W=8     nf=4  ad=1.16 as=1.74 pd=9.16 ps=13.74   $ 1 : 1 of the PB diode, stacked alike
 XMT1A2 ST1A   PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=2    W=8     nf=4  ad=1.16 as=1.74 pd=9.16 ps=13.74
 XMT1B1 DP     PB     ST1B   VDD  sky130_fd_pr__pfet_01v8   L=2    W=8     nf=4  ad=1.16 as=1.74 pd=9.16 ps=13.74
 XMT1B2 ST1B   PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=2    W=8     nf=4  ad=1.16 as=1.74 pd=9.16 ps=13.74
@@ -123,7 +133,7 @@ XMT2A1 DP     DP     ST2A   VSS  sky130_fd_pr__nfet_01v8     L=1    W=8     nf=2
 XMT2A2 ST2A   DP     VSS    VSS  sky130_fd_pr__nfet_01v8     L=1    W=8     nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16
 XMT2B1 DP     DP     ST2B   VSS  sky130_fd_pr__nfet_01v8     L=1    W=8     nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16
 XMT2B2 ST2B   DP     VSS    VSS  sky130_fd_pr__nfet_01v8     L=1    W=8     nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16
-XRP    DP     VSS    VSS  sky130_fd_pr__res_high_po  W=0.35 L=356                                             $ about 356 kohm, takes VGS/R and puts the zero of I2 near 105 C; 350 before the stacks
+XRP    DP     VSS    VSS  sky130_fd_pr__res_high_po  W=0.35 L=354                                             $ about 354 kohm, takes VGS/R and puts the zero of I2 near 105 C; 350 before the stacks
 XMT3A1 Q      PB     ST3A   VDD  sky130_fd_pr__pfet_01v8   L=2    W=6     nf=3  ad=1.16 as=1.16 pd=9.16 ps=9.16     $ 3 : 4 of the PB diode
 XMT3A2 ST3A   PB     VDD    VDD  sky130_fd_pr__pfet_01v8   L=2    W=6     nf=3  ad=1.16 as=1.16 pd=9.16 ps=9.16
 XMT3B1 Q      PB     ST3B   VDD  sky130_fd_pr__pfet_01v8   L=2    W=6     nf=3  ad=1.16 as=1.16 pd=9.16 ps=9.16
