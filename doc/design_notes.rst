@@ -3936,3 +3936,173 @@ ten buffers.
 The waveforms of a debug copy of the deck at tt and ff_hot show all 18
 settings at the chain's inputs within 0.55 mV of the rails, and CEN equal
 to the tester's choice from the first LOAD.
+
+13 Trimmed accuracy of the population
+=====================================
+
+The trim at 27 C, 1.8 V cannot see what a part does only at -40 C or
+105 C, so the share of parts that hold their accuracy at the ends must
+come from the design. This step set the budgets of the following table
+at every corner, besides every row that was already met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 30 20
+
+   * - Budget
+     - Figure
+     - Row
+   * - Nominal worst-end RMS of the eleven states, 2.5 deg or less
+     - ``trim.rms_worst_deg``
+     - trim_rms_nominal
+   * - VRET tracking against supply, 3 mV/V or less at every temperature
+     - ``bias.track_supply_max_mv_per_v``
+     - vret_supply
+   * - VRET tracking change to the four ends, 2 mV or less
+     - ``bias.track_end_max_mv``
+     - vret_centre
+   * - VRET driver's mismatch alone, 0.98 of 200 draws within 4 deg
+     - ``model.trim_yield_vret_only``
+     - trim_yield_vret_only
+   * - Every one of 2000 draws within 6 deg, control spreads x 1.37
+     - ``model.yield_6deg``, ``model.yield16_6deg``
+     - yield_6deg, yield16_6deg
+   * - 0.95 of 200 draws within 4 deg (sixteen states)
+     - ``model.trim16_yield``
+     - trim16_yield
+   * - Model against ``chain``, sixteen trimmed states within 4 deg at tt
+     - ``model.agree16_deg``
+     - agree16_deg
+
+The cell changes for the nominal error are in section 4.6. This section
+gives the levers tried in the model, the span cell, the model's
+statistics and its chain, the operating points and the checks outside CI.
+
+13.1 Levers in the model
+------------------------
+
+Each lever of the architecture's section 14 was first tried in the model,
+on the 200 draws (seed 1) of a ``model`` run at each corner of the landed
+design, by a one-off script that replays the run folder and changes the
+drawn deviations or the nominal fits (``build/work/study/levers.py``, not
+committed). The figures at tt are given in the following table: the share
+within 4 deg with the VRET driver's mismatch alone and with all mismatch,
+the share within 6 deg, and the 95th percentile of the worst-end RMS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 14 12 14
+
+   * - Variant
+     - VRET alone, 4 deg
+     - All, 4 deg
+     - All, 6 deg
+     - 95th pct (deg)
+   * - as landed
+     - 0.705
+     - 0.665
+     - 0.975
+     - 5.27
+   * - VR0 and g independent of supply
+     - 0.810
+     - 0.805
+     - 0.985
+     - 5.03
+   * - VR0's 27 C offset x 0.5 (four times the area)
+     - 0.710
+     - 0.710
+     - 0.985
+     - 5.10
+   * - drift of VR0 and g to the ends x 0.5
+     - 0.840
+     - 0.855
+     - 1.000
+     - 4.41
+   * - g's deviation x 0.5 at every condition
+     - 0.875
+     - 0.860
+     - 1.000
+     - 4.30
+   * - span scaled about the replica's own level
+     - 0.720
+     - 0.715
+     - 0.990
+     - 5.08
+   * - ideal VRET trim in 2 mV steps
+     - 0.735
+     - 0.720
+     - 0.995
+     - 5.10
+   * - independent of supply, and g x 0.5
+     - 0.985
+     - 0.995
+     - 1.000
+     - 3.63
+   * - the same, and scaled about the replica's level
+     - 1.000
+     - 1.000
+     - 1.000
+     - 3.51
+
+Within the VRET group, VR0's spread alone gives 0.885 and g's alone
+0.725, and the nominal part's 3.39 deg left only 0.6 deg to the 4 deg
+line. The supply dependence and g's spread are therefore the two levers
+that count, and the area of the devices that set VR0's 27 C offset gains
+nothing on its own. ff_hot needs g's spread at about 0.35 of its value.
+A VRET trim set from the 27 C phases alone cannot find a part's offset
+well enough: sliding the typical curve onto the measured codes estimates
+it with 4.5 mV sigma against the 6.1 mV to be removed, because a buffer
+offset slides the curve in the same way and g's spread stretches it. No
+VRET trim was built.
+
+13.2 Span cell and beta multiplier
+----------------------------------
+
+g's spread is set by the I2 cell and the beta multiplier's PB diode
+(section 4.5.3). A per-device sensitivity (a one-instance copy of the
+``bias`` bench's main instance, each gate moved by its own kit sigma)
+gave the contributions to g's sigma at 27 C in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Device
+     - Before
+     - After
+   * - XMP2 (PB diode)
+     - 0.0227
+     - 0.0118
+   * - XMT1
+     - 0.0220
+     - 0.0104
+   * - XMT3
+     - 0.0148
+     - 0.0070
+   * - XMT2
+     - 0.0113
+     - 0.0052
+   * - XMT4
+     - 0.0108
+     - 0.0050
+   * - XMP1
+     - 0.0101
+     - 0.0055
+   * - root sum of squares, all devices
+     - 0.0404
+     - 0.0212
+
+XMT1 to XMT4 and the PB diode XMP2 became four copies each of the old
+device in a two-by-two series-parallel stack, so that W/L, the current
+and g(T) stay. Scaling W and L by two instead took 40 % off g at 27 C.
+A stacked XMP1 sent every operating point at ss, -40 C, 1.62 V to true
+gmin stepping, so it is one W 16, L 4 device, which also cancels most of
+the shift that the stacked diode caused in the other copies from PB.
+XMT5 must match XMG11 and was kept. XRP is 354 um for the same g(T).
+Over 60 seeds of the one-instance copy at tt, g's sigma at 27 C went from
+0.0476 to 0.0222 and that of its change to the ends from 0.017 to 0.032
+down to 0.008 to 0.013. The cost is 240 um2 more gate in 15 more
+instances, no current (the bias block draws 39.7 against 40.1 uA), and a
+VRET step 0.03 to 0.07 us faster. The single L = 2 copies of PB (IBUF,
+NB2 and the replica current) now run 2.6 % high at -40 C, which moved
+VRET's nominal change to the ends up by 0.35 to 0.65 mV.
