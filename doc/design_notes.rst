@@ -4106,3 +4106,71 @@ instances, no current (the bias block draws 39.7 against 40.1 uA), and a
 VRET step 0.03 to 0.07 us faster. The single L = 2 copies of PB (IBUF,
 NB2 and the replica current) now run 2.6 % high at -40 C, which moved
 VRET's nominal change to the ends up by 0.35 to 0.65 mV.
+
+13.3 The model's statistics
+---------------------------
+
+Each draw now takes every control parameter at every condition (eleven
+parameters at 27 C, 1.8 V and the four ends) from one joint normal with
+the covariance of the 20 mismatch samples, so that VR0 and g, which come
+from the same devices, keep their correlation. A draw is a normal
+combination of the centred sample vectors, which has exactly the sample
+covariance and needs no factorisation of the singular 55 by 55 matrix.
+Before, each parameter was drawn on its own across the five conditions.
+The varactor fingers and DC blocks are drawn as before.
+
+A sigma taken from 20 samples is known only to 0.79 to 1.37 times its
+value (90 %), and a share of 0.998 is only 2.9 sigma one-sided. The own
+row yield_6deg is therefore the share of 2000 draws within 6 deg at every
+end with every control spread scaled by 1.37, the upper 95 % bound
+(sqrt(19 / chi2(0.05, 19))), and its limit is every draw. The stretch
+row trim_yield keeps the specification's 200 draws without the scaling,
+and so do the group shares. The bench also prints the largest worst-end
+RMS of the scaled draws (``trim_rms_max_deg``) and the share of the 200
+draws within 6 deg (``yield_6deg_200``). The tests in
+``tests/test_model.py`` recover a known covariance from many draws within
+its sampling error, keep a correlated and an anti-correlated pair so at
+every condition, draw from fewer samples than parameters, and refuse
+garbled, ragged, non-finite or missing samples.
+
+13.4 The chain in the model
+---------------------------
+
+The ``model`` bench lists the drawn bit and simulates its extraction
+itself (``benches/model/bit.sp``): the bit's two-port S in both F180
+states at 2.40, 2.45 and 2.50 GHz at the model's nine conditions, with
+its Q-15 coils, F180 through its driver at the supply, and the chain's
+route load at the bit's input read from ``cells/arrsteer360.spice``. The
+chain's S is the full two-port cascade of the shifter and the bit. Each
+draw is trimmed with the product's sixteen-state trim on the model's
+27 C, 1.8 V measurement (the sixteen codes in F180 = 0 and the step codes
+0, 21, 41 and 63 in F180 = 1), and its worst-end RMS over the sixteen
+states is taken at the four ends. The rows are yield16_6deg (2000 scaled
+draws, every one within 6 deg) and trim16_yield (200 draws, 0.95 within
+4 deg).
+
+The agreement with the transistors is taken on the chain itself: the
+bench simulates the chain at the sixteen entries of the model's own
+table in the tester's centring state (``benches/model/chain16.sp``,
+about 8 s), and agree16_deg is the largest difference of their S21
+phase at 2.45 GHz. It is printed at every corner and judged at tt.
+A deck of the sixteen entries is used instead of ``chain.sp``, because
+that deck includes the extracted loads by name. Evaluating each end at
+the table's own codes, rather than at all 64, keeps the bench inside its
+time budget with the 4,400 trims of a run.
+
+13.5 Operating points
+---------------------
+
+The bias changes moved the model's control decks, whose guesses are
+written by hand for the cell, to 6, 34 and 2 fallbacks to true gmin
+stepping at tt, ss_cold and ff_hot; with the guess updated they counted
+0, 1 and 2 (section 4.6.3). All of them were at -40 C, 1.62 V. In both
+control decks that condition is now reached by a DC sweep of the supply
+from 1.8 V in three steps of 60 mV, with the code inputs following the
+supply (voltage-controlled sources behind the same 1 kohm), so that each
+step starts from the last solution. On the nominal ff_hot deck this
+cleared the point at code 51 and gave the same voltages to 1 uV, at 0.5 s
+more per code at that condition. Steps of 180 and 90 mV were tried first:
+180 mV left two fallbacks and 90 mV none on the nominal deck but one in
+the mismatch deck of seed 12 at ff_hot.
