@@ -4169,8 +4169,60 @@ stepping at tt, ss_cold and ff_hot; with the guess updated they counted
 control decks that condition is now reached by a DC sweep of the supply
 from 1.8 V in three steps of 60 mV, with the code inputs following the
 supply (voltage-controlled sources behind the same 1 kohm), so that each
-step starts from the last solution. On the nominal ff_hot deck this
-cleared the point at code 51 and gave the same voltages to 1 uV, at 0.5 s
-more per code at that condition. Steps of 180 and 90 mV were tried first:
-180 mV left two fallbacks and 90 mV none on the nominal deck but one in
-the mismatch deck of seed 12 at ff_hot.
+step starts from the last solution. On the nominal ff_hot deck of the
+cell of section 4.6 this cleared the point at code 51 and gave the same
+voltages to 1 uV, at about 0.4 s more per code at that condition. A
+single step of 180 mV left two fallbacks. The mismatch deck of seed 12 at
+ff_hot still fell back once on that cell, at code 63 on the first step
+from 1.8 V, with steps of 90 and of 60 mV. With the span cell of section
+13.2 the ``model`` bench counts no fallback at any corner in any of its
+decks (``signoff sim`` runs under ``build/check/``, and the CI run of
+section 13.7).
+
+13.6 Checks outside CI
+----------------------
+
+The ``trim`` and ``trim16`` benches were run at tt with 12 mismatch
+samples of seed 101, which CI does not run, before and after the changes
+of sections 4.6 and 13.2, with the loads and the bit extracted. A scratch
+configuration under ``build/work/`` (not committed) includes
+``signoff/arrsteer.toml`` and adds one row with ``samples = 12`` on each
+bench's worst-end figure, and was run as
+``signoff sim build/work/mc.toml trim trim16 --corner tt --samples 12
+--seed 101``. The worst-end RMS of the samples is given in the following
+table beside the spread of the model's 200 draws at tt (the ``model``
+bench before and after, same seed of draws).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Figure (deg)
+     - Before
+     - After
+   * - trim, 12 samples: min, median, max
+     - 2.39, 3.98, 4.85
+     - 1.54, 2.21, 2.81
+   * - model, eleven states: median, 95th percentile, max of 200
+     - 3.51, 5.41, 8.96
+     - 2.13, 2.97, 3.61
+   * - trim16, 12 samples: min, median, max
+     - 1.80, 2.28, 3.21
+     - 1.03, 1.81, 2.34
+   * - model, sixteen states: median, 95th percentile, max of 200
+     - 2.52, 3.86, 5.21
+     - 1.80, 2.44, 3.02
+
+Twelve samples check the size of the spread only, not its tail. In both
+cases the samples' median lies within 0.5 deg of the model's and their
+largest value under the model's 95th percentile. Before the change, 6 of
+the 12 ``trim`` samples were within 4 deg (the model gave 0.715 of its
+draws) and 9 operating points of the 24 sample runs fell back to true
+gmin stepping. After it every sample is within 4 deg and none falls back.
+The ``model`` run before is from the model code of section 13.3 on the
+landed cell, the one after from the same code on the final cell.
+
+The ``bias`` bench was run again at the passive crossings of section 4.2
+(``build/cross.toml``): the span error is 1.29 % at ss_rclow and 2.03 %
+at ff_rchigh, the supply tracking 2.92 and 2.25 mV/V, and the change of
+VRET's tracking to the ends 2.61 and 2.12 mV, with no fallback.
