@@ -4223,6 +4223,7 @@ The ``model`` run before is from the model code of section 13.3 on the
 landed cell, the one after from the same code on the final cell.
 
 The ``bias`` bench was run again at the passive crossings of section 4.2
-(``build/cross.toml``): the span error is 1.29 % at ss_rclow and 2.03 %
-at ff_rchigh, the supply tracking 2.92 and 2.25 mV/V, and the change of
-VRET's tracking to the ends 2.61 and 2.12 mV, with no fallback.
+(``build/cross.toml``, run folders ``build/crossings/bias``, schematic):
+the span error is 2.03 % at ss_rclow and 1.29 % at ff_rchigh, the supply
+tracking 2.93 and 2.25 mV/V, and the change of VRET's tracking to the
+ends 2.61 and 2.12 mV, with no fallback.
