@@ -2940,6 +2940,24 @@ are listed below.
    measurement codes, and remaking them after the bias change moved four
    codes by one, which changed the case's two near-equal tables from
    0.017 deg to 0.056 deg apart. The case keeps the codes it was built on.
+#. **VRET followed the supply by 14 mV/V at -40 C.** The driver's pair
+   had one drain on the diode DD, which follows VDD, and the other on
+   VRET. Both sides are cascoded from VREP and the loads are a
+   self-biased cascode (section 4.6).
+#. **The trim at 27 C missed by one LSB at -40 C on the nominal part.**
+   The replica set VRET 35 mV above the varactors' C-V centre, and the
+   span scaled about VMID turns a constant offset into a shift of the
+   transition that grows as 1 / (1 - g + h). The replica is L = 1 in
+   0.65 um fingers, 23 mV lower at every temperature (section 4.6).
+#. **Remade measurement codes left trim16 without its step codes.**
+   ``benches/trim_codes.py`` chose codes along the curve only, and a new
+   typical curve dropped codes 21 and 41. The measurement codes now always
+   hold ``BIT_STEP_CODES`` of ``arrsteer/trim.py``.
+#. **The model's control decks fell back after each cell change.** Their
+   guesses are written for the cell, so the new replica and driver put
+   6, 34 and 2 points at tt, ss_cold and ff_hot on true gmin stepping.
+   The guesses were updated, and -40 C, 1.62 V is reached by a sweep of
+   the supply from 1.8 V (section 13.5).
 
 9 Open items
 ============
