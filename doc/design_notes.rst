@@ -2962,14 +2962,17 @@ are listed below.
 9 Open items
 ============
 
-The share of the model's 200 mismatch draws whose eleven states hold 6 deg
-at every end is 0.975 at tt, 0.985 at ss_cold and 0.975 at ff_hot against
-the 0.99 of the own row yield_6deg, and the stretch trim yield is 0.630 to
-0.760 against 0.95 (clean-clone run, model). The VRET centre's 27 C offset
-(6.1 mV sigma) and the span factor's spread under mismatch are what is
-left, since the drift to the ends is now 1.4 to 1.7 mV sigma (section
-6.8). The additive phase noise estimate is set by the VRET noise (section
-6.5).
+One of the model's 2000 draws at x 1.37 spread is over 6 deg at each
+corner (6.2 to 6.3 deg), so the own row yield_6deg stands at 0.9995
+against every draw, while every one of the 200 unscaled draws, and of the
+2000 scaled draws of the sixteen-state chain, holds (section 13.7). The
+worst draws combine a VR0 offset of 16 to 22 mV with a g about 0.05 to
+0.1 above nominal. A replay of those runs with VR0's 27 C offset at 0.58
+of its spread (the follower and replica area of attempt 3 in section
+4.6.2) cleared tt (worst 5.99 deg) but not ff_hot (6.35 deg), so g's
+spread is still the lever. VRET's change to the four ends is 2.68 mV at
+ss_cold and 3.09 mV at ff_hot against the 2 mV budget (section 4.6.3).
+The additive phase noise estimate is set by the VRET noise (section 6.5).
 
 The span factor holds its own 3 % at the two passive crossings with
 0.03 % to spare (2.97 % at both, section 4.2). The remaining error is the
@@ -2980,9 +2983,7 @@ under the 255 deg budget, and 248.2 deg in the worst of its 20 mismatch
 samples (section 5.5).
 
 Every operating point of every bench converges without falling back to
-true gmin stepping, except one point in one mismatch sample of the
-model's control deck at ss_cold and one at ff_hot (section 11.2). They
-stand in the pending list.
+true gmin stepping, the model's control decks included (section 13.5).
 
 The 180 deg bit's core is drawn, and its own configuration ends SIGNOFF
 PASS (section 10.6). The hybrid's centring bank and the DAC ladder are
