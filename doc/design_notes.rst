@@ -1820,9 +1820,9 @@ They brought the VRET driver's mismatch alone to 1.000, 1.000 and 0.990
 of the model's draws within 4 deg and the nominal ``trim`` error to 1.44,
 1.84 and 1.69 deg (tt, ss_cold, ff_hot, ``build/check/``), but the single
 copies of PB now run 2.6 % high at -40 C, and ``track_end_max_mv`` rose
-to 1.35, 2.68 and 3.09 mV. No row judges this figure more than the
-phase error it causes, and the trim rows hold with it, so the change was
-kept and the 2 mV budget stands in the pending list.
+to 1.35, 2.68 and 3.09 mV. The trim rows, which judge the phase error
+that this drift causes, hold with margin, so the change was kept and the
+vret_centre row stands in the pending list.
 
 5 Drawn loads
 =============
