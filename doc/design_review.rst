@@ -520,3 +520,16 @@ which are not built yet, so no test or run covers them yet.
        resistors in ``arrsteer_hybrid``.
      - Not built yet. ``sp`` at every corner with the core extracted and
        the estimates in will cover it.
+   * - G5
+     - A share of 0.998 of 2000 draws is only 2.9 sigma one-sided, a sigma
+       from 20 samples is known only to 0.79 to 1.37 times its value, and
+       the model drew each control parameter on its own, which dropped the
+       correlation of VR0 and g.
+     - serious, yield claim
+     - Every control parameter at every condition is drawn from one joint
+       covariance of the 20 samples, and the own rows yield_6deg and
+       yield16_6deg ask every one of 2000 draws to hold 6 deg with each
+       control spread scaled by 1.37.
+     - The ``model`` bench's shares at every corner of the clean-clone CI
+       run; ``tests/test_model.py`` recovers a known covariance, keeps a
+       correlated and an anti-correlated pair, and refuses garbled samples.
