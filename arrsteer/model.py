@@ -25,7 +25,7 @@ every input is interpolated quadratically.
 import ast
 import math
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -516,6 +516,7 @@ class Draw:
     control: dict
     shifts:  dict
     blocks:  dict
+    tested:  dict = field(default_factory=dict, repr=False, compare=False)
 
 
 def finger_shifts(vgs, curves):
@@ -651,9 +652,24 @@ class PhaseShifter:
         s = self.s_parameters(codes, state, temp, vdd, draw=draw)
         return -20 * np.log10(np.abs(s[:, 0, 1, 0]))
 
+    def tester_s(self, codes, draw=None):
+        """S at the measured codes, 27 C, 1.8 V, in every state, [state, code, frequency, 2, 2].
+
+        A draw keeps its own, so that the eleven- and sixteen-state trims
+        of one part share one measurement.
+        """
+        codes = np.asarray(codes, dtype=int)
+        if draw is None:
+            return self.s_states(codes, range(STATES), *NOMINAL, frequencies=FREQUENCIES)
+        key = tuple(codes.tolist())
+        if key not in draw.tested:
+            draw.tested[key] = self.s_states(codes, range(STATES), *NOMINAL, frequencies=FREQUENCIES,
+                                             draw=draw)
+        return draw.tested[key]
+
     def measurement(self, codes, draw=None):
         """The tester's measurement at 27 C, 1.8 V in every state, as trim.choose_state reads it."""
-        s = self.s_states(codes, range(STATES), *NOMINAL, frequencies=FREQUENCIES, draw=draw)
+        s = self.tester_s(codes, draw)
         return {state: {"frequency_hz": np.array(FREQUENCIES), "s21": s[state, :, :, 1, 0],
                         "s11": s[state, :, :, 0, 0]} for state in range(STATES)}
 
@@ -785,8 +801,7 @@ class Chain:
         codes = np.asarray(codes, dtype=int)
         if not set(STEP_CODES) <= set(codes.tolist()):
             raise MeasurementError(f"the step codes {STEP_CODES} must be among the measured codes")
-        shifter = self.shifter.s_states(codes, range(STATES), *NOMINAL, frequencies=FREQUENCIES,
-                                        draw=draw)
+        shifter = self.shifter.tester_s(codes, draw)
         bits = self.bit_s(*NOMINAL, frequencies=FREQUENCIES)
         clear = cascade(shifter, bits[0][None, None])
         measured = {state: {"frequency_hz": np.array(FREQUENCIES), "s21": clear[state, :, :, 1, 0],

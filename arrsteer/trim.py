@@ -303,15 +303,28 @@ def worst_rms(errors, codes, slopes, interpolation):
     if np.any(interpolation < 0):
         raise MeasurementError("interpolation errors must not be negative")
 
-    # first-order change of each state's error, relative to state 0
-    moved = slopes - slopes[0]
-    stretched = (codes - STRETCH_CENTRE) * slopes - (codes[0] - STRETCH_CENTRE) * slopes[0]
-    squares = max(float(np.mean((errors - shift * moved - stretch * stretched) ** 2))
-                  for shift in (SHIFT_CODES, -SHIFT_CODES) for stretch in (STRETCH, -STRETCH))
+    return float(_worst_rms(errors, codes, slopes, interpolation)[0])
 
-    unseen = interpolation ** 2 + interpolation[0] ** 2
-    unseen[0] = 0.0
-    return float(np.sqrt(squares + np.mean(unseen)))
+
+_SLIDES = np.array([(shift, stretch) for shift in (SHIFT_CODES, -SHIFT_CODES)
+                    for stretch in (STRETCH, -STRETCH)])
+
+
+def _worst_rms(errors, codes, slopes, interpolation):
+    """worst_rms() on arrays already checked, of one table or of each row of [table, state]."""
+    errors, codes, slopes, interpolation = (np.atleast_2d(np.asarray(values, dtype=float))
+                                            for values in (errors, codes, slopes, interpolation))
+
+    # first-order change of each state's error, relative to state 0
+    moved = slopes - slopes[:, :1]
+    stretched = (codes - STRETCH_CENTRE) * slopes - (codes[:, :1] - STRETCH_CENTRE) * slopes[:, :1]
+    slid = (errors[:, None, :] - _SLIDES[None, :, :1] * moved[:, None, :]
+            - _SLIDES[None, :, 1:] * stretched[:, None, :])
+    squares = np.max(np.mean(slid ** 2, axis=2), axis=1)
+
+    unseen = interpolation ** 2 + interpolation[:, :1] ** 2
+    unseen[:, 0] = 0.0
+    return np.sqrt(squares + np.mean(unseen, axis=1))
 
 
 def pick(candidates, near=NEAR_DEG):
@@ -367,18 +380,18 @@ def candidates(fitted, states=STATES, step=STEP_DEG):
     slopes = direction * np.gradient(predicted)
     targets = np.arange(states) * step
 
-    offered = []
-    for start in range(codes.size):
-        relative = direction * (predicted - predicted[start])
-        error = relative[None, :] - targets[:, None]
-        picks = np.argmin(np.abs(error), axis=1)
-        errors = error[np.arange(states), picks]
-        table = TrimTable(codes=tuple(int(code) for code in codes[picks]), direction=direction,
-                          targets_deg=tuple(float(target) for target in targets))
-        offered.append(Candidate(table=table, rms_deg=float(np.sqrt(np.mean(errors ** 2))),
-                                 worst_deg=worst_rms(errors, codes[picks], slopes[picks],
-                                                     interpolation[picks])))
-    return offered
+    # every code as state 0 at once: [start, state, code]
+    relative = direction * (predicted[None, :] - predicted[:, None])
+    error = relative[:, None, :] - targets[None, :, None]
+    picks = np.argmin(np.abs(error), axis=2)
+    errors = np.take_along_axis(error, picks[:, :, None], axis=2)[:, :, 0]
+    rms = np.sqrt(np.mean(errors ** 2, axis=1))
+    worst = _worst_rms(errors, codes[picks], slopes[picks], interpolation[picks])
+    goals = tuple(float(target) for target in targets)
+    return [Candidate(table=TrimTable(codes=tuple(int(code) for code in codes[row]),
+                                      direction=direction, targets_deg=goals),
+                      rms_deg=float(value), worst_deg=float(bound))
+            for row, value, bound in zip(picks, rms, worst)]
 
 
 def choose(fitted, states=STATES, step=STEP_DEG, near=NEAR_DEG):
@@ -494,20 +507,25 @@ def chain_candidates(fitted, step_codes, step_deg, states=CHAIN_STATES, step=STE
     interpolation = np.tile(interpolation, 2)
     targets = np.arange(int(states)) * step
 
-    offered = []
-    for start in range(phases.size):
-        wanted = phases[start] + direction * targets
-        if not all(any(_inside(target, *span) for span in arcs) for target in wanted):
-            continue
-        error = _wrap(direction * (phases[None, :] - phases[start]) - targets[:, None])
-        picks = np.argmin(np.abs(error), axis=1)
-        errors = error[np.arange(targets.size), picks]
-        table = ChainTable(codes=tuple(int(code) for code in every_code[picks]),
-                           bits=tuple(int(bit) for bit in bits[picks]), direction=direction,
-                           targets_deg=tuple(float(target) for target in targets))
-        offered.append(Candidate(table=table, rms_deg=float(np.sqrt(np.mean(errors ** 2))),
-                                 worst_deg=worst_rms(errors, every_code[picks], slopes[picks],
-                                                     interpolation[picks])))
+    # starts whose every target lies on one of the arcs
+    wanted = phases[:, None] + direction * targets[None, :]
+    inside = np.zeros(wanted.shape, dtype=bool)
+    for span in arcs:
+        inside |= _inside(wanted, *span)
+    starts = np.flatnonzero(inside.all(axis=1))
+
+    # every such start at once: [start, state, entry]
+    error = _wrap(direction * (phases[None, None, :] - phases[starts, None, None]) - targets[None, :, None])
+    picks = np.argmin(np.abs(error), axis=2)
+    errors = np.take_along_axis(error, picks[:, :, None], axis=2)[:, :, 0]
+    rms = np.sqrt(np.mean(errors ** 2, axis=1))
+    worst = _worst_rms(errors, every_code[picks], slopes[picks], interpolation[picks]) if starts.size else []
+    goals = tuple(float(target) for target in targets)
+    offered = [Candidate(table=ChainTable(codes=tuple(int(code) for code in every_code[row]),
+                                          bits=tuple(int(bit) for bit in bits[row]),
+                                          direction=direction, targets_deg=goals),
+                         rms_deg=float(value), worst_deg=float(bound))
+               for row, value, bound in zip(picks, rms, worst)]
     if not offered:
         raise MeasurementError(f"a bit step of {step_deg.min():.1f} to {step_deg.max():.1f} deg "
                                f"leaves one of the {int(states)} states outside both arcs "

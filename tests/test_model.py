@@ -470,6 +470,9 @@ class LinearShifter:
     def s_parameters(self, codes, state, temp, vdd, frequencies=(m.CENTRE_HZ,), draw=None, offsets=None):
         return self.s_states(codes, [state], temp, vdd, frequencies, draw)[0]
 
+    def tester_s(self, codes, draw=None):
+        return self.s_states(codes, range(m.STATES), *m.NOMINAL, frequencies=m.FREQUENCIES, draw=draw)
+
 
 def chain_of(steps):
     """A chain whose matched bit steps by steps[(T, VDD)] deg, 180 elsewhere."""
@@ -514,3 +517,29 @@ def test_chain_trim_needs_the_step_codes_and_a_state():
         chain.trim([0, 6, 11, 16, 21, 24, 28, 31, 34, 37, 41, 44, 48, 52, 57, 63], state=8)
     with pytest.raises(MeasurementError):
         chain.s_parameters([0], 2, 3, 27, 1.8)
+
+
+class CountingShifter:
+    """Counts the simulations of the tester's measurement."""
+
+    def __init__(self):
+        self.calls = 0
+
+    def s_states(self, codes, states, temp, vdd, frequencies=(m.CENTRE_HZ,), draw=None):
+        self.calls += 1
+        return np.full((len(list(states)), len(codes), len(frequencies), 2, 2), self.calls, dtype=complex)
+
+
+def test_a_draw_keeps_its_own_tester_measurement():
+    fake = CountingShifter()
+    draw = m.Draw(control={}, shifts={}, blocks={})
+    other = m.Draw(control={}, shifts={}, blocks={})
+    first = m.PhaseShifter.tester_s(fake, [0, 63], draw)
+    assert m.PhaseShifter.tester_s(fake, [0, 63], draw) is first and fake.calls == 1
+    m.PhaseShifter.tester_s(fake, [0, 31, 63], draw)
+    m.PhaseShifter.tester_s(fake, [0, 63], other)
+    assert fake.calls == 3
+    m.PhaseShifter.tester_s(fake, [0, 63])
+    m.PhaseShifter.tester_s(fake, [0, 63])
+    assert fake.calls == 5
+    assert draw == other
