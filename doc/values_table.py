@@ -76,13 +76,13 @@ PARAMETERS = {
     "model_agreement":      Parameter("Largest difference of model and transistor phase at "
                                       "2.45 GHz", "model", "model"),
     "yield_6deg":           Parameter("Share of 2000 mismatch draws, spreads x1.37, trimmed to "
-                                      "6 deg RMS or better at every end", "model", "model"),
+                                      "6 deg RMS or better at every end", "model", "model", 4),
     "trim_yield_vret_only": Parameter("Share of 200 draws of the VRET driver's mismatch alone "
                                       "trimmed to 4 deg RMS or better at every end", "model",
                                       "model"),
     "yield16_6deg":         Parameter("Share of 2000 mismatch draws, spreads x1.37, of the chain "
                                       "trimmed to 6 deg RMS or better at every end",
-                                      "model, bit extracted", "model"),
+                                      "model, bit extracted", "model", 4),
     "trim16_yield":         Parameter("Share of 200 mismatch draws of the chain trimmed to 4 deg "
                                       "RMS or better at every end", "model, bit extracted",
                                       "model"),
