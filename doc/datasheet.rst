@@ -243,18 +243,17 @@ every mismatch sample too, and 2, 0 and 7 for the chain).
 
 .. include:: datasheet_values.rst
 
-The ``func`` bench steers the carrier through the chain by 262.6 deg at
-tt, 254.6 deg at ss_cold and 272.0 deg at ff_hot with F180 = 0, and covers
+The ``func`` bench steers the carrier through the chain by 262.1 deg at
+tt, 255.1 deg at ss_cold and 271.9 deg at ff_hot with F180 = 0, and covers
 360 deg with both bit states, in one transient of the whole circuit at each
 corner (loads and bit extracted), against the limit of 240 deg. In
 that transient the trim-table register (section 6) is written with its
 frames and drives the chain's inputs through standard-cell buffers.
 
 The supply current is bounded at typical only. The ``idd`` runs of the
-same sign-off run gave 162.0 uA at tt, and a run at ff_hot
-(``signoff sim signoff/arrsteer.toml idd --corner ff_hot --samples 0``,
-loads extracted) gave 224.2 uA, because the weak-inversion reference grows
-with absolute temperature.
+same sign-off run (loads extracted) gave 161.6 uA at tt and 225.1 uA at
+ff_hot, because the weak-inversion reference grows with absolute
+temperature.
 
 The trim of each corner in the same run (``trim`` bench, its post log,
 loads extracted) is given in the following table. The codes are the eleven
@@ -276,31 +275,31 @@ simulated phases at those codes.
      - Predicted at 27 C (deg)
    * - tt
      - 3
-     - 17 22 26 30 33 36 40 43 47 53 63
-     - 1.53
-     - 2.11
-     - 1.50
-     - 3.86
-     - 1.48
-     - 1.50
+     - 16 21 25 29 32 35 38 42 46 52 63
+     - 1.33
+     - 1.16
+     - 1.35
+     - 1.44
+     - 1.28
+     - 1.36
    * - ss_cold
      - 0
-     - 15 21 26 29 33 36 40 44 48 54 63
-     - 1.85
-     - 1.94
-     - 2.38
-     - 3.38
-     - 2.04
-     - 1.85
+     - 12 18 23 27 31 34 38 41 45 51 61
+     - 1.34
+     - 1.51
+     - 1.84
+     - 1.66
+     - 1.65
+     - 1.32
    * - ff_hot
      - 7
-     - 20 24 28 31 34 37 40 43 47 53 63
-     - 1.60
-     - 1.81
-     - 2.26
-     - 3.00
-     - 1.87
-     - 1.62
+     - 18 22 26 29 32 35 38 41 46 52 63
+     - 1.42
+     - 1.53
+     - 1.44
+     - 1.69
+     - 1.48
+     - 1.42
 
 The sixteen-state trim of the chain in the same run (``trim16`` bench,
 loads and bit extracted) is given in the following table, as the
@@ -319,27 +318,27 @@ measured bit step and the RMS error of the sixteen states in deg.
      - 105 C, 1.98 V
    * - tt
      - 172.5
-     - 1.02
-     - 1.30
-     - 1.45
-     - 2.63
-     - 1.02
+     - 1.42
+     - 1.43
+     - 1.50
+     - 1.47
+     - 1.53
    * - ss_cold
      - 174.2
-     - 1.35
-     - 1.43
-     - 1.52
-     - 2.19
-     - 1.43
+     - 1.33
+     - 1.39
+     - 1.37
+     - 1.41
+     - 1.40
    * - ff_hot
      - 172.4
-     - 0.76
-     - 1.08
-     - 1.22
-     - 1.96
-     - 0.91
+     - 0.64
+     - 0.97
+     - 0.81
+     - 0.97
+     - 0.93
 
-The steepest step of the 2.45 GHz curve is 7.3 deg per code at tt,
+The steepest step of the 2.45 GHz curve is 7.2 deg per code at tt,
 6.7 deg per code at ss_cold and 7.8 deg per code at ff_hot, read from the
 Touchstone files of the ``sp`` runs of the same sign-off run (extracted).
 A state therefore lies within about 3.9 deg of the nearest code.
@@ -689,17 +688,26 @@ varactor fingers' admittance over VGS, VSB and temperature, and the 13-port
 admittance of the passive network (hybrid with its bank in each state,
 coils, DC blocks, bias resistors, VRET bypass and the extracted parasitics
 of the loads). The top cell's channel-resistance estimates are read from
-the top cell itself. The equations and the bench are described in the
-design notes, section 6.
+the top cell itself. The chain adds the drawn 180 deg bit's two-port in
+both F180 states, simulated from its extraction at the same conditions and
+cascaded with the shifter. The equations and the bench are described in
+the design notes, sections 6 and 13.
 
 The ``model`` bench of the sign-off runs these block simulations at each
-corner, compares the model with the transistor path at every code, replays
-the product's trim on 200 mismatch draws of the model, and estimates the
-additive phase noise. Its figures are given in the following table
-(``model`` bench of the clean-clone sign-off run of section 4). Every figure is
-the model's, fitted to blocks simulated with the loads extracted, except
-the phase noise, which is the transistors' ``.noise`` weighted by the
-model's slopes. The model row is judged at tt.
+corner and compares the model with the transistor path at every code and
+with the chain at the sixteen trimmed states. It then replays the
+product's eleven-state and sixteen-state trims on mismatch draws of the
+model. Each draw takes every control parameter at every condition from
+one joint covariance of 20 mismatch samples of the control blocks. The
+specification's 200 draws are judged against 4 deg, and 2000 draws with
+every control spread scaled by 1.37 (the upper 95 % bound of a sigma from
+20 samples) are judged against 6 deg, where every draw must hold. The
+bench also estimates the additive phase noise. Its figures are given in
+the following table (``model`` bench of the clean-clone sign-off run of
+section 4). Every figure is the model's, fitted to blocks simulated with
+the loads and the bit extracted, except the phase noise, which is the
+transistors' ``.noise`` weighted by the model's slopes. The agreement
+rows are judged at tt.
 
 .. list-table::
    :header-rows: 1
@@ -711,9 +719,14 @@ model's slopes. The model row is judged at tt.
      - ff_hot
    * - Model against transistors, largest phase difference at 2.45 GHz
        over the 64 codes (limit 4 deg at tt)
-     - 0.26 deg
-     - 0.61 deg
-     - 0.38 deg
+     - 0.33 deg
+     - 0.54 deg
+     - 0.21 deg
+   * - Model against the chain, largest phase difference of the sixteen
+       trimmed states at 2.45 GHz (limit 4 deg at tt)
+     - 0.32 deg
+     - 0.54 deg
+     - 0.21 deg
    * - Model against transistors, largest loss difference at 2.45 GHz
      - 0.002 dB
      - 0.006 dB
@@ -722,34 +735,57 @@ model's slopes. The model row is judged at tt.
      - 3, 3
      - 0, 0
      - 7, 7
-   * - Worst-end RMS error after the model's own trim
-     - 3.39 deg
-     - 3.55 deg
-     - 2.27 deg
-   * - Share of 200 draws with a worst-end RMS of 6 deg or less (own row,
-       at least 0.99)
-     - 0.975
-     - 0.985
-     - 0.975
-   * - Trim yield, share of 200 draws with a worst-end RMS of 4 deg or
-       less (stretch, at least 0.95)
-     - 0.665
-     - 0.760
-     - 0.630
-   * - Worst-end RMS error, 95th percentile of the draws
-     - 5.3 deg
-     - 4.9 deg
-     - 5.6 deg
+   * - Worst-end RMS error after the model's own trim, eleven and sixteen
+       states
+     - 1.37, 1.57 deg
+     - 1.96, 1.58 deg
+     - 1.43, 0.79 deg
+   * - Share of 200 draws with a worst-end RMS of 4 deg or less, eleven
+       states (stretch, at least 0.95)
+     - 1.000
+     - 1.000
+     - 1.000
+   * - Share of 200 draws within 4 deg, sixteen states (at least 0.95)
+     - 1.000
+     - 1.000
+     - 1.000
+   * - Share of 200 draws within 4 deg with the VRET driver's mismatch
+       alone (at least 0.98)
+     - 1.000
+     - 1.000
+     - 0.990
+   * - Share of 2000 draws at x 1.37 within 6 deg, eleven states (every
+       draw)
+     - 0.9995
+     - 0.9995
+     - 0.9995
+   * - Share of 2000 draws at x 1.37 within 6 deg, sixteen states (every
+       draw)
+     - 1.0000
+     - 1.0000
+     - 1.0000
+   * - Worst-end RMS error, 95th percentile of the 200 draws, eleven and
+       sixteen states
+     - 2.97, 2.44 deg
+     - 2.96, 2.36 deg
+     - 3.11, 2.57 deg
+   * - Largest worst-end RMS error of the 2000 draws at x 1.37, eleven and
+       sixteen states
+     - 6.32, 5.49 deg
+     - 6.20, 4.07 deg
+     - 6.33, 5.71 deg
    * - Additive phase noise at the worst code, 10 kHz / 100 kHz / 1 MHz
        (estimate from ``.noise``), dBc/Hz
-     - -107.5 / -110.5 / -115.8
-     - -105.3 / -108.3 / -115.5
-     - -108.4 / -111.8 / -118.3
+     - -107.5 / -110.5 / -116.5
+     - -105.1 / -108.1 / -115.2
+     - -108.5 / -112.0 / -119.6
 
-The model's own trim and the tester's trim on the transistors can pick
-different, near-equal trim tables from the same 27 C measurement (design
-notes, section 6.3), so the model's worst-end RMS can differ from the
-``trim`` row's figures of section 4 (3.86 deg against 3.39 deg at tt).
+The DAC, buffer and varactor groups of mismatch alone give 1.000 of the
+200 draws within 4 deg at every corner. The model's own trim and the
+tester's trim on the transistors can pick different, near-equal trim
+tables from the same 27 C measurement (design notes, section 6.3), so the
+model's worst-end RMS can differ from the ``trim`` row's figures of
+section 4 (1.44 deg against 1.37 deg at tt).
 
 A model of one corner is queried from a finished sign-off run without
 simulating, for example at 60 C, 1.7 V in centring state 3:
@@ -896,26 +932,26 @@ from the clean-clone sign-off run of section 4 unless it says otherwise.
      - Limit
      - Best figure
      - Reason
-   * - trim_yield (stretch)
-     - >= 0.95
-     - 0.630 at ff_hot (0.665 at tt, 0.760 at ss_cold, model)
-     - The VRET centre's 27 C offset under mismatch (6.1 mV sigma) and the
-       span factor's spread move the C-V transition against the codes,
-       which the 27 C measurement cannot see (design notes, section 6.8).
    * - yield_6deg (own row)
-     - >= 0.99
-     - 0.975 at tt and ff_hot (0.985 at ss_cold, model)
-     - As for trim_yield.
-   * - op_fallbacks_model (own row)
-     - 0
-     - 1 at ss_cold and 1 at ff_hot (0 at tt), each one point in one
-       mismatch sample of the model's control deck
-     - Marginal operating points that fall back from dynamic to true gmin
-       stepping. No figure moves with it, and the sign-off keeps its time
-       budget (design notes, section 11.2).
+     - every draw (>= 1)
+     - 0.9995 at every corner (one of 2000 draws at x 1.37 spread, worst
+       6.20 to 6.33 deg, model)
+     - The tail of the population. The worst draws combine a VR0 offset of
+       16 to 22 mV with a span factor g about 0.05 to 0.1 above nominal
+       (design notes, sections 9 and 13). Every one of the 200 unscaled
+       draws holds 6 deg, and so does every one of the 2000 scaled draws
+       of the sixteen-state chain.
+   * - vret_centre (own row)
+     - <= 2 mV
+     - 3.09 mV at ff_hot (2.68 mV at ss_cold, 1.35 mV at tt, schematic)
+     - The replica current follows the res_high_po corner and its share of
+       VRET's offset from the C-V centre grows with absolute temperature,
+       with opposite signs at ss_cold and ff_hot. The trim rows, which
+       judge the phase error it causes, hold (design notes, section 4.6).
 
-The stretch row phase_range_360 is met on the chain with the loads and
-the bit extracted: the two arcs cover 360 deg at every corner with at
-least 67.4 deg of overlap. The phase range at ss_cold,
-253.8 deg, is 1.2 deg under its 255 deg budget while its row holds in
-every mismatch sample (248.2 deg worst).
+The stretch rows are met: trim_yield gives 1.000 of the 200 draws at
+every corner, and phase_range_360 is met on the chain with the loads and
+the bit extracted, the two arcs covering 360 deg at every corner with at
+least 67.9 deg of overlap. The phase range at ss_cold, 254.3 deg, is
+0.7 deg under its 255 deg budget while its row holds in every mismatch
+sample (251.6 deg worst).
