@@ -135,7 +135,7 @@ cold end and what it changes.
 The rows of the specification and the project's own rows are given in the
 following table. They come from the clean-clone run of ``.ci/run``
 (``signoff run`` of the three configurations after ``make extract``,
-1063 s of wall time on 8 cores) with the loads and the 180 deg bit
+@WALL@ s of wall time on 8 cores) with the loads and the 180 deg bit
 extracted and every other block as its schematic. The main configuration
 ends SIGNOFF OPEN with only the rows of ``signoff/pending`` open, and the
 loads' and the bit's configurations SIGNOFF PASS.
@@ -158,54 +158,54 @@ operating-point rows in section 11.
      - ff_hot
    * - phase_range (deg)
      - >= 240
-     - 262.6
-     - 253.8
-     - 271.7
+     - 261.9
+     - 254.3
+     - 271.6
    * - insertion_loss (dB)
      - <= 7
-     - 6.40
+     - 6.41
      - 6.31
-     - 6.75
+     - 6.76
    * - loss_variation (dB)
      - <= 3
-     - 1.33
      - 1.37
-     - 1.44
+     - 1.40
+     - 1.48
    * - return_loss (dB), worst of 20 samples
      - >= 10
-     - 17.92
+     - 17.90
      - 17.06
-     - 17.73
+     - 17.74
    * - trim_rms (deg)
      - <= 6
-     - 3.86
-     - 3.38
-     - 3.00
+     - 1.44
+     - 1.84
+     - 1.69
    * - settling (us)
      - <= 2
-     - 0.86
-     - 1.45
-     - 0.69
+     - 0.91
+     - 1.46
+     - 0.72
    * - supply_current (uA)
      - <= 210
-     - 162.0
+     - 161.6
      - n/a
      - n/a
    * - function_tt, function (deg)
      - >= 240
-     - 262.6
-     - 254.6
-     - 272.0
+     - 262.1
+     - 255.1
+     - 271.9
    * - stability (deg)
      - >= 45
-     - 79.4
-     - 80.4
-     - 79.0
+     - 76.4
+     - 77.7
+     - 75.3
    * - startup (us)
      - <= 5
-     - 1.52
-     - 2.49
-     - 1.30
+     - 1.59
+     - 2.58
+     - 1.62
    * - hybrid_return_loss (dB, own row, schematic)
      - >= 10
      - 15.45
@@ -213,9 +213,9 @@ operating-point rows in section 11.
      - 15.11
    * - span_scaling (%, own row, schematic)
      - <= 3
-     - 1.19
-     - 2.25
-     - 2.32
+     - 1.45
+     - 2.52
+     - 2.31
    * - dac_inl (LSB, own row, schematic)
      - <= 0.5
      - 0.095
@@ -223,19 +223,54 @@ operating-point rows in section 11.
      - 0.106
    * - phase_range_mismatch (deg, own row, worst of 20 samples)
      - >= 240
-     - 258.2
-     - 248.4
-     - 268.4
+     - 259.0
+     - 251.6
+     - 269.4
+   * - trim_rms_nominal (deg, own row)
+     - <= 2.5
+     - 1.44
+     - 1.84
+     - 1.69
+   * - vret_supply (mV/V, own row, schematic)
+     - <= 3
+     - 2.45
+     - 2.56
+     - 2.45
+   * - vret_centre (mV, own row, schematic)
+     - <= 2
+     - 1.35
+     - 2.68 (missed)
+     - 3.09 (missed)
    * - model_agreement (deg, model against transistors)
      - <= 4 at tt
-     - 0.26
-     - n/a
-     - n/a
-   * - yield_6deg (own row, model)
-     - >= 0.99
-     - 0.975 (missed)
-     - 0.985 (missed)
-     - 0.975 (missed)
+     - 0.33
+     - 0.54
+     - 0.21
+   * - agree16_deg (deg, own row, model against the chain)
+     - <= 4 at tt
+     - 0.32
+     - 0.54
+     - 0.21
+   * - yield_6deg (own row, model, 2000 draws at x 1.37)
+     - every draw
+     - 0.9995 (missed)
+     - 0.9995 (missed)
+     - 0.9995 (missed)
+   * - yield16_6deg (own row, model, 2000 draws at x 1.37)
+     - every draw
+     - 1.0000
+     - 1.0000
+     - 1.0000
+   * - trim_yield_vret_only (own row, model)
+     - >= 0.98
+     - 1.000
+     - 1.000
+     - 0.990
+   * - trim16_yield (own row, model)
+     - >= 0.95
+     - 1.000
+     - 1.000
+     - 1.000
    * - phase_range_360 (deg, stretch, chain)
      - >= 360
      - 360
@@ -243,15 +278,15 @@ operating-point rows in section 11.
      - 360
    * - trim_yield (stretch, model)
      - >= 0.95
-     - 0.665 (missed)
-     - 0.760 (missed)
-     - 0.630 (missed)
+     - 1.000
+     - 1.000
+     - 1.000
 
 The loads' configuration, ``signoff run signoff/arrsteer_loads.toml``,
 runs its own ``sp`` and ``cv`` and passes with DRC, LVS and the layout
 fault (section 5). The model and its figures are in section 6. Both
 planted circuit faults are caught (sections 4.3 and 4.4). The range at
-ss_cold is 13.8 deg over its limit and 1.2 deg under the 255 deg budget
+ss_cold is 14.3 deg over its limit and 0.7 deg under the 255 deg budget
 (section 5.5). The curves of S21 phase and insertion loss against code at
 2.45 GHz (``doc/phase_vs_code.png``, ``doc/loss_vs_code.png``) are drawn by
 ``doc/plot_sp.py`` from the same run's Touchstone files.
@@ -4255,3 +4290,81 @@ The ``bias`` bench was run again at the passive crossings of section 4.2
 the span error is 2.03 % at ss_rclow and 1.29 % at ff_rchigh, the supply
 tracking 2.93 and 2.25 mV/V, and the change of VRET's tracking to the
 ends 2.61 and 2.12 mV, with no fallback.
+
+13.7 Results
+------------
+
+The figures of this step from the clean-clone run of ``.ci/run`` (section
+2.1, loads and bit extracted, other blocks schematic, the model's figures
+from its own block simulations) are given in the following table against
+the run before it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure, tt / ss_cold / ff_hot
+     - Before
+     - After
+   * - trim: nominal worst-end RMS (deg)
+     - 3.86 / 3.38 / 3.00
+     - 1.44 / 1.84 / 1.69
+   * - trim16: nominal worst-end RMS (deg)
+     - 2.63 / 2.19 / 1.96
+     - 1.53 / 1.41 / 0.97
+   * - bias: track_supply_max_mv_per_v
+     - 13.93 / 14.90 / 13.44
+     - 2.45 / 2.56 / 2.45
+   * - bias: track_end_max_mv
+     - 3.88 / 3.15 / 5.22
+     - 1.35 / 2.68 / 3.09
+   * - model: share within 4 deg, VRET driver alone
+     - 0.705 (tt)
+     - 1.000 / 1.000 / 0.990
+   * - model: trim_yield, 200 draws within 4 deg
+     - 0.665 / 0.760 / 0.630
+     - 1.000 / 1.000 / 1.000
+   * - model: trim16_yield, 200 draws within 4 deg
+     - 0.960 / 0.990 / 0.935
+     - 1.000 / 1.000 / 1.000
+   * - model: yield_6deg, 2000 draws at x 1.37
+     - 0.893 / 0.922 / 0.837
+     - 0.9995 / 0.9995 / 0.9995
+   * - model: yield16_6deg, 2000 draws at x 1.37
+     - 0.987 / 0.993 / 0.971
+     - 1.0000 / 1.0000 / 1.0000
+   * - model: largest worst-end RMS of the 2000 draws, eleven states (deg)
+     - 12.7 / 11.6 / 13.8
+     - 6.32 / 6.20 / 6.33
+   * - model: 95th percentile of the 200 draws, eleven states (deg)
+     - 5.27 / 4.95 / 5.61
+     - 2.97 / 2.96 / 3.11
+   * - model: agree_deg and agree16_deg (deg)
+     - 0.26 and 0.25 (tt)
+     - 0.33 and 0.32 (tt)
+   * - model: gmin_fallbacks
+     - 0 / 1 / 1
+     - 0 / 0 / 0
+   * - settle: t_settle_us
+     - 0.86 / 1.45 / 0.69
+     - 0.91 / 1.46 / 0.72
+   * - idd: total_ua (tt)
+     - 162.0
+     - 161.6
+   * - stb: pm_min_deg
+     - 79.4 / 80.4 / 79.0
+     - 76.4 / 77.7 / 75.3
+   * - startup: t_start_us
+     - 1.52 / 2.49 / 1.30
+     - 1.59 / 2.58 / 1.62
+
+The "before" figures of the model's shares at x 1.37 and of trim16_yield
+come from the model code of section 13.3 on the landed cell (``model``
+runs at the three corners outside CI), since the landed bench printed
+neither. The DAC, buffer and varactor groups alone stay at 1.000. The
+VRET driver's budget and every met row are met, the nominal error has
+1.0 deg of margin under its 2.5 deg budget, and the operating points
+of every bench converge without the fallback. Two budgets stay open in
+the pending list: one of the 2000 scaled draws is over 6 deg at each
+corner (section 9), and VRET's change to the ends at ss_cold and ff_hot
+(section 4.6.3).

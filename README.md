@@ -48,63 +48,74 @@ below, each corner in the centring state that the trim chose from its own
 27 C measurement (3, 0 and 7 for the shifter, 2, 0 and 7 for the chain). The
 loads and the 180 deg bit's core are drawn, and every figure of the path
 and the chain is simulated with their extraction; the hybrid, coils and the
-control blocks are schematics. The figures come from the last `.ci/run` on a clean clone with an
-empty HOME (1063 s on 8 cores, 111.4 CPU-minutes of sign-off, longest run
-7.9 minutes). The main configuration ends SIGNOFF OPEN with only the rows of
-`signoff/pending` open. The loads' configuration,
+control blocks are schematics. The figures come from the last `.ci/run` on a
+clean clone with an empty HOME (@WALL@ s on 8 cores, @CPU@ CPU-minutes of
+sign-off, longest run @LONG@ minutes). The main configuration ends SIGNOFF
+OPEN with only the rows of `signoff/pending` open. The loads' configuration,
 `signoff run signoff/arrsteer_loads.toml`, and the bit's,
 `signoff run signoff/arrsteer_bit180.toml`, each end SIGNOFF PASS (DRC, LVS,
 the row on the extracted layout, layout fault). Return loss includes 20 mismatch
 samples at every corner. The model rows compare the Python model, fitted at
-each corner from its own block simulations, with the transistor path.
-signoff's own table words every row "on the schematic", because the
-configuration keeps the other blocks as schematics. What is still open stands
-in `signoff/pending`: the share of parts within 6 deg (yield_6deg), and two
-operating points of the model's mismatch deck that still fall back to true
-gmin stepping. The trim-table register's rows come from its Icarus
+each corner from its own block simulations, with the transistor path and
+the chain, and replay the product's trims on its mismatch draws (200 draws,
+and 2000 draws with every control spread scaled by 1.37 for the rows that
+ask every draw to hold). signoff's own table words every row "on the
+schematic", because the configuration keeps the other blocks as schematics.
+What is still open stands in `signoff/pending`: one of the 2000 scaled
+draws over 6 deg at each corner (yield_6deg), VRET's tracking change to the
+ends at ss_cold and ff_hot (vret_centre), and the hybrid's drawn core, which
+is not built yet. The trim-table register's rows come from its Icarus
 benches and its stock flow, and `func` drives the chain through it. The datasheet
 (`doc/datasheet.rst`) gives every figure as min, typ and max over the corners
 with its curves; the design notes give the corner-by-corner figures
 (section 2), the model (section 6), the bit and the chain (section 10), the
-sign-off time (section 11) and the register (section 12).
+sign-off time (section 11), the register (section 12) and the population's
+accuracy (section 13).
 
 | row | limit | worst | corner | status | from | run |
 |---|---|---|---|---|---|---|
-| phase_range | >= 240 deg | 253.8 deg | ss_cold | met | extracted | CI run |
-| insertion_loss | <= 7 dB | 6.75 dB | ff_hot | met | extracted | CI run |
-| loss_variation | <= 3 dB | 1.44 dB | ff_hot | met | extracted | CI run |
+| phase_range | >= 240 deg | 254.3 deg | ss_cold | met | extracted | CI run |
+| insertion_loss | <= 7 dB | 6.76 dB | ff_hot | met | extracted | CI run |
+| loss_variation | <= 3 dB | 1.48 dB | ff_hot | met | extracted | CI run |
 | return_loss | >= 10 dB | 17.06 dB | ss_cold, sample | met | extracted | CI run, 60 samples |
-| trim_rms | <= 6 deg | 3.86 deg | tt | met | extracted | CI run |
-| settling | <= 2 us | 1.45 us | ss_cold | met | extracted | CI run |
-| supply_current | <= 210 uA | 162.0 uA | tt | met | extracted | CI run |
-| function_tt | >= 240 deg | 262.6 deg | tt | met | loads and bit extracted, chain with F180 = 0, driven by the register | CI run |
-| function | >= 240 deg | 254.6 deg | ss_cold | met | loads and bit extracted, chain with F180 = 0, driven by the register | CI run |
-| stability | >= 45 deg | 79.0 deg | ff_hot | met | extracted | CI run |
-| startup | <= 5 us | 2.49 us | ss_cold | met | schematic (bias block) | CI run |
-| model_agreement | <= 4 deg | 0.26 deg | tt | met | model against extracted | CI run |
+| trim_rms | <= 6 deg | 1.84 deg | ss_cold | met | extracted | CI run |
+| settling | <= 2 us | 1.46 us | ss_cold | met | extracted | CI run |
+| supply_current | <= 210 uA | 161.6 uA | tt | met | extracted | CI run |
+| function_tt | >= 240 deg | 262.1 deg | tt | met | loads and bit extracted, chain with F180 = 0, driven by the register | CI run |
+| function | >= 240 deg | 255.1 deg | ss_cold | met | loads and bit extracted, chain with F180 = 0, driven by the register | CI run |
+| stability | >= 45 deg | 75.3 deg | ff_hot | met | extracted | CI run |
+| startup | <= 5 us | 2.58 us | ss_cold | met | schematic (bias block) | CI run |
+| model_agreement | <= 4 deg | 0.33 deg | tt | met | model against extracted | CI run |
 | logic_bench | 0 | 0 in 2,224 checks | | met | RTL, Icarus | CI run |
 | logic_reset | 0 | 0 | | met | RTL, Icarus | CI run |
 | logic_setup_slow, _fast | >= 0 ns | 7.07 ns | slow Liberty | met | routed register | CI run |
 | logic_hold_slow, _fast | >= 0 ns | 0.157 ns | fast Liberty | met | routed register | CI run |
 | logic_route | 0 | 0 | | met | routed register | CI run |
 | phase_range_360 (stretch) | >= 360 deg | 360 deg | every corner | met | loads and bit extracted, both configurations | CI run |
-| trim_yield (stretch) | >= 0.95 | 0.630 | ff_hot | missed, gates nothing | model | CI run, 200 draws |
+| trim_yield (stretch) | >= 0.95 | 1.000 | every corner | met | model | CI run, 200 draws |
 | hybrid_return_loss (own) | >= 10 dB | 14.87 dB | ss_cold | met | schematic | CI run |
-| span_scaling (own) | <= 3 % | 2.32 % | ff_hot | met | schematic | CI run |
+| span_scaling (own) | <= 3 % | 2.52 % | ss_cold | met | schematic | CI run |
 | dac_inl (own) | <= 0.5 LSB | 0.106 LSB | ff_hot | met | schematic | CI run |
-| phase_range_mismatch (own) | >= 240 deg | 248.4 deg | ss_cold, sample | met | extracted | CI run, 60 samples |
-| yield_6deg (own) | >= 0.99 | 0.975 | tt, ff_hot | missed, pending | model | CI run, 200 draws |
+| phase_range_mismatch (own) | >= 240 deg | 251.6 deg | ss_cold, sample | met | extracted | CI run, 60 samples |
+| trim_rms_nominal (own) | <= 2.5 deg | 1.84 deg | ss_cold | met | extracted | CI run |
+| vret_supply (own) | <= 3 mV/V | 2.56 mV/V | ss_cold | met | schematic | CI run |
+| vret_centre (own) | <= 2 mV | 3.09 mV | ff_hot | missed, pending | schematic | CI run |
+| yield_6deg (own) | every draw | 0.9995 | every corner | missed, pending | model | CI run, 2000 draws at x1.37 |
+| trim_yield_vret_only (own) | >= 0.98 | 0.990 | ff_hot | met | model | CI run, 200 draws |
+| yield16_6deg (own) | every draw | 1.0000 | every corner | met | model, bit extracted | CI run, 2000 draws at x1.37 |
+| trim16_yield (own) | >= 0.95 | 1.000 | every corner | met | model, bit extracted | CI run, 200 draws |
+| agree16_deg (own) | <= 4 deg | 0.32 deg | tt | met | model against loads and bit extracted | CI run |
 | bit_loss (own) | <= 1.5 dB | 1.40 dB | ss_cold | met | extracted | CI run |
 | bit_imbalance (own) | <= 0.4 dB | 0.22 dB | ss_cold | met | extracted | CI run |
 | bit_return_loss_in, _out (own) | >= 14 dB | 15.22 dB | ss_cold | met | extracted | CI run |
 | bit_step_drift (own) | <= 2 deg | 0.91 deg | ff_hot | met | extracted | CI run |
 | bit_step_min, _max (own) | 165 to 195 deg | 172.1 to 176.0 deg | tt, ss_cold | met | loads and bit extracted | CI run |
-| chain_overlap (own) | >= 15 deg | 67.4 deg | ss_cold | met | loads and bit extracted | CI run |
-| chain_loss (own) | <= 8.2 dB | 7.97 dB | ff_hot | met | loads and bit extracted | CI run |
-| chain_loss_variation (own) | <= 3 dB | 1.78 dB | ss_cold | met | loads and bit extracted | CI run |
+| chain_overlap (own) | >= 15 deg | 67.9 deg | ss_cold | met | loads and bit extracted | CI run |
+| chain_loss (own) | <= 8.2 dB | 7.98 dB | ff_hot | met | loads and bit extracted | CI run |
+| chain_loss_variation (own) | <= 3 dB | 1.81 dB | ss_cold | met | loads and bit extracted | CI run |
 | function_360 (own) | >= 360 deg | 360 deg | every corner | met | loads and bit extracted, driven by the register | CI run |
-| trim16_rms (own) | <= 6 deg | 2.63 deg | tt | met | loads and bit extracted | CI run |
-| op_fallbacks_BENCH (own, 16 rows) | 0 | 0 in 15 benches; 1 (model, one mismatch sample at ss_cold and one at ff_hot) | | 15 met, 1 pending | ngspice logs | CI run |
+| trim16_rms (own) | <= 6 deg | 1.53 deg | tt | met | loads and bit extracted | CI run |
+| op_fallbacks_BENCH (own, 16 rows) | 0 | 0 in every bench, sample and corner | | met | ngspice logs | CI run |
 
 ![S21 phase against code at 2.45 GHz, loads extracted](doc/phase_vs_code.png)
 
