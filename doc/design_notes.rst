@@ -2674,6 +2674,10 @@ Four samples check the spread's size only, not its tail. The share within
 ``signoff/pending``. What is left is the VR0 offset at 27 C and the span
 factor's spread under mismatch.
 
+These are the figures of the design before the accuracy work of section
+13, under the model's earlier draw of each parameter on its own. The
+design's present figures are in section 13.7.
+
 7 Recorded variant runs
 =======================
 
