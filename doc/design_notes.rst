@@ -876,6 +876,9 @@ changed are given in the following table.
      - L 421 (420 kohm)
      - Slope of g, since I2 is smaller
 
+Later steps set XRF to L 377.7 (section 4.5.2) and XRP to L 354 with the
+I2 cell's devices stacked (section 13.2).
+
 4.1.2 Bench
 ~~~~~~~~~~~
 
