@@ -135,7 +135,7 @@ cold end and what it changes.
 The rows of the specification and the project's own rows are given in the
 following table. They come from the clean-clone run of ``.ci/run``
 (``signoff run`` of the three configurations after ``make extract``,
-@WALL@ s of wall time on 8 cores) with the loads and the 180 deg bit
+1443 s of wall time on 8 cores) with the loads and the 180 deg bit
 extracted and every other block as its schematic. The main configuration
 ends SIGNOFF OPEN with only the rows of ``signoff/pending`` open, and the
 loads' and the bit's configurations SIGNOFF PASS.
@@ -3656,7 +3656,7 @@ pinned away from exactly zero (section 8).
 ------------------------------
 
 The run times of the clean-clone sign-off run (``.ci/run`` with an empty
-HOME, 8 cores, 1063 s of wall time for the three configurations and the
+HOME, 8 cores, 1443 s of wall time for the three configurations and the
 tests) are given in the following table, from ``python3 doc/run_times.py``,
 which takes each run's time from its folder's first and last file. A run's
 time is its wall time with the other runs beside it, so it is larger than
@@ -3675,164 +3675,166 @@ the same run alone.
    * - arrsteer:buf_no_miller
      - stb
      - 3
-     - 0.3
-     - 0.1
-     - 
+     - 0.5
+     - 0.2
+     -
    * - arrsteer:dac_unit_length
      - dac
      - 3
      - 0.3
      - 0.1
-     - 
+     -
    * - arrsteer:logic_address_bit
      - logic
      - 1
      - 0.0
      - 0.0
-     - 
+     -
    * - arrsteer
      - bias
      - 3
-     - 4.0
-     - 1.4
-     - 
+     - 6.9
+     - 2.5
+     -
    * - arrsteer
      - bit
      - 3
+     - 0.2
      - 0.1
-     - 0.0
-     - 
+     -
    * - arrsteer
      - buf
      - 3
-     - 1.2
-     - 1.1
-     - 
+     - 1.5
+     - 1.4
+     -
    * - arrsteer
      - chain
      - 3
-     - 5.5
-     - 2.4
+     - 7.6
+     - 3.9
      - <= 6
    * - arrsteer
      - cv
      - 3
-     - 1.9
+     - 1.8
      - 0.7
-     - 
+     -
    * - arrsteer
      - dac
      - 3
-     - 0.3
      - 0.2
-     - 
+     - 0.1
+     -
    * - arrsteer
      - flow
      - 1
-     - 3.8 (4.6 on 2 threads)
+     - 3.8
      - 3.8
      - <= 10 with logic
    * - arrsteer
      - func
      - 3
-     - 23.4
-     - 7.9
+     - 21.2
+     - 7.7
      - <= 30
    * - arrsteer
      - hybrid
      - 3
-     - 0.8
+     - 0.7
      - 0.3
-     - 
+     -
    * - arrsteer
      - idd
      - 3
      - 0.2
      - 0.1
-     - 
+     -
    * - arrsteer
      - logic
      - 1
      - 0.0
      - 0.0
-     - 
+     -
    * - arrsteer
      - model
      - 3
-     - 15.3
-     - 5.5
+     - 25.7
+     - 10.0
      - <= 27
    * - arrsteer
      - settle
      - 3
-     - 0.3
+     - 0.4
      - 0.1
-     - 
+     -
    * - arrsteer
      - sp
      - 63
-     - 36.5
-     - 1.0
+     - 47.2
+     - 1.4
      - <= 75
    * - arrsteer
      - startup
      - 3
      - 0.1
      - 0.0
-     - 
+     -
    * - arrsteer
      - stb
      - 3
-     - 0.4
+     - 0.5
      - 0.2
-     - 
+     -
    * - arrsteer
      - trim
      - 3
-     - 2.4
-     - 0.9
+     - 3.2
+     - 1.3
      - <= 25 with trim16
    * - arrsteer
      - trim16
      - 3
-     - 6.3
-     - 2.6
-     - 
+     - 7.0
+     - 3.2
+     -
    * - arrsteer_bit180
      - chain
      - 3
-     - 4.7
-     - 2.1
-     - 
+     - 6.2
+     - 3.4
+     -
    * - arrsteer_loads
      - cv
      - 3
-     - 1.9
-     - 0.7
-     - 
+     - 1.8
+     - 0.6
+     -
    * - arrsteer_loads
      - sp
      - 3
-     - 1.7
-     - 0.7
+     - 1.9
+     - 0.9
      - <= 4 with cv
    * - total
      -
      - 126
-     - 111.4
-     - 7.9 (func, tt)
+     - 139.3
+     - 10.0 (model, ff_hot)
      - <= 200
 
-The sign-off takes 111.4 CPU-minutes, or 112.2 with the flow's second
-thread counted from its own CPU time (277 s), against 97.4 before the bit
-was drawn and 338 before the sign-off time work. No run takes over
-8 minutes. On 2 cores that is about 56 minutes of sign-off. ``func`` grew
-from 12.2 to 23.4 CPU-minutes and its longest run from 4.6 to 7.9 minutes
-once the bit came in extracted. The extraction has 380 switch-finger
-instances where the schematic had 20; the growth was not broken down
-further. The bit's own configuration adds
-4.7 CPU-minutes of ``chain``. ``trim`` fell from 3.4 to 2.4 CPU-minutes
-once its operating points stopped falling back (section 11.2).
+The sign-off takes 139.3 CPU-minutes over 126 runs, against 111.4 before the
+accuracy work of section 13 and 338 before the sign-off time work. The
+longest run takes 10.0 minutes, and on 2 cores that is about 70 minutes of
+sign-off. ``model`` grew from 15.3 to 25.7 CPU-minutes with the chain's
+bit and its sixteen-state trims, the 2000 scaled draws and the supply
+sweeps of section 13.5; a first clean-clone run of this step gave 30.4
+before the trim's candidates were searched for every state 0 at once and
+each draw kept one tester measurement for both trims, which took 40 % off
+the bench's Python time with the same figures. ``bias`` grew from 4.0 to
+6.9 CPU-minutes with the larger cell. Because a run's time is its wall
+time beside the others, every bench's figure also moves with the load of
+the machine.
 
 12 Trim-table register
 ======================

@@ -49,8 +49,8 @@ below, each corner in the centring state that the trim chose from its own
 loads and the 180 deg bit's core are drawn, and every figure of the path
 and the chain is simulated with their extraction; the hybrid, coils and the
 control blocks are schematics. The figures come from the last `.ci/run` on a
-clean clone with an empty HOME (@WALL@ s on 8 cores, @CPU@ CPU-minutes of
-sign-off, longest run @LONG@ minutes). The main configuration ends SIGNOFF
+clean clone with an empty HOME (1443 s on 8 cores, 139.3 CPU-minutes of
+sign-off, longest run 10.0 minutes). The main configuration ends SIGNOFF
 OPEN with only the rows of `signoff/pending` open. The loads' configuration,
 `signoff run signoff/arrsteer_loads.toml`, and the bit's,
 `signoff run signoff/arrsteer_bit180.toml`, each end SIGNOFF PASS (DRC, LVS,
