@@ -146,9 +146,10 @@ core into `build/gds/`, and `make extract` writes their extracted netlists
 (Magic's, with each varactor finger of the loads given its own junction by
 `layout/junctions.py`), which every bench that holds them simulates. `make trim-codes` and `make nodesets` remake the
 two generated bench inputs, `benches/trim_codes.inc` (the tester's sixteen
-measurement codes, fixed from the typical design table) and
-`benches/nodesets.inc` with its copy on the chain's node names,
-`benches/nodesets_chain.inc`. `make datasheet` redraws the datasheet's curves
+measurement codes, fixed from the typical design table, which always hold
+the bit's step codes) and `benches/nodesets.inc` with its copies on the
+chain's node names, `benches/nodesets_chain.inc`, and on the `stb` bench's
+three bias copies, `benches/nodesets_stb.inc`. `make datasheet` redraws the datasheet's curves
 and its characteristics table from the last `make signoff`, and
 `make run-times` prints the CPU-minutes of each bench from its run folders.
 For the register, `make logic` runs its Icarus testbenches, `make flow` its
