@@ -519,7 +519,7 @@ def chain_candidates(fitted, step_codes, step_deg, states=CHAIN_STATES, step=STE
     picks = np.argmin(np.abs(error), axis=2)
     errors = np.take_along_axis(error, picks[:, :, None], axis=2)[:, :, 0]
     rms = np.sqrt(np.mean(errors ** 2, axis=1))
-    worst = _worst_rms(errors, every_code[picks], slopes[picks], interpolation[picks]) if starts.size else []
+    worst = _worst_rms(errors, every_code[picks], slopes[picks], interpolation[picks])
     goals = tuple(float(target) for target in targets)
     offered = [Candidate(table=ChainTable(codes=tuple(int(code) for code in every_code[row]),
                                           bits=tuple(int(bit) for bit in bits[row]),
