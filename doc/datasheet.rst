@@ -781,11 +781,13 @@ rows are judged at tt.
      - -108.5 / -112.0 / -119.6
 
 The DAC, buffer and varactor groups of mismatch alone give 1.000 of the
-200 draws within 4 deg at every corner. The model's own trim and the
-tester's trim on the transistors can pick different, near-equal trim
-tables from the same 27 C measurement (design notes, section 6.3), so the
-model's worst-end RMS can differ from the ``trim`` row's figures of
-section 4 (1.44 deg against 1.37 deg at tt).
+200 draws within 4 deg at every corner. The draws are modelled at tt,
+ss_cold and ff_hot only. At the skewed corner sf the trimmed error is
+larger, and with transistor mismatch some parts fail 6 deg at 105 C. The
+model's own trim and the tester's trim on the transistors can pick
+different, near-equal trim tables from the same 27 C measurement (design
+notes, section 6.3), so the model's worst-end RMS can differ from the
+``trim`` row's figures of section 4 (1.44 deg against 1.37 deg at tt).
 
 A model of one corner is queried from a finished sign-off run without
 simulating, for example at 60 C, 1.7 V in centring state 3:
@@ -950,8 +952,8 @@ from the clean-clone sign-off run of section 4 unless it says otherwise.
        judge the phase error it causes, hold (design notes, section 4.6).
 
 The stretch rows are met: trim_yield gives 1.000 of the 200 draws at
-every corner, and phase_range_360 is met on the chain with the loads and
-the bit extracted, the two arcs covering 360 deg at every corner with at
-least 67.9 deg of overlap. The phase range at ss_cold, 254.3 deg, is
+tt, ss_cold and ff_hot, and phase_range_360 is met on the chain with the
+loads and the bit extracted, the two arcs covering 360 deg at every corner
+with at least 67.9 deg of overlap. The phase range at ss_cold, 254.3 deg, is
 0.7 deg under its 255 deg budget while its row holds in every mismatch
 sample (251.6 deg worst).

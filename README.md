@@ -92,7 +92,7 @@ accuracy (section 13).
 | logic_hold_slow, _fast | >= 0 ns | 0.157 ns | fast Liberty | met | routed register | CI run |
 | logic_route | 0 | 0 | | met | routed register | CI run |
 | phase_range_360 (stretch) | >= 360 deg | 360 deg | every corner | met | loads and bit extracted, both configurations | CI run |
-| trim_yield (stretch) | >= 0.95 | 1.000 | every corner | met | model | CI run, 200 draws |
+| trim_yield (stretch) | >= 0.95 | 1.000 | tt, ss_cold, ff_hot | met | model | CI run, 200 draws |
 | hybrid_return_loss (own) | >= 10 dB | 14.87 dB | ss_cold | met | schematic | CI run |
 | span_scaling (own) | <= 3 % | 2.52 % | ss_cold | met | schematic | CI run |
 | dac_inl (own) | <= 0.5 LSB | 0.106 LSB | ff_hot | met | schematic | CI run |
